@@ -1,0 +1,279 @@
+"""Figures of the Paurex benches, computed from the tables that the decks write with wrdata."""
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames. A complex vector is one complex column."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = [[float(word) for word in row] for row in rows]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if any(len(row) != len(names) for row in data):
+        raise MeasureError(f"{path}: ragged rows")
+    columns, index = {}, 1
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = [complex(row[index], row[index + 1]) for row in data]
+            index += 2
+        else:
+            columns[name] = [row[index] for row in data]
+            index += 1
+    columns[names[0]] = [row[0] for row in data]
+    for value in (value for column in columns.values() for value in column):
+        if not cmath.isfinite(value):
+            raise MeasureError(f"{path}: a value is not finite")
+    return columns
+
+
+def tian_loop_gain(driver, load, probe_current):
+    """Loop gain from the two injections of Tian's method at one break point.
+
+    driver and load are the node voltages on each side of the series probe in the voltage run;
+    probe_current is the current through the probe, driver to load, in the current run with the
+    current injected on the load side."""
+    gains = []
+    for vx, vy, current in zip(driver, load, probe_current):
+        voltage_ratio = -vx / vy
+        current_ratio = -current / (current + 1)
+        gains.append((voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2))
+    return gains
+
+
+def _unwrapped_phase(values):
+    phases, last = [], None
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if last is not None:
+            phase += 360 * round((last - phase) / 360)
+        phases.append(phase)
+        last = phase
+    return phases
+
+
+def _cross(x0, x1, y0, y1, level):
+    return x0 + (x1 - x0) * (level - y0) / (y1 - y0)
+
+
+def margins(frequency, gain):
+    """(phase margin in degrees, crossover in Hz, gain margin in dB or inf) of a loop gain that starts above 0 dB."""
+    if len(frequency) != len(gain) or len(gain) < 2:
+        raise MeasureError("loop gain: too few points")
+    magnitude = [20 * math.log10(abs(value)) for value in gain]
+    phase = _unwrapped_phase(gain)
+    if magnitude[0] <= 0:
+        raise MeasureError("loop gain: below 0 dB at the first frequency")
+    if abs(phase[0]) > 90:
+        raise MeasureError("loop gain: the low-frequency phase is not that of negative feedback")
+    found = None
+    for index in range(1, len(gain)):
+        if magnitude[index - 1] > 0 >= magnitude[index]:
+            found = index
+            break
+    if found is None:
+        raise MeasureError("loop gain: no 0 dB crossing")
+    logf = [math.log10(f) for f in frequency[found - 1:found + 1]]
+    at = _cross(*logf, magnitude[found - 1], magnitude[found], 0)
+    crossover = 10 ** at
+    phase_at = phase[found - 1] + (phase[found] - phase[found - 1]) * (at - logf[0]) / (logf[1] - logf[0])
+    margin_db = math.inf
+    for index in range(1, len(gain)):
+        if phase[index - 1] > -180 >= phase[index]:
+            db = magnitude[index - 1] + (magnitude[index] - magnitude[index - 1]) * (-180 - phase[index - 1]) / (phase[index] - phase[index - 1])
+            margin_db = -db
+            break
+    return 180 + phase_at, crossover, margin_db
+
+
+def loop(folder):
+    figures = {}
+    for name in ("light", "heavy"):
+        voltage = read_table(folder / f"{name}_v.txt")
+        current = read_table(folder / f"{name}_i.txt")
+        if voltage["frequency"] != current["frequency"]:
+            raise MeasureError(f"{name}: the two runs have different frequencies")
+        gain = tian_loop_gain(voltage["v(driver)"], voltage["v(load)"], current["i(vprobe)"])
+        pm, crossover, gm = margins(voltage["frequency"], gain)
+        figures[f"pm_{name}_deg"] = pm
+        figures[f"crossover_{name}_khz"] = crossover / 1e3
+        figures[f"gain_margin_{name}_db"] = gm
+        figures[f"dc_gain_{name}_db"] = 20 * math.log10(abs(gain[0]))
+    return figures
+
+
+def _crossing(time, values, level, rising=True, start=0.0):
+    """First time at or after start at which values cross level in the given direction."""
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            return _cross(time[index - 1], time[index], before, after, level)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")
+
+
+def _window(time, values, start, stop):
+    chosen = [value for moment, value in zip(time, values) if start <= moment <= stop]
+    if not chosen:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return chosen
+
+
+def _mean(time, values, start, stop):
+    """Time average over a window, by the trapezoidal rule."""
+    pairs = [(moment, value) for moment, value in zip(time, values) if start <= moment <= stop]
+    if len(pairs) < 2:
+        raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]))
+    return area / (pairs[-1][0] - pairs[0][0])
+
+
+def step_response(time, vout, load, settle_band=0.01):
+    """Undershoot and overshoot in mV and settling in us of a light-heavy-light load step."""
+    low, high = min(load), max(load)
+    if high - low <= 0:
+        raise MeasureError("the load does not step")
+    threshold = low + 1e-3 * (high - low)
+    rise = _crossing(time, load, threshold, rising=True)
+    top = _crossing(time, load, high - 1e-3 * (high - low), rising=True, start=rise)
+    fall = _crossing(time, load, high - 1e-3 * (high - low), rising=False, start=top)
+    if not time[0] < rise < fall < time[-1]:
+        raise MeasureError("the step edges are not inside the run")
+    light = _mean(time, vout, rise - 0.1 * (rise - time[0]), rise)
+    heavy = _mean(time, vout, fall - 0.1 * (fall - rise), fall)
+    undershoot = light - min(_window(time, vout, rise, fall))
+    overshoot = max(_window(time, vout, fall, time[-1])) - heavy
+    outside = [moment for moment, value in zip(time, vout) if rise <= moment <= fall and abs(value - heavy) > settle_band * heavy]
+    settle = (outside[-1] - rise) if outside else 0.0
+    if outside and outside[-1] > fall - 0.1 * (fall - rise):
+        raise MeasureError("the output has not settled before the load falls")
+    return 1e3 * undershoot, 1e3 * overshoot, 1e6 * settle
+
+
+def step(folder):
+    table = read_table(folder / "step.txt")
+    undershoot, overshoot, settle = step_response(table["time"], table["v(vout)"], table["i(vload)"])
+    return {"undershoot_mv": undershoot, "overshoot_mv": overshoot, "settle_us": settle}
+
+
+def arc_ratio(vrefp, vref, fb, span=0.005):
+    """d(vrefp - vref)/d(vrefp - fb), fitted over the points where |vrefp - fb| < span."""
+    points = [(p - f, p - r) for p, r, f in zip(vrefp, vref, fb) if abs(p - f) < span]
+    if len(points) < 3:
+        raise MeasureError("fewer than three points near balance")
+    if not min(x for x, _ in points) < 0 < max(x for x, _ in points):
+        raise MeasureError("the sweep does not pass through balance")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    ratio = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    if ratio <= 0:
+        raise MeasureError(f"the ratio is {ratio:.3g}: the reference moves against the error, so the controller's sign is wrong")
+    return ratio
+
+
+def arc(folder):
+    table = read_table(folder / "arc.txt")
+    return {"arc_ratio": arc_ratio(table["v(vrefp)"], table["v(vref0)"], table["v(fbforced)"])}
+
+
+def slope(x, y):
+    """Slope between the end points."""
+    if len(x) < 2 or x[-1] == x[0]:
+        raise MeasureError("a slope needs two distinct end points")
+    return (y[-1] - y[0]) / (x[-1] - x[0])
+
+
+def loadreg(folder):
+    load = read_table(folder / "load.txt")
+    line = read_table(folder / "line.txt")
+    error = [p - f for p, f in zip(load["v(xdut.vrefp)"], load["v(xdut.fb)"])]
+    gain = abs(slope(error, load["v(xdut.gate)"]))
+    return {"load_reg_mv_per_ma": -slope(load["i-sweep"], load["v(vout)"]),
+            "line_reg_mv_per_v": 1e3 * slope(line["v-sweep"], line["v(vout)"]),
+            "ea_gain_db": 20 * math.log10(gain)}
+
+
+def headroom(table):
+    """Least |vds| - |vdsat| in mV over the devices of one operating point."""
+    devices = [name[4:] for name in table if name.startswith("vds_")]
+    if not devices or any(f"vdss_{device}" not in table for device in devices):
+        raise MeasureError("the operating point lists no devices, or a device lacks its vdsat")
+    margins = {device: abs(table[f"vds_{device}"][0]) - abs(table[f"vdss_{device}"][0]) for device in devices}
+    worst = min(margins, key=margins.get)
+    return 1e3 * margins[worst], worst
+
+
+def eaop(folder):
+    figures = {}
+    for name in ("heavy", "light"):
+        margin, device = headroom(read_table(folder / f"eaop_{name}.txt"))
+        figures[f"headroom_{name}_mv"] = margin
+        print(f"least headroom at {name} load: {device}")
+    figures["headroom_mv"] = min(figures.values())
+    return figures
+
+
+def wake_response(time, vout, enable, ready, supply, target=1.2, band=0.01):
+    """Wake-up figures of one transient: the output is judged against its value at the end of the run."""
+    high = max(enable)
+    start = _crossing(time, enable, high / 2, rising=True)
+    ready_at = _crossing(time, ready, high / 2, rising=True, start=start)
+    end = time[-1]
+    final = _mean(time, vout, end - 0.04 * (end - start), end)
+    outside = [moment for moment, value in zip(time, vout) if moment >= start and abs(value - final) > band * final]
+    if not outside:
+        raise MeasureError("the output never left its final band, so the run did not start from rest")
+    window = _window(time, vout, end - 0.04 * (end - start), end)
+    if outside[-1] > end - 0.04 * (end - start) or abs(window[-1] - window[0]) > 0.25 * band * final:
+        raise MeasureError("the output has not settled by the end of the run")
+    after_ready = _window(time, vout, ready_at, end)
+    inrush = max(-current for moment, current in zip(time, supply) if moment >= start)
+    return {"wake_us": 1e6 * (outside[-1] - start),
+            "vout_error_mv": 1e3 * (final - target),
+            "ready_error_mv": 1e3 * max(abs(value - final) for value in after_ready),
+            "ready_us": 1e6 * (ready_at - start),
+            "inrush_ma": 1e3 * inrush}
+
+
+def wake(folder):
+    table = read_table(folder / "wake.txt")
+    return wake_response(table["time"], table["v(vout)"], table["v(en)"], table["v(ready)"], table["i(vvdd)"])
+
+
+BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

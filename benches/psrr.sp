@@ -1,0 +1,15 @@
+psrr: supply rejection at 10 mA
+.include ../cells/paurex.spice
+.include supplies.inc
+.include enabled.inc
+xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
+iload vout 0 10m
+
+.control
+alter vvdd acmag=1
+ac dec 20 10 10meg
+meas ac vout_1k find vm(vout) at=1k
+let psrr_db = -20*log10(vout_1k)
+print psrr_db
+.endc
+.end

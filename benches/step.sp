@@ -1,0 +1,16 @@
+step: 0.1 to 10 mA and back with 100 ns edges
+.include ../cells/paurex.spice
+.include supplies.inc
+.include enabled.inc
+xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
+vload vout load 0
+iload load 0 pwl(0 0.1m 100u 0.1m 100.1u 10m 200u 10m 200.1u 0.1m)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vload)
+tran 5n 300u 0 20n
+wrdata step.txt v(vout) i(vload)
+.endc
+.end

@@ -1,0 +1,36 @@
+* beta-multiplier bias with switched start-up and power-down
+.subckt bias vdd vss en enb ibias
+
+* core
+* long, so the copies hold over the supply range
+xn1 n1 n1 vss vss sg13_hv_nmos w=4u l=8u
+* four fingers of the diode size, 1:4 pair
+xn2 p n1 rtop vss sg13_hv_nmos w=16u l=8u ng=4
+* 2 uA at tt with the 1:4 pair
+xr rtop vss vss rppd w=0.5u l=130u b=0
+* about 1.1 V source-gate at 2 uA
+xp1 n1 p vdd vdd sg13_hv_pmos w=4u l=4u
+xp2 p p vdd vdd sg13_hv_pmos w=4u l=4u
+
+* output, 1:1 copy of the diode
+xout ibias n1 vss vss sg13_hv_nmos w=4u l=8u
+
+* power-down clamps, minimum size
+xoffn n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xoffp p en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+
+* start-up
+* the rising edge of en lifts kick, which pulls p low until the core raises n1
+* and xsense discharges kick, so nothing conducts here once the core runs
+* 150 fF, so kick rises to about 90% of en
+xkick en kick cap_cmim w=10u l=10u
+* weak, because enb falls some ns after en rises and must not drain the kick
+xclear kick enb vss vss sg13_hv_nmos w=0.5u l=8u
+* on once n1 carries the core current
+xsense kick n1 vss vss sg13_hv_nmos w=1u l=1u
+* long, limits the start-up pulse to tens of uA
+xstart p kick vss vss sg13_hv_nmos w=0.5u l=2u
+
+* wire estimate, ibias run to the amplifier
+cwire ibias vss 20f
+.ends bias

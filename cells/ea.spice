@@ -1,0 +1,83 @@
+* error amplifier: cascoded flipped-voltage-follower transconductor and gate driver
+.subckt ea vdd vss vrefp fb gate ibias en enb fbgp fbgn ilim
+
+* bias input, 2 uA from the bias block
+xmb0 ibias ibias vdd vdd sg13_hv_pmos w=4u l=2u
+* 1 uA into each follower's feedback node
+xmbta fbgp ibias vdd vdd sg13_hv_pmos w=2u l=2u
+xmbtb fbgn ibias vdd vdd sg13_hv_pmos w=2u l=2u
+* 2 uA for the nmos sinks, 1 uA for the cascode gate
+xmbn ndio ibias vdd vdd sg13_hv_pmos w=4u l=2u
+xmbc ncas ibias vdd vdd sg13_hv_pmos w=2u l=2u
+* 4 uA driver pull-up: sets the gate pole above the 10 mA crossover
+xmbd gate ibias vdd vdd sg13_hv_pmos w=8u l=2u
+
+* nmos bias
+xmnd ndio ndio vss vss sg13_hv_nmos w=4u l=4u
+* 3 uA sinks: 2 uA through each follower, 1 uA through its cascode
+xmnsa da ndio vss vss sg13_hv_nmos w=6u l=4u
+xmnsb db ndio vss vss sg13_hv_nmos w=6u l=4u
+* long device: its vgs sets the follower drains near 0.5 V
+xmnc ncas ncas vss vss sg13_hv_nmos w=1u l=16u
+
+* cascode bias for the mirror path, about vdd - 2 V
+xmcs vcp ndio vss vss sg13_hv_nmos w=2u l=4u
+xmcp1 cp1 cp1 vdd vdd sg13_hv_pmos w=1u l=4u
+xmcp2 vcp vcp cp1 cp1 sg13_hv_pmos w=1u l=4u
+
+* follower, vrefp side
+* wide, body tied to source: low and process-matched level shift
+xm1a da vrefp na na sg13_hv_pmos w=20u l=1u
+* common gate holds the follower drain low, so a 0.6 V input biases at 2.7 V
+xm5a fbgp ncas da vss sg13_hv_nmos w=10u l=1u
+* feedback device, 2 fingers of 2 um like every mirror tap
+xm2a na fbgp vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2
+
+* follower, fb side
+xm1b db fb nb nb sg13_hv_pmos w=20u l=1u
+xm5b fbgn ncas db vss sg13_hv_nmos w=10u l=1u
+xm2b nb fbgn vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2
+
+* rd 50 k: gm = 2K/Rd = 80 uS with K = 2
+xrd na nb vss rppd w=1u l=190u
+
+* output mirrors, ratio K = 2
+* short length: its output resistance sets the 46 dB gain and the node pole
+xm3 eo fbgn vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
+xm3a m3c fbgp vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
+* cascode keeps the vds of xm3a tracking vdd like that of xm3, for line regulation
+xm3c m4d vcp m3c vdd sg13_hv_pmos w=8u l=1u
+xm4 m4d m4d vss vss sg13_hv_nmos w=8u l=2u
+xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=2u
+* cascode on the nmos side, so the node follows vdd
+xm6 eo ncas m6s vss sg13_hv_nmos w=8u l=1u
+* node capacitance: 10 mA crossover near 1.2 MHz, 0.1 mA near 80 kHz
+xcc eo vdd cap_cmim w=7u l=7u
+
+* gate driver, source follower
+* wide for a small vgs: the node stays above 0.6 V at 10 mA, slow and cold
+xmd vss eo gate gate sg13_hv_pmos w=40u l=0.5u
+
+* current limit, 25 mA at tt
+* the pass current over 1000 into a diode, divided by 12.5 against 2 uA
+xmld ilim ilim vss vss sg13_hv_nmos w=50u l=1u ng=25
+xmls lim ilim vss vss sg13_hv_nmos w=4u l=1u ng=2
+xmlr lim ibias vdd vdd sg13_hv_pmos w=4u l=2u
+* the excess leaves this diode, and five times it lifts the node
+xmlj lim lim vdd vdd sg13_hv_pmos w=2u l=1u
+xmlm eo lim vdd vdd sg13_hv_pmos w=10u l=1u ng=5
+
+* power-down: park the node, gate and mirror gates at vdd, nmos bias at vss
+xpk1 ibias en vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpk2 fbgp en vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpk3 fbgn en vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpk4 eo en vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpk5 gate en vdd vdd sg13_hv_pmos w=4u l=0.5u
+xpk6 ndio enb vss vss sg13_hv_nmos w=1u l=0.5u
+xpk7 ncas enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* wire estimates
+cwe eo vss 20f
+cwa fbgp vss 15f
+cwb fbgn vss 15f
+.ends ea

@@ -1,0 +1,36 @@
+* adaptive reference controller
+.subckt refctl vdd vss vref vrefp isen fbgp fbgn en
+
+* error current into the vrefp end: 2 I2a out of 2 I2b
+xta1 sa1 fbgp vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
+xsa1 vrefp en sa1 vss sg13_hv_nmos w=4u l=0.5u
+xtb1 sb1 fbgn vdd vdd sg13_hv_pmos w=2u l=0.45u
+xsb1 kb en sb1 vss sg13_hv_nmos w=4u l=0.5u
+xkb kb kb vss vss sg13_hv_nmos w=2u l=4u
+xkb1 ks1 kb vss vss sg13_hv_nmos w=8u l=4u ng=4
+xks1 vrefp en ks1 vss sg13_hv_nmos w=4u l=0.5u
+
+* the same current out of the vref end, so the pin carries none
+xtb2 sb2 fbgn vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
+xsb2 vref en sb2 vss sg13_hv_nmos w=4u l=0.5u
+xta2 sa2 fbgp vdd vdd sg13_hv_pmos w=2u l=0.45u
+xsa2 ka en sa2 vss sg13_hv_nmos w=4u l=0.5u
+xka ka ka vss vss sg13_hv_nmos w=2u l=4u
+xka2 ks2 ka vss vss sg13_hv_nmos w=8u l=4u ng=4
+xks2 vref en ks2 vss sg13_hv_nmos w=4u l=0.5u
+
+* load sense: IL/1000 from the sense device, divided by 200 (N = 200000)
+xsi isen en si vss sg13_hv_nmos w=4u l=0.5u
+xci si si vss vss sg13_hv_nmos w=20u l=1u
+xco1 vref si vss vss sg13_hv_nmos w=1u l=10u
+xco2 cp si vss vss sg13_hv_nmos w=1u l=10u
+xcp cp cp vdd vdd sg13_hv_pmos w=1u l=4u
+xcp2 vrefp cp vdd vdd sg13_hv_pmos w=1u l=4u
+
+* rf 5 k: 2K Rf/Rd = 0.4
+xrf vrefp vref vss rppd w=1u l=19u
+
+* wire estimates
+cwp vrefp vss 20f
+cwr vref vss 20f
+.ends refctl

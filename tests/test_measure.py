@@ -1,0 +1,256 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def two_pole(frequency, gain=1000.0, first=10.0, second=1e5):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def injections(loop_gain, source=2e3, load=5e4):
+    """Node voltages and probe current of Tian's two runs for a loop with the given gain and impedances."""
+    forward = loop_gain * (source + load) / load
+    load_side = -1 / (forward + source / load + 1)
+    driver = 1 + load_side
+    current = -(forward + 1) * load / (source + (forward + 1) * load)
+    return driver, load_side, current
+
+
+def test_tian_recovers_a_known_loop_gain():
+    for value in (1000, 3 - 4j, -0.5 + 0.2j, 0.01j):
+        driver, load, current = injections(value)
+        assert abs(measure.tian_loop_gain([driver], [load], [current])[0] - value) < 1e-9 * max(1, abs(value))
+
+
+def test_tian_does_not_ignore_the_source_impedance():
+    driver, load, current = injections(10, source=5e4, load=5e4)
+    naive = -driver / load
+    assert abs(measure.tian_loop_gain([driver], [load], [current])[0] - 10) < 1e-9
+    assert abs(naive - 10) > 1
+
+
+def grid(start=1.0, stop=1e8, per_decade=200):
+    count = int(per_decade * math.log10(stop / start)) + 1
+    return [start * 10 ** (index / per_decade) for index in range(count)]
+
+
+def exact_margin(gain, first, second):
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, gain, first, second)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(cmath.phase(two_pole(low, gain, first, second))), low
+
+
+def test_margins_of_a_two_pole_loop():
+    frequency = grid()
+    pm, crossover, gm = measure.margins(frequency, [two_pole(f) for f in frequency])
+    expected_pm, expected_crossover = exact_margin(1000, 10, 1e5)
+    assert pm == pytest.approx(expected_pm, abs=0.2)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert gm == math.inf
+    pm, crossover, _ = measure.margins(frequency, [two_pole(f, 1e5, 10, 1e5) for f in frequency])
+    expected_pm, expected_crossover = exact_margin(1e5, 10, 1e5)
+    assert pm == pytest.approx(expected_pm, abs=0.2)
+    assert 10 < pm < 25
+
+
+def three_pole(frequency):
+    return 1000 / (1 + 1j * frequency / 10) / (1 + 1j * frequency / 1e5) / (1 + 1j * frequency / 1e6)
+
+
+def test_margins_find_the_gain_margin_of_three_poles():
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        phase = sum(math.degrees(math.atan(middle / pole)) for pole in (10, 1e5, 1e6))
+        low, high = (middle, high) if phase < 180 else (low, middle)
+    expected = -20 * math.log10(abs(three_pole(low)))
+    frequency = grid()
+    _, _, gm = measure.margins(frequency, [three_pole(f) for f in frequency])
+    assert gm == pytest.approx(expected, abs=0.1)
+
+
+def test_margins_refuse_positive_feedback():
+    frequency = grid()
+    with pytest.raises(MeasureError):
+        measure.margins(frequency, [-two_pole(f) for f in frequency])
+
+
+def test_margins_refuse_a_loop_that_never_crosses():
+    frequency = grid(stop=1e3)
+    with pytest.raises(MeasureError):
+        measure.margins(frequency, [two_pole(f) for f in frequency])
+
+
+def step_waveform(undershoot=0.02, overshoot=0.01, droop=0.002, tau=1e-6):
+    """A light-heavy-light step: droop settles at once, the dip is a 200 ns ramp that decays with tau."""
+    time, vout, load = [], [], []
+    dip, bump = undershoot - droop, overshoot - droop
+    for index in range(30001):
+        moment = index * 1e-8
+        rising = min(max((moment - 100e-6) / 100e-9, 0), 1)
+        falling = min(max((moment - 200e-6) / 100e-9, 0), 1)
+        current = 1e-4 + 9.9e-3 * (rising - falling)
+        value = 1.2 - droop * (rising - falling)
+        if 100e-6 < moment < 200e-6:
+            value -= dip * ((moment - 100e-6) / 200e-9 if moment < 100.2e-6 else math.exp(-(moment - 100.2e-6) / tau))
+        if moment > 200e-6:
+            value += bump * ((moment - 200e-6) / 200e-9 if moment < 200.2e-6 else math.exp(-(moment - 200.2e-6) / tau))
+        time.append(moment)
+        vout.append(value)
+        load.append(current)
+    return time, vout, load
+
+
+def test_step_response_reads_known_values():
+    time, vout, load = step_waveform(undershoot=0.02, overshoot=0.01, tau=2e-6)
+    undershoot, overshoot, settle = measure.step_response(time, vout, load)
+    assert undershoot == pytest.approx(20, abs=0.05)
+    assert overshoot == pytest.approx(10, abs=0.05)
+    expected = 0.2 + 2 * math.log(0.018 / (0.01 * 1.198))
+    assert settle == pytest.approx(expected, abs=0.02)
+
+
+def test_step_response_keeps_the_two_edges_apart():
+    time, vout, load = step_waveform(undershoot=0.03, overshoot=0.005)
+    undershoot, overshoot, _ = measure.step_response(time, vout, load)
+    assert undershoot > 25 and overshoot < 8
+    time, vout, load = step_waveform(undershoot=0.005, overshoot=0.03)
+    undershoot, overshoot, _ = measure.step_response(time, vout, load)
+    assert undershoot < 8 and overshoot > 25
+
+
+def test_step_response_refuses_a_reversed_step():
+    time, vout, load = step_waveform()
+    with pytest.raises(MeasureError):
+        measure.step_response(time, vout, [1.01e-2 - value for value in load])
+
+
+def test_step_response_refuses_a_flat_load():
+    time, vout, _ = step_waveform()
+    with pytest.raises(MeasureError):
+        measure.step_response(time, vout, [1e-3] * len(time))
+
+
+def arc_sweep(ratio, offset=0.001):
+    fb = [0.58 + 0.001 * index for index in range(41)]
+    vref = [0.6] * len(fb)
+    # vrefp = vref + ratio (vrefp - fb) solved for vrefp
+    vrefp = [(r - ratio * f) / (1 - ratio) + offset for r, f in zip(vref, fb)]
+    return vrefp, vref, fb
+
+
+def test_arc_ratio_reads_a_known_ratio():
+    vrefp, vref, fb = arc_sweep(0.4, offset=0)
+    assert round(measure.arc_ratio(vrefp, vref, fb), 2) == 0.40
+    vrefp, vref, fb = arc_sweep(0.2, offset=0)
+    assert round(measure.arc_ratio(vrefp, vref, fb), 2) == 0.20
+
+
+def test_arc_ratio_is_not_the_slope_against_fb():
+    vrefp, vref, fb = arc_sweep(0.4, offset=0)
+    raw = (vrefp[-1] - vrefp[0]) / (fb[-1] - fb[0])
+    assert raw == pytest.approx(-0.4 / 0.6, rel=1e-6)
+    assert measure.arc_ratio(vrefp, vref, fb) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_arc_ratio_refuses_a_swapped_sign():
+    vrefp, vref, fb = arc_sweep(-0.4, offset=0)
+    with pytest.raises(MeasureError):
+        measure.arc_ratio(vrefp, vref, fb)
+
+
+def test_arc_ratio_needs_the_balance_point():
+    vrefp, vref, fb = arc_sweep(0.4, offset=0)
+    with pytest.raises(MeasureError):
+        measure.arc_ratio(vrefp[:5], vref[:5], fb[:5])
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.arc(tmp_path)
+    (tmp_path / "arc.txt").write_text(" v-sweep v(vrefp) v(vref0) v(fbforced)\n 0.58 0.61 0.6 nan-ish\n")
+    with pytest.raises(MeasureError):
+        measure.arc(tmp_path)
+    (tmp_path / "arc.txt").write_text(" v-sweep v(vrefp) v(vref0)\n 0.58 0.61 0.6\n")
+    with pytest.raises((MeasureError, KeyError)):
+        measure.arc(tmp_path)
+    (tmp_path / "arc.txt").write_text("")
+    with pytest.raises(MeasureError):
+        measure.arc(tmp_path)
+
+
+def test_main_fails_without_its_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) != 0
+    assert measure.main(["measure.py", "nonsense"]) != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_read_table_joins_complex_columns(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" frequency v(a) v(a) i(b)\n 10 1 -2 3\n 20 4 5 6\n")
+    table = measure.read_table(path)
+    assert table["v(a)"] == [1 - 2j, 4 + 5j]
+    assert table["i(b)"] == [3, 6]
+    assert table["frequency"] == [10, 20]
+
+
+def test_headroom_takes_the_worst_device_in_either_order():
+    first = {"vds_a": [0.5], "vdss_a": [0.2], "vds_b": [-0.4], "vdss_b": [-0.35]}
+    second = {"vds_b": [-0.4], "vdss_b": [-0.35], "vds_a": [0.5], "vdss_a": [0.2]}
+    for table in (first, second):
+        margin, device = measure.headroom(table)
+        assert margin == pytest.approx(50)
+        assert device == "b"
+    with pytest.raises(MeasureError):
+        measure.headroom({"vds_a": [0.5]})
+
+
+def wake_waveform(final=1.203, ramp_end=60e-6, overshoot=0.02, decay=20e-6):
+    time, vout, enable, ready, supply = [], [], [], [], []
+    for index in range(25001):
+        moment = index * 1e-8
+        enable.append(1.2 if moment > 2e-6 else 0.0)
+        ready.append(1.2 if moment > 132e-6 else 0.0)
+        if moment < 10e-6:
+            value = 0.0
+        elif moment < ramp_end:
+            value = final * (moment - 10e-6) / (ramp_end - 10e-6)
+        else:
+            value = final + overshoot * math.exp(-(moment - ramp_end) / decay)
+        time.append(moment)
+        vout.append(value)
+        supply.append(-0.025 if 10e-6 < moment < ramp_end else -0.001)
+    return time, vout, enable, ready, supply
+
+
+def test_wake_response_reads_known_values():
+    figures = measure.wake_response(*wake_waveform())
+    threshold = 60e-6 + 20e-6 * math.log(0.02 / (0.01 * 1.203))
+    assert figures["wake_us"] == pytest.approx((threshold - 2e-6) * 1e6, abs=0.2)
+    assert figures["vout_error_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["ready_us"] == pytest.approx(130, abs=0.1)
+    assert figures["ready_error_mv"] == pytest.approx(20 * math.exp(-72 / 20), abs=0.05)
+    assert figures["inrush_ma"] == pytest.approx(25)
+
+
+def test_wake_response_sees_a_low_output():
+    figures = measure.wake_response(*wake_waveform(final=1.19))
+    assert figures["vout_error_mv"] == pytest.approx(-10, abs=0.05)
+
+
+def test_wake_response_refuses_an_unsettled_run():
+    with pytest.raises(MeasureError):
+        measure.wake_response(*wake_waveform(decay=200e-6, overshoot=0.2))
