@@ -22,8 +22,8 @@ xmnc ncas ncas vss vss sg13_hv_nmos w=1u l=16u
 
 * cascode bias for the mirror path, about vdd - 2 V
 xmcs vcp ndio vss vss sg13_hv_nmos w=2u l=4u
-xmcp1 cp1 cp1 vdd vdd sg13_hv_pmos w=1u l=4u
-xmcp2 vcp vcp cp1 cp1 sg13_hv_pmos w=1u l=4u
+xmcp1 cp1 cp1 vdd vdd sg13_hv_pmos w=2u l=2u
+xmcp2 vcp vcp cp1 cp1 sg13_hv_pmos w=2u l=2u
 
 * follower, vrefp side
 * wide, body tied to source: low and process-matched level shift
