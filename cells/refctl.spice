@@ -1,5 +1,5 @@
 * adaptive reference controller
-.subckt refctl vdd vss vref vrefp isen fbgp fbgn en
+.subckt refctl vdd vss vref vrefp isen fbgp fbgn en enb
 
 * error current into the vrefp end: 2 I2a out of 2 I2b
 xta1 sa1 fbgp vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
@@ -18,6 +18,12 @@ xsa2 ka en sa2 vss sg13_hv_nmos w=4u l=0.5u
 xka ka ka vss vss sg13_hv_nmos w=2u l=4u
 xka2 ks2 ka vss vss sg13_hv_nmos w=8u l=4u ng=4
 xks2 vref en ks2 vss sg13_hv_nmos w=4u l=0.5u
+
+* off, the taps run into vss, so that their drains do not charge to vdd and kick the reference on enable
+xda1 sa1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xdb1 sb1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xdb2 sb2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xda2 sa2 enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 * load sense: IL/1000 from the sense device, divided by 200 (N = 200000)
 xsi isen en si vss sg13_hv_nmos w=4u l=0.5u
