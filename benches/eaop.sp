@@ -6,6 +6,9 @@ eaop: amplifier operating point, headroom of every active device
 xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
 iload vout 0 {iload}
 
+* an ideal 10 mA sink has a second operating point with vout below ground, held by the junctions
+.nodeset v(vout)=1.2
+
 .control
 set wr_vecnames
 op

@@ -20,6 +20,9 @@ vprobe driver load dc 0 ac 0
 iprobe 0 load dc 0 ac 0
 iload vout 0 {iload}
 
+* an ideal 10 mA sink has a second operating point with vout below ground, held by the junctions
+.nodeset v(vout)=1.2
+
 .control
 set wr_singlescale
 set wr_vecnames

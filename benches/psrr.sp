@@ -5,6 +5,9 @@ psrr: supply rejection at 10 mA
 xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
 iload vout 0 10m
 
+* an ideal 10 mA sink has a second operating point with vout below ground, held by the junctions
+.nodeset v(vout)=1.2
+
 .control
 alter vvdd acmag=1
 ac dec 20 10 10meg

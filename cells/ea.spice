@@ -56,7 +56,9 @@ xcc eo vdd cap_cmim w=7u l=7u
 
 * gate driver, source follower
 * wide for a small vgs: the node stays above 0.6 V at 10 mA, slow and cold
-xmd vss eo gate gate sg13_hv_pmos w=40u l=0.5u
+xmd dsink eo gate gate sg13_hv_pmos w=40u l=0.5u
+* 10 uA ceiling on the pull-down slows the first fall of the gate at wake-up
+xmdl dsink ndio vss vss sg13_hv_nmos w=20u l=4u ng=10
 
 * current limit, 25 mA at tt
 * the pass current over 1000 into a diode, divided by 12.5 against 2 uA

@@ -1,0 +1,175 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+
+KNOWN = (CASES / "trim_known.log").read_text()
+HEADER = (CASES / "trim_header.spice").read_text()
+TOP = """* top
+.subckt paurex vdd dvdd vss vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3
+xdivider vout fb vss t0 t0b t1 t1b t2 t2b t3 t3b divider
+xpass vdd vss gate vout isen
++ ilim pass
+.ends paurex
+"""
+
+
+def replace(text, name, value):
+    changed = re.sub(rf"(?m)^{name} = .*$", f"{name} = {value}", text)
+    assert changed != text
+    return changed
+
+
+def drop(text, name):
+    changed = re.sub(rf"(?m)^{name} = .*\n", "", text)
+    assert changed != text
+    return changed
+
+
+# known answer
+
+def test_known_table():
+    figures = trim.evaluate(*trim.parse_points(KNOWN))
+    assert figures["code"] == 7
+    assert figures["trimmed_error_mv"] == pytest.approx(4.3, abs=1e-6)
+    assert figures["untrimmed_error_mv"] == pytest.approx(7.9, abs=1e-6)
+
+
+def test_points_are_volts():
+    values, chosen = trim.parse_points(KNOWN)
+    assert chosen == 7
+    assert len(values) == 16 + 2 * len(trim.CHECK_POINTS) + 1
+    assert values["vout_search_8"] == pytest.approx(1.2034, abs=1e-12)
+
+
+# worst and best in both orders
+
+@pytest.mark.parametrize("volts, worst", [
+    ([1.2030, 1.1955], 4.5),
+    ([1.1955, 1.2030], 4.5),
+    ([1.2071, 1.1985], 7.1),
+    ([1.1985, 1.2071], 7.1),
+])
+def test_worst_takes_larger_magnitude(volts, worst):
+    assert trim.worst_error_mv(volts) == pytest.approx(worst, abs=1e-9)
+
+
+def table(offset):
+    return {code: 1.2 + offset + 0.005 * (code - 5) for code in trim.CODES}
+
+
+@pytest.mark.parametrize("offset, code", [(-0.0019, 5), (-0.0031, 6), (0.0019, 5), (0.0031, 4)])
+def test_best_code_either_side(offset, code):
+    assert trim.choose_code(table(offset)) == code
+
+
+def test_best_code_falling_table():
+    falling = {code: 1.2 - 0.0012 - 0.005 * (code - 9) for code in trim.CODES}
+    assert trim.choose_code(falling) == 9
+    falling[9] = 1.2 + 0.0041
+    assert trim.choose_code(falling) == 8
+
+
+# missing and garbled input
+
+@pytest.mark.parametrize("name", ["vout_search_11", "vout_trimmed_0", "vout_untrimmed_11", "vout_repeat"])
+def test_missing_point_fails(name):
+    with pytest.raises(trim.TrimError, match="missing|lacks"):
+        trim.evaluate(*trim.parse_points(drop(KNOWN, name)))
+
+
+def test_missing_code_fails():
+    with pytest.raises(trim.TrimError, match="no chosen code"):
+        trim.parse_points(drop(KNOWN, "chosen_code"))
+
+
+@pytest.mark.parametrize("value", ["", "nan", "inf", "1.2O0e+00", "1.2e+00 V", "*"])
+def test_garbled_value_fails(value):
+    with pytest.raises(trim.TrimError):
+        trim.parse_points(replace(KNOWN, "vout_trimmed_4", value))
+
+
+@pytest.mark.parametrize("value", ["7.5", "16", "-1", "seven"])
+def test_garbled_code_fails(value):
+    with pytest.raises(trim.TrimError):
+        trim.parse_points(replace(KNOWN, "chosen_code", value))
+
+
+def test_repeated_point_fails():
+    with pytest.raises(trim.TrimError, match="twice"):
+        trim.parse_points(KNOWN + "vout_trimmed_4 = 1.2e+00\n")
+
+
+def test_empty_log_fails():
+    with pytest.raises(trim.TrimError):
+        trim.evaluate(*trim.parse_points(""))
+
+
+def test_other_code_applied_fails():
+    with pytest.raises(trim.TrimError, match="applied code 8"):
+        trim.evaluate(*trim.parse_points(replace(KNOWN, "chosen_code", "8")))
+
+
+def test_moved_trim_point_fails():
+    with pytest.raises(trim.TrimError, match="moved"):
+        trim.evaluate(*trim.parse_points(replace(KNOWN, "vout_repeat", "1.1994")))
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Transient op started",
+    "Error: no such vector v(vout)",
+    "doAnalyses: iteration limit reached\nop simulation(s) aborted",
+    "Warning: source stepping failed",
+])
+def test_failed_simulation_fails(line):
+    with pytest.raises(trim.TrimError, match="ngspice failed"):
+        trim.check_log(KNOWN + line + "\n")
+
+
+def test_clean_log_passes():
+    trim.check_log(KNOWN + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+# deck
+
+def test_header_loses_corner_conditions():
+    kept = trim.filter_header(HEADER)
+    assert ".temp" not in kept
+    assert not re.search(r"\bd?vdd\s*=", kept)
+    assert ".option seed=7 method=gear reltol=1e-4" in kept
+    assert "res_wcs_mismatch" in kept and "mos_ss_mismatch" in kept
+    assert re.search(r"(?m)^\.param\s+skew=1$", kept)
+
+
+def test_header_without_models_fails():
+    with pytest.raises(trim.TrimError, match="models"):
+        trim.filter_header(".option seed=3\n.temp 27\n")
+
+
+def test_deck_sets_its_own_conditions():
+    deck = trim.make_deck(HEADER, "/cells.spice", TOP)
+    assert re.findall(r"(?m)^\.temp .*$", deck) == [".temp 27"]
+    assert ".param vdd=3.3 dvdd=1.2" in deck
+    assert len(re.findall(r"(?m)^op$", deck)) == 16 + 2 * len(trim.CHECK_POINTS) + 1
+    assert len(re.findall(r"(?m)^option temp=-40$", deck)) == 8
+    assert ".include /cells.spice" in deck
+    assert deck.index(".include /cells.spice") < deck.index(".subckt paurex")
+
+
+def test_check_points_cover_the_range():
+    assert sorted(trim.CHECK_POINTS) == sorted(
+        (vdd, temp, load) for vdd in (2.7, 3.6) for temp in (-40, 27, 85) for load in (0.1e-3, 10e-3))
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(trim.TrimError, match="pass"):
+        trim.check_cells(".subckt divider vout fb vss t0 t0b t1 t1b t2 t2b t3 t3b\n.ends\n", TOP)
+    trim.check_cells(".subckt divider a\n.ends\n.subckt pass b\n.ends\n", TOP)
