@@ -122,6 +122,9 @@ def make_deck(header, netlist, top, title="trim search"):
     for bit in range(4):
         lines += [f"vtrim{bit} trimsource{bit} 0 0", f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
     lines += [f"iload vout 0 {load:g}", "cload vout esr 1u", "resr esr 0 0.3", ""]
+
+    # started from zero, gmin and source stepping both failed at 3.6 V and -40 C
+    lines += [f".nodeset v(vout)={TARGET}", ""]
     return "\n".join(lines + control() + [".end"]) + "\n"
 
 
