@@ -15,7 +15,7 @@ DVDD = 1.2
 TRIM_POINT = (3.3, 27, 1e-3)
 CHECK_POINTS = [(vdd, temp, load) for vdd in (2.7, 3.6) for temp in (-40, 27, 85) for load in (0.1e-3, 10e-3)]
 
-# the trim point is solved twice; both answers must agree this closely
+# the trim point is solved twice, and both answers must agree this closely
 REPEAT_TOLERANCE = 10e-6
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,7 +123,7 @@ def make_deck(header, netlist, top, title="trim search"):
         lines += [f"vtrim{bit} trimsource{bit} 0 0", f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
     lines += [f"iload vout 0 {load:g}", "cload vout esr 1u", "resr esr 0 0.3", ""]
 
-    # started from zero, gmin and source stepping both failed at 3.6 V and -40 C
+    # vout starts near its target, because from zero both gmin and source stepping failed at 3.6 V and -40 C
     lines += [f".nodeset v(vout)={TARGET}", ""]
     return "\n".join(lines + control() + [".end"]) + "\n"
 
