@@ -48,7 +48,42 @@ rst_n must be held low while vdd and dvdd ramp, because the sequencer counts fro
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is extracted yet), from one run of `signoff run signoff/paurex.toml` at tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors) and ff_hot (3.6 V, 85 C, fast resistors and capacitors). Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.02 mV | tt | step |
+| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.22 mV | ss_cold | step |
+| Settling to 1% after the heavy step (stretch) | at most 5 us | 0 us, the output never leaves the 1% band | every corner | step |
+| Phase margin at 0.1 mA | at least 45 deg | 76.0 deg | ss_cold | loop |
+| Phase margin at 10 mA | at least 45 deg | 52.8 deg | ss_cold | loop |
+| Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.416 | ss_cold | arc |
+| Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.156 mV/mA | ff_hot | loadreg |
+| Error after trim, 20 mismatch samples | at most 10 mV | 6.18 mV | tt, sample 14 | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | 4.8 to 40.2 mV | tt | trim |
+| Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 68.4 dB | ff_hot | psrr |
+| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | 1.19 mV at tt, 2.36 mV at ff_hot | tt, ff_hot | wake |
+| Enable to within 1% of the final output, 1 mA | at most 150 us | 52.9 us | ss_cold | wake |
+| Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.52 uA | ss_cold | startup |
+| Quiescent current, no load | at most 60 uA at tt | 42.8 uA (55.5 uA at ff_hot) | tt | idle |
+| Power-down current | at most 1 uA at ff_hot | 0.025 uA | ff_hot | idle |
+| Model undershoot against the transistors | at most 15% | not built yet | | model |
+| Sequencer bench, reset test and flow | no failure, no unknown, no violation, no negative slack | not built yet | | sequencer, flow |
+
+The project adds rows of its own for faults found in the review of the plan (`doc/design_review.rst`):
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Least Vds - Vdsat in the amplifier, at 2.7 and 3.6 V | at least 150 mV | 163 mV | ff_hot, 3.6 V | eaop |
+| Load regulation at both supply ends | within 0.5 mV/mA | 0.156 mV/mA | ff_hot, 3.6 V | loadreg |
+| Output error from ready onward, 0.1 and 1 mA | within 12 mV | under 0.01 mV | ff_hot | wake |
+| ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
+| Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.003 uA | ff_hot | parked |
+| Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
+| Supply current while vdd is up without dvdd | at most 1 uA | 0.041 uA | ff_hot | nodvdd |
+| Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 47.9 dB | ff_hot | loadreg |
+
+The wake-up inrush is reported without a limit: the pass current holds near 40 mA while the output ramps, and the supply peaks at 72 mA at ff_hot for under 1 us. The line regulation at 10 mA is under 0.3 mV/V. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
