@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/paurex.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all build main test signoff clean
+.PHONY: all build main test clean
 
 all: main
 
@@ -18,7 +19,7 @@ main: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:
 	rm -rf build

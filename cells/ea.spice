@@ -42,7 +42,7 @@ xm2b nb fbgn vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2
 xrd na nb vss rppd w=1u l=190u
 
 * output mirrors, ratio K = 2
-* short length: its output resistance sets the 46 dB gain and the node pole
+* short length: its output resistance sets the gain near 48 dB and the node pole
 xm3 eo fbgn vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
 xm3a m3c fbgp vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
 * cascode keeps the vds of xm3a tracking vdd like that of xm3, for line regulation
@@ -51,7 +51,7 @@ xm4 m4d m4d vss vss sg13_hv_nmos w=8u l=2u
 xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=2u
 * cascode on the nmos side, so the node follows vdd
 xm6 eo ncas m6s vss sg13_hv_nmos w=8u l=1u
-* node capacitance: 10 mA crossover near 1.2 MHz, 0.1 mA near 80 kHz
+* node capacitance: 10 mA crossover near 1 MHz, 0.1 mA near 80 kHz
 xcc eo vdd cap_cmim w=7u l=7u
 
 * gate driver, source follower
@@ -60,7 +60,7 @@ xmd dsink eo gate gate sg13_hv_pmos w=40u l=0.5u
 * 10 uA ceiling on the pull-down slows the first fall of the gate at wake-up
 xmdl dsink ndio vss vss sg13_hv_nmos w=20u l=4u ng=10
 
-* current limit, 25 mA at tt
+* current limit, about 40 mA with the output low at tt
 * the pass current over 1000 into a diode, divided by 12.5 against 2 uA
 xmld ilim ilim vss vss sg13_hv_nmos w=50u l=1u ng=25
 xmls lim ilim vss vss sg13_hv_nmos w=4u l=1u ng=2

@@ -1,7 +1,7 @@
 * adaptive reference controller
 .subckt refctl vdd vss vref vrefp isen fbgp fbgn en enb
 
-* error current into the vrefp end: 2 I2a out of 2 I2b
+* error current into the vrefp end: 2 I2a in, 2 I2b out
 xta1 sa1 fbgp vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
 xsa1 vrefp en sa1 vss sg13_hv_nmos w=4u l=0.5u
 xtb1 sb1 fbgn vdd vdd sg13_hv_pmos w=2u l=0.45u
