@@ -65,7 +65,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R11
      - At en_amp the gate is driven fully down: 65 to 205 mA of inrush, then an overshoot that 0.1 mA bleeds off slowly, so a timer-only ready can rise with vout more than 1% off.
      - medium
-     - A current limit from a second sense finger lifts the amplifier node above about 40 mA of pass current.
+     - A current limit from a second sense finger lifts the amplifier node above about 40 mA of pass current, and a 10 uA ceiling on the driver's pull-down slows the first fall of the gate. The supply still peaks at 72 mA at ff_hot for under 1 us, which stays on the list of open items.
      - wake at every corner printing inrush_ma and ready_error_mv, at 0.1 and 1 mA (project row ready_error).
    * - R12
      - Without a power-on reset, the timer raises ready while vdd is still ramping.
@@ -95,7 +95,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R17
      - At 0.1 mA the overshoot after the inrush decays at only 0.1 mV/us, so ready can rise with the output more than 1% above its final value, and no row checks it.
      - medium
-     - The current limit of R11 shortens the ramp and its overshoot.
+     - The current limit of R11 shortens the ramp and its overshoot, and the controller's taps are held at vss while it is off, so that enabling it at en_ctl no longer kicks the output up by 13 mV.
      - Project row ready_error, within 12 mV from ready onward at 0.1 and 1 mA and every corner.
    * - R18
      - A short low pulse on en while ready gives a false ready for about two cycles, because the low value is still in the synchroniser.
