@@ -60,7 +60,7 @@ All figures below are from the schematic (no layout is extracted yet), from one 
 | Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.416 | ss_cold | arc |
 | Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.156 mV/mA | ff_hot | loadreg |
 | Error after trim, 20 mismatch samples | at most 10 mV | 6.18 mV | tt, sample 14 | trim |
-| Error before trim, 20 mismatch samples (stretch) | reported | 4.8 to 40.2 mV | tt | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | 4.8 to 40.2 mV, one sample beyond the 37.5 mV reach of the trim | tt | trim |
 | Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 68.4 dB | ff_hot | psrr |
 | Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | 1.19 mV at tt, 2.36 mV at ff_hot | tt, ff_hot | wake |
 | Enable to within 1% of the final output, 1 mA | at most 150 us | 52.9 us | ss_cold | wake |
