@@ -144,8 +144,8 @@ def _mean(time, values, start, stop):
     return area / (pairs[-1][0] - pairs[0][0])
 
 
-def step_response(time, vout, load, settle_band=0.01):
-    """Undershoot and overshoot in mV and settling in us of a light-heavy-light load step."""
+def _step_edges(time, load):
+    """Times of the rising and falling edges of a light-heavy-light load."""
     low, high = min(load), max(load)
     if high - low <= 0:
         raise MeasureError("the load does not step")
@@ -155,6 +155,12 @@ def step_response(time, vout, load, settle_band=0.01):
     fall = _crossing(time, load, high - 1e-3 * (high - low), rising=False, start=top)
     if not time[0] < rise < fall < time[-1]:
         raise MeasureError("the step edges are not inside the run")
+    return rise, fall
+
+
+def step_response(time, vout, load, settle_band=0.01):
+    """Undershoot and overshoot in mV and settling in us of a light-heavy-light load step."""
+    rise, fall = _step_edges(time, load)
     light = _mean(time, vout, rise - 0.1 * (rise - time[0]), rise)
     heavy = _mean(time, vout, fall - 0.1 * (fall - rise), fall)
     undershoot = light - min(_window(time, vout, rise, fall))
@@ -166,10 +172,36 @@ def step_response(time, vout, load, settle_band=0.01):
     return 1e3 * undershoot, 1e3 * overshoot, 1e6 * settle
 
 
+def settling_time(time, vout, load, band=1e-3):
+    """Time in us from the load's rising edge until the output stays within band volts of its heavy-load value."""
+    rise, fall = _step_edges(time, load)
+    final_window = fall - 0.1 * (fall - rise)
+    heavy = _mean(time, vout, final_window, fall)
+    last = None
+    for index, moment in enumerate(time):
+        if rise <= moment <= fall and abs(vout[index] - heavy) > band:
+            last = index
+    if last is None:
+        return 0.0
+    drift = _window(time, vout, final_window, fall)
+    if time[last] >= final_window or abs(drift[-1] - drift[0]) > 0.25 * band:
+        raise MeasureError(f"the output has not settled within {1e3 * band:g} mV before the load falls")
+
+    # the band edge between the last sample outside and the first one inside
+    outside, inside = abs(vout[last] - heavy), abs(vout[last + 1] - heavy)
+    settled = _cross(time[last], time[last + 1], outside, inside, band)
+    return 1e6 * (settled - rise)
+
+
 def step(folder):
     table = read_table(folder / "step.txt")
-    undershoot, overshoot, settle = step_response(table["time"], table["v(vout)"], table["i(vload)"])
-    return {"undershoot_mv": undershoot, "overshoot_mv": overshoot, "settle_us": settle}
+    for name in ("time", "v(vout)", "i(vload)"):
+        if name not in table:
+            raise MeasureError(f"step.txt: no column {name}")
+    time, vout, load = table["time"], table["v(vout)"], table["i(vload)"]
+    undershoot, overshoot, settle = step_response(time, vout, load)
+    return {"undershoot_mv": undershoot, "overshoot_mv": overshoot, "settle_us": settle,
+            "settle_1mv_us": settling_time(time, vout, load)}
 
 
 def arc_ratio(vrefp, vref, fb, span=0.005):

@@ -143,6 +143,69 @@ def test_step_response_refuses_a_flat_load():
         measure.step_response(time, vout, [1e-3] * len(time))
 
 
+def write_step_table(folder, time, vout, load):
+    lines = ["time v(vout) i(vload)"] + [f"{t:.9e} {v:.9e} {i:.9e}" for t, v, i in zip(time, vout, load)]
+    (folder / "step.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_settling_to_1mv_of_a_known_exponential(tau):
+    time, vout, load = step_waveform(undershoot=0.02, droop=0.002, tau=tau)
+    expected = 0.2 + 1e6 * tau * math.log(0.018 / 0.001)
+    assert measure.settling_time(time, vout, load) == pytest.approx(expected, abs=0.01)
+
+
+def test_settling_counts_a_rise_above_the_final_value():
+    time, vout, load = step_waveform(undershoot=-0.016, droop=0.002, tau=1e-6)
+    assert measure.settling_time(time, vout, load) == pytest.approx(0.2 + math.log(18), abs=0.01)
+
+
+def test_settling_ignores_the_falling_edge():
+    time, vout, load = step_waveform(undershoot=0.0008, overshoot=0.03, droop=0.0005)
+    assert measure.settling_time(time, vout, load) == 0
+    time, vout, load = step_waveform(undershoot=0.03, overshoot=0.0025, droop=0.002, tau=1e-6)
+    assert measure.settling_time(time, vout, load) == pytest.approx(0.2 + math.log(28), abs=0.01)
+
+
+@pytest.mark.parametrize("tau", [1e-4, 2e-5])
+def test_settling_refuses_a_response_still_moving_when_the_load_falls(tau):
+    time, vout, load = step_waveform(undershoot=0.02 if tau > 5e-5 else 0.3, droop=0.002, tau=tau)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settling_time(time, vout, load)
+
+
+def test_step_bench_prints_the_1mv_settling(tmp_path):
+    time, vout, load = step_waveform(undershoot=0.02, droop=0.002, tau=2e-6)
+    write_step_table(tmp_path, time, vout, load)
+    figures = measure.step(tmp_path)
+    assert figures["settle_1mv_us"] == pytest.approx(0.2 + 2 * math.log(18), abs=0.01)
+    assert figures["undershoot_mv"] == pytest.approx(20, abs=0.05)
+
+
+def test_step_bench_without_a_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.step(tmp_path)
+
+
+@pytest.mark.parametrize("garble", ["word", "column", "short", "empty"])
+def test_step_bench_with_a_garbled_table_fails(tmp_path, garble):
+    time, vout, load = step_waveform()
+    write_step_table(tmp_path, time, vout, load)
+    path = tmp_path / "step.txt"
+    lines = path.read_text().splitlines()
+    if garble == "word":
+        lines[5000] = lines[5000].replace("e-", "x-", 1)
+    elif garble == "column":
+        lines[0] = "time v(vout) i(vsupply)"
+    elif garble == "short":
+        lines[5000] = " ".join(lines[5000].split()[:2])
+    else:
+        lines = lines[:1]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.step(tmp_path)
+
+
 def arc_sweep(ratio, offset=0.001):
     fb = [0.58 + 0.001 * index for index in range(41)]
     vref = [0.6] * len(fb)
