@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import re
 from pathlib import Path
 
@@ -12,7 +13,8 @@ trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim)
 
 KNOWN = (CASES / "trim_known.log").read_text()
-HEADER = (CASES / "trim_header.spice").read_text()
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+HEADER = (CASES / "trim_header.spice").read_text().replace("$PDK_ROOT", PDK_ROOT)
 TOP = """* top
 .subckt paurex vdd dvdd vss vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3
 xdivider vout fb vss t0 t0b t1 t1b t2 t2b t3 t3b divider
@@ -141,7 +143,10 @@ def test_clean_log_passes():
 # deck
 
 def test_header_loses_corner_conditions():
+    assert PDK_ROOT, "PDK_ROOT is not set, so the corner header has no kit path"
     kept = trim.filter_header(HEADER)
+    assert f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss_mismatch" in kept
+    assert "$" not in kept
     assert ".temp" not in kept
     assert not re.search(r"\bd?vdd\s*=", kept)
     assert ".option seed=7 method=gear reltol=1e-4" in kept
@@ -155,6 +160,7 @@ def test_header_without_models_fails():
 
 
 def test_deck_sets_its_own_conditions():
+    assert PDK_ROOT, "PDK_ROOT is not set, so the corner header has no kit path"
     deck = trim.make_deck(HEADER, "/cells.spice", TOP)
     assert re.findall(r"(?m)^\.temp .*$", deck) == [".temp 27"]
     assert ".param vdd=3.3 dvdd=1.2" in deck
