@@ -1,9 +1,17 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG := signoff/paurex.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all build main test clean
+# crossings of the ranges: the short bench of each block, run by hand and never by CI
+CROSSINGS_CONFIG := crossings/paurex.toml
+CROSSINGS := ss_cold_3v6,ff_hot_2v7,ff_cold_slowrc,ss_hot_fastrc
+CROSSING_BENCHES := eaop arc loadreg loop step startup nodvdd idle psrr wake
+CROSSINGS_OUT := build/signoff/crossings
+JOBS ?= 2
+
+.PHONY: all build main test crossings crossings-table clean
 
 all: main
 
@@ -20,6 +28,16 @@ main: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+crossings: build
+	mkdir -p $(dir $(CROSSINGS_OUT))
+	set -o pipefail; status=0; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(CROSSINGS_OUT) 2>&1 \
+		| tee $(CROSSINGS_OUT).log || status=$$?; \
+	$(MAKE) --no-print-directory crossings-table && exit $$status
+
+crossings-table:
+	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
 
 clean:
 	rm -rf build
