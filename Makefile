@@ -1,4 +1,3 @@
-SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG := signoff/paurex.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -30,10 +29,9 @@ test: build
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 crossings: build
-	mkdir -p $(dir $(CROSSINGS_OUT))
-	set -o pipefail; status=0; \
-	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(CROSSINGS_OUT) 2>&1 \
-		| tee $(CROSSINGS_OUT).log || status=$$?; \
+	status=0; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(CROSSINGS_OUT) \
+		|| status=$$?; \
 	$(MAKE) --no-print-directory crossings-table && exit $$status
 
 crossings-table:

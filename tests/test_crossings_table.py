@@ -58,25 +58,18 @@ headroom,cold vdd=2.7,140.5,mV,schematic
 headroom,hot,211.01,mV,schematic
 settling_1mv,hot,0.477,us,schematic
 settling_1mv,cold,0.52,us,schematic
+no_dvdd_output,hot,61.2,mV,schematic
+no_dvdd_output,cold,0.002,mV,schematic
 """
 
 STATUS = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | least headroom | at least 150 | 140.5 | mV | cold vdd=2.7 | 140.5 | 211.01 | {headroom} |
 | settling to 1 mV | no limit | 0.52 | us | cold | 0.477 | 0.52 | measured on the schematic (stretch) |
+| output without dvdd | at most 50 | 61.2 | mV | hot | 0.002 | 61.2 | missed on the schematic |
 """
 
-LOG = """eaop cold vdd=2.7: headroom_heavy_mv=140.5, headroom_mv=140.5
-eaop hot: headroom_mv=211.01
-step hot: settle_us=0, settle_1mv_us=0.477
-step cold: settle_us=0, settle_1mv_us=0.52
-nodvdd hot: vout_nodvdd_mv=61.2, isupply_nodvdd_ua=0.04
-nodvdd cold: vout_nodvdd_mv=0.002
-row headroom, missed on the schematic: 140.5 mV (at least 150) at cold vdd=2.7
-"""
-
-
-def run_folder(tmp_path, values=VALUES, status=STATUS.format(headroom="missed on the schematic"), log=LOG):
+def run_folder(tmp_path, values=VALUES, status=STATUS.format(headroom="missed on the schematic")):
     config = tmp_path / "crossings.toml"
     config.write_text(CONFIG)
     folder = tmp_path / "run"
@@ -84,25 +77,22 @@ def run_folder(tmp_path, values=VALUES, status=STATUS.format(headroom="missed on
     if values is not None:
         (folder / "spec" / "values.csv").write_text(values)
     (folder / "spec" / "table.md").write_text(status)
-    (tmp_path / "run.log").write_text(log)
     return str(config), folder
 
 
 def test_rows_and_misses(tmp_path):
-    corners, order, lines, missed, others = table.build(*run_folder(tmp_path))
+    corners, order, lines, missed = table.build(*run_folder(tmp_path))
     assert order == ["hot", "cold"]
-    assert [line[3] for line in lines] == ["hot", "cold vdd=2.7", "hot", "cold"]
-    assert [line[-1] for line in lines] == ["met", "missed", "reported", "reported"]
+    assert [line[3] for line in lines] == ["hot", "cold vdd=2.7", "hot", "cold", "hot", "cold"]
+    assert [line[-1] for line in lines][:4] == ["met", "missed", "reported", "reported"]
     assert all(line[4] == "schematic" for line in lines)
-    assert missed == ["headroom at cold vdd=2.7 (eaop): 140.5 mV, at least 150"]
+    assert missed[0] == "headroom at cold vdd=2.7 (eaop): 140.5 mV, at least 150"
 
 
-def test_rows_set_elsewhere_come_from_the_printout(tmp_path):
-    *_, others = table.build(*run_folder(tmp_path))
-    assert [(line[0], line[2], line[3], line[5], line[-1]) for line in others] == [
-        ("no_dvdd_output", "nodvdd", "hot", "61.2", "beyond"),
-        ("no_dvdd_output", "nodvdd", "cold", "0.002", "within"),
-    ]
+def test_rows_of_named_corners_say_so(tmp_path):
+    _, _, lines, missed = table.build(*run_folder(tmp_path))
+    assert [line[-1] for line in lines][4:] == ["missed (a row of elsewhere only)", "met (a row of elsewhere only)"]
+    assert missed[1] == "no_dvdd_output at hot (nodvdd): 61.2 mV, at most 50"
 
 
 def test_page_names_its_generator_and_runs(tmp_path):
@@ -136,26 +126,11 @@ def test_disagreement_with_signoff_fails(tmp_path):
 def test_row_without_a_figure_is_missed(tmp_path):
     values = "\n".join(line for line in VALUES.splitlines() if not line.startswith("headroom")) + "\n"
     status = STATUS.format(headroom="failed: the bench eaop did not run")
-    _, _, lines, missed, _ = table.build(*run_folder(tmp_path, values=values, status=status))
-    assert missed == ["headroom (eaop): no figure, failed: the bench eaop did not run"]
+    _, _, lines, missed = table.build(*run_folder(tmp_path, values=values, status=status))
+    assert missed[0] == "headroom (eaop): no figure, failed: the bench eaop did not run"
     assert lines[0][5] == "none"
 
 
-def test_empty_printout_fails(tmp_path):
-    with pytest.raises(table.TableError, match="no bench"):
-        table.build(*run_folder(tmp_path, log="row headroom, met\n"))
-
-
-def test_printout_keeps_the_conditions(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text(LOG)
-    figures = table.read_printout(path)
-    assert ("eaop", "cold vdd=2.7", "headroom_mv", 140.5) in figures
-    assert len(figures) == 10
-
-
-def test_garbled_printout_fails(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("step hot: settle_us=0, settle_1mv_us=0.4x7\n")
-    with pytest.raises(table.TableError):
-        table.read_printout(path)
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(table.TableError, match="corner"):
+        table.build(*run_folder(tmp_path, values=VALUES.replace("settling_1mv,hot", "settling_1mv,warm")))
