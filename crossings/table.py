@@ -151,7 +151,8 @@ def render(config, folder, corners, order, lines, missed):
             f"(``make crossings``, configuration ``{config}``). Edit the script or rerun it, not this page.", "",
             "The short bench of each block is run once at the crossings of the supply and temperature ranges "
             "with the process corners of the devices and passives, outside the sign-off. "
-            "Every figure names its run by bench, corner and netlist.", ""]
+            "Every figure names its run by bench, corner and netlist.", "",
+            f"Benches with figures in this run: {', '.join(sorted({line[2] for line in lines if line[5] != 'none'}))}.", ""]
 
     heading = "Corners"
     text += [heading, "-" * len(heading), ""]
