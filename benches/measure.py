@@ -230,6 +230,67 @@ def eaop(folder):
     return figures
 
 
+def limit_onset(load, vout, reference=1e-3, drop=0.01):
+    """Load current at which the output has fallen by drop below its value at the reference load.
+
+    The points are in the order of a sweep of rising load conductance, so the current rises up
+    to the onset and may fold back after it."""
+    if len(load) != len(vout) or len(load) < 3:
+        raise MeasureError("the sweep has too few points")
+    if not load[0] < reference:
+        raise MeasureError(f"the sweep starts above {reference:g} A")
+    level = None
+    for index in range(1, len(load)):
+        if load[index] <= load[index - 1]:
+            raise MeasureError("the load current falls before the output has dropped")
+        if level is None:
+            if load[index] >= reference:
+                share = (reference - load[index - 1]) / (load[index] - load[index - 1])
+                level = (1 - drop) * (vout[index - 1] + share * (vout[index] - vout[index - 1]))
+            continue
+        if vout[index] < level:
+            return _cross(load[index - 1], load[index], vout[index - 1], vout[index], level)
+    raise MeasureError(f"the output never fell {100 * drop:g}% below its value at {reference:g} A within the sweep")
+
+
+def peak_to_peak(time, values, start, stop, detrend=False):
+    """Peak-to-peak of values between start and stop, about a least-squares line if detrend."""
+    pairs = [(moment, value) for moment, value in zip(time, values) if start <= moment <= stop]
+    if len(pairs) < 3:
+        raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
+    residuals = [value for _, value in pairs]
+    if detrend:
+        mean_t = sum(moment for moment, _ in pairs) / len(pairs)
+        mean_v = sum(residuals) / len(pairs)
+        spread = sum((moment - mean_t) ** 2 for moment, _ in pairs)
+        gradient = sum((moment - mean_t) * (value - mean_v) for moment, value in pairs) / spread
+        residuals = [value - mean_v - gradient * (moment - mean_t) for moment, value in pairs]
+    return max(residuals) - min(residuals)
+
+
+def limit(folder):
+    sweep = read_table(folder / "sweep.txt")
+    load = read_table(folder / "load.txt")
+    time, supply = load["time"], load["i(vvdd)"]
+    figures = {"onset_ma": 1e3 * limit_onset(sweep["i(vload)"], sweep["v(vout)"])}
+    step_at, overload_at, end = 10e-6, 110e-6, time[-1]
+    if not time[0] < step_at < overload_at < end:
+        raise MeasureError("the run does not hold the load step and the overload")
+    figures["step_ripple_ma"] = 1e3 * peak_to_peak(time, supply, overload_at - 21e-6, overload_at - 1e-6)
+    figures["overload_ripple_ma"] = 1e3 * peak_to_peak(time, supply, end - 20e-6, end)
+    figures["overload_ma"] = -1e3 * _mean(time, supply, end - 20e-6, end)
+    voltage = read_table(folder / "overload_v.txt")
+    current = read_table(folder / "overload_i.txt")
+    if voltage["frequency"] != current["frequency"]:
+        raise MeasureError("overload: the two runs have different frequencies")
+    gain = tian_loop_gain(voltage["v(driver)"], voltage["v(load)"], current["i(vprobe)"])
+    pm, crossover, margin_db = margins(voltage["frequency"], gain)
+    figures["pm_limit_deg"] = pm
+    figures["crossover_limit_mhz"] = crossover / 1e6
+    figures["dc_gain_limit_db"] = 20 * math.log10(abs(gain[0]))
+    return figures
+
+
 def wake_response(time, vout, enable, ready, supply, target=1.2, band=0.01):
     """Wake-up figures of one transient: the output is judged against its value at the end of the run."""
     high = max(enable)
@@ -245,11 +306,15 @@ def wake_response(time, vout, enable, ready, supply, target=1.2, band=0.01):
         raise MeasureError("the output has not settled by the end of the run")
     after_ready = _window(time, vout, ready_at, end)
     inrush = max(-current for moment, current in zip(time, supply) if moment >= start)
+    ramp_start = _crossing(time, vout, 0.3 * final, rising=True, start=start)
+    ramp_stop = _crossing(time, vout, 0.6 * final, rising=True, start=ramp_start)
+    ramp_ripple = peak_to_peak(time, supply, ramp_start, ramp_stop, detrend=True)
     return {"wake_us": 1e6 * (outside[-1] - start),
             "vout_error_mv": 1e3 * (final - target),
             "ready_error_mv": 1e3 * max(abs(value - final) for value in after_ready),
             "ready_us": 1e6 * (ready_at - start),
-            "inrush_ma": 1e3 * inrush}
+            "inrush_ma": 1e3 * inrush,
+            "ramp_ripple_ma": 1e3 * ramp_ripple}
 
 
 def wake(folder):
@@ -257,7 +322,7 @@ def wake(folder):
     return wake_response(table["time"], table["v(vout)"], table["v(en)"], table["v(ready)"], table["i(vvdd)"])
 
 
-BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake}
+BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake, "limit": limit}
 
 
 def main(argv):

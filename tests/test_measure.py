@@ -254,3 +254,118 @@ def test_wake_response_sees_a_low_output():
 def test_wake_response_refuses_an_unsettled_run():
     with pytest.raises(MeasureError):
         measure.wake_response(*wake_waveform(decay=200e-6, overshoot=0.2))
+
+
+def test_wake_response_reads_the_ramp_ripple_about_its_slope():
+    time, vout, enable, ready, supply = wake_waveform()
+    sloped = [current - 200 * max(0.0, moment - 10e-6) if -0.03 < current < -0.02 else current
+              for moment, current in zip(time, supply)]
+    figures = measure.wake_response(time, vout, enable, ready, sloped)
+    assert figures["ramp_ripple_ma"] == pytest.approx(0, abs=1e-6)
+    rippled = [current + 0.004 * math.sin(2 * math.pi * 3.5e6 * moment) if 10e-6 < moment < 60e-6 else current
+               for moment, current in zip(time, sloped)]
+    figures = measure.wake_response(time, vout, enable, ready, rippled)
+    assert figures["ramp_ripple_ma"] == pytest.approx(8, rel=0.02)
+
+
+def load_sweep(knee=0.025, points=400):
+    """A resistive sweep: 0.1 ohm of droop up to the knee, then a limit with a fifth of the demand's slope."""
+    load, vout = [], []
+    for index in range(points):
+        conductance = 1e-4 + 2.5e-4 * index
+        demand = 1.2 * conductance / (1 + 0.1 * conductance)
+        current = demand if demand < knee else knee + 0.2 * (1.2 * conductance - knee)
+        load.append(current)
+        vout.append(1.2 - 0.1 * current if demand < knee else current / conductance)
+    return load, vout
+
+
+def expected_onset(knee):
+    level = 0.99 * (1.2 - 0.1e-3)
+    return 0.8 * knee * level / (level - 0.24)
+
+
+def test_limit_onset_reads_a_known_knee():
+    for knee in (0.025, 0.0125):
+        load, vout = load_sweep(knee)
+        assert measure.limit_onset(load, vout) == pytest.approx(expected_onset(knee), abs=1e-4)
+
+
+def test_limit_onset_of_a_straight_droop():
+    load = [1e-4 * index for index in range(1, 501)]
+    vout = [1.2 - 0.5 * current for current in load]
+    assert measure.limit_onset(load, vout) == pytest.approx((1.2 - 0.5e-3) * 0.01 / 0.5 + 1e-3, rel=1e-6)
+
+
+def test_limit_onset_refuses_a_sweep_without_onset_or_order():
+    load = [1e-4 * index for index in range(1, 101)]
+    with pytest.raises(MeasureError):
+        measure.limit_onset(load, [1.2] * len(load))
+    with pytest.raises(MeasureError):
+        measure.limit_onset(load[::-1], [1.2 - 0.5 * current for current in load[::-1]])
+    with pytest.raises(MeasureError):
+        measure.limit_onset(load[20:], [1.2 - 0.5 * current for current in load[20:]])
+    with pytest.raises(MeasureError):
+        measure.limit_onset(load[:2], [1.2, 1.1])
+
+
+def test_peak_to_peak_in_a_window():
+    time = [index * 1e-8 for index in range(10001)]
+    values = [0.01 + (0.005 * math.sin(2 * math.pi * 1e6 * moment) if moment > 50e-6 else 0.0) for moment in time]
+    assert measure.peak_to_peak(time, values, 0, 40e-6) == pytest.approx(0)
+    assert measure.peak_to_peak(time, values, 60e-6, 100e-6) == pytest.approx(0.01, rel=1e-3)
+    sloped = [value + 100 * moment for moment, value in zip(time, values)]
+    assert measure.peak_to_peak(time, sloped, 0, 40e-6) == pytest.approx(4e-3, rel=1e-3)
+    assert measure.peak_to_peak(time, sloped, 0, 40e-6, detrend=True) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.peak_to_peak(time, values, 200e-6, 300e-6)
+
+
+def write_limit_tables(folder, oscillation=0.0, phase_margin_poles=(1e3, 1e9)):
+    rows = [" v-sweep v(vout) i(vload)"]
+    for index, (current, value) in enumerate(zip(*load_sweep())):
+        rows.append(f" {index} {value} {current}")
+    (folder / "sweep.txt").write_text("\n".join(rows) + "\n")
+    rows = [" time v(vout) i(vvdd) i(vload)"]
+    for index in range(17001):
+        moment = index * 1e-8
+        current = 1e-4 if moment < 10e-6 else (1.05e-2 if moment < 110e-6 else 0.03)
+        if moment > 110e-6:
+            current += oscillation * math.sin(2 * math.pi * 3.5e6 * moment)
+        rows.append(f" {moment} 1.2 {-current - 5e-5} {current}")
+    (folder / "load.txt").write_text("\n".join(rows) + "\n")
+    first, second = phase_margin_poles
+    frequency = grid(1e3, 1e9, 40)
+    gain = [100 / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in frequency]
+    voltage, current = [" frequency v(driver) v(driver) v(load) v(load)"], [" frequency i(vprobe) i(vprobe)"]
+    for f, value in zip(frequency, gain):
+        driver, load, probe = injections(value)
+        voltage.append(f" {f} {driver.real} {driver.imag} {load.real} {load.imag}")
+        current.append(f" {f} {probe.real} {probe.imag}")
+    (folder / "overload_v.txt").write_text("\n".join(voltage) + "\n")
+    (folder / "overload_i.txt").write_text("\n".join(current) + "\n")
+
+
+def test_limit_figures_from_tables(tmp_path):
+    write_limit_tables(tmp_path)
+    figures = measure.limit(tmp_path)
+    assert figures["onset_ma"] == pytest.approx(1e3 * expected_onset(0.025), abs=0.1)
+    assert figures["step_ripple_ma"] == pytest.approx(0, abs=1e-6)
+    assert figures["overload_ripple_ma"] == pytest.approx(0, abs=1e-6)
+    assert figures["overload_ma"] == pytest.approx(30.05, rel=1e-3)
+    assert figures["crossover_limit_mhz"] == pytest.approx(0.1, rel=0.02)
+    assert figures["pm_limit_deg"] == pytest.approx(90, abs=1)
+    write_limit_tables(tmp_path, oscillation=0.01, phase_margin_poles=(1e3, 1e4))
+    figures = measure.limit(tmp_path)
+    assert figures["overload_ripple_ma"] == pytest.approx(20, rel=0.01)
+    assert figures["step_ripple_ma"] == pytest.approx(0, abs=1e-6)
+    assert figures["pm_limit_deg"] < 25
+
+
+def test_limit_fails_without_its_tables(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.limit(tmp_path)
+    write_limit_tables(tmp_path)
+    (tmp_path / "overload_i.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.limit(tmp_path)
