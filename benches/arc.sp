@@ -7,7 +7,7 @@ xlsbias vdd dvdd 0 en_bias bias_on bias_off lvlshift
 xlsamp vdd dvdd 0 en_amp amp_on amp_off lvlshift
 xlsctl vdd dvdd 0 en_ctl ctl_on ctl_off lvlshift
 xbias vdd 0 bias_on bias_off ibias bias
-xea vdd 0 vrefp fbforced driver ibias amp_on amp_off fbgp fbgn ilim ea
+xea vdd 0 vrefp fbforced driver ibias amp_on amp_off fbgp fbgn ilim vout ea
 xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl
 xpass vdd 0 gate vout isen ilim pass
 xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider

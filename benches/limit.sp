@@ -11,7 +11,7 @@ xlst1 vdd dvdd 0 trim1 t1 t1b lvlshift
 xlst2 vdd dvdd 0 trim2 t2 t2b lvlshift
 xlst3 vdd dvdd 0 trim3 t3 t3b lvlshift
 xbias vdd 0 bias_on bias_off ibias bias
-xea vdd 0 vrefp fb driver ibias amp_on amp_off fbgp fbgn ilim ea
+xea vdd 0 vrefp fb driver ibias amp_on amp_off fbgp fbgn ilim vout ea
 xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl
 xpass vdd 0 load vout isen ilim pass
 xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider
@@ -31,8 +31,27 @@ bload loadin 0 i=v(loadin)*v(gsum)
 .control
 set wr_singlescale
 set wr_vecnames
-dc vgsweep 0 150m 0.25m
-wrdata sweep.txt v(vout) i(vload)
+* the sweep runs in pieces of 1 mS and stops once the output is 2% below its light-load value,
+* because further on the foldback leaves two solutions for some loads and a sweep breaks there
+let sweepfrom = 0
+let sweepto = 0
+let vstop = 0
+dowhile sweepfrom < 200m
+  let sweepto = sweepfrom + 0.75m
+  dc vgsweep $&sweepfrom $&sweepto 0.25m
+  if sweepfrom = 0
+    let vstop = 0.98 * v(vout)[0]
+  end
+  wrdata sweep.txt v(vout) i(vload)
+  set appendwrite
+  unset wr_vecnames
+  let sweepfrom = sweepfrom + 1m
+  if v(vout)[length(v(vout)) - 1] < vstop
+    break
+  end
+end
+unset appendwrite
+set wr_vecnames
 
 alter vgsweep dc=0
 save v(vout) i(vvdd) i(vload) v(driver) v(load) i(vprobe)

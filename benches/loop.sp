@@ -12,7 +12,7 @@ xlst1 vdd dvdd 0 trim1 t1 t1b lvlshift
 xlst2 vdd dvdd 0 trim2 t2 t2b lvlshift
 xlst3 vdd dvdd 0 trim3 t3 t3b lvlshift
 xbias vdd 0 bias_on bias_off ibias bias
-xea vdd 0 vrefp fb driver ibias amp_on amp_off fbgp fbgn ilim ea
+xea vdd 0 vrefp fb driver ibias amp_on amp_off fbgp fbgn ilim vout ea
 xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl
 xpass vdd 0 load vout isen ilim pass
 xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider

@@ -234,16 +234,16 @@ def limit_onset(load, vout, reference=1e-3, drop=0.01):
     """Load current at which the output has fallen by drop below its value at the reference load.
 
     The points are in the order of a sweep of rising load conductance, so the current rises up
-    to the onset and may fold back after it."""
+    to the reference and may fall back near the onset, where the limit holds it."""
     if len(load) != len(vout) or len(load) < 3:
         raise MeasureError("the sweep has too few points")
     if not load[0] < reference:
         raise MeasureError(f"the sweep starts above {reference:g} A")
     level = None
     for index in range(1, len(load)):
-        if load[index] <= load[index - 1]:
-            raise MeasureError("the load current falls before the output has dropped")
         if level is None:
+            if load[index] <= load[index - 1]:
+                raise MeasureError("the load current does not rise up to the reference")
             if load[index] >= reference:
                 share = (reference - load[index - 1]) / (load[index] - load[index - 1])
                 level = (1 - drop) * (vout[index - 1] + share * (vout[index] - vout[index - 1]))
@@ -265,6 +265,28 @@ def peak_to_peak(time, values, start, stop, detrend=False):
         spread = sum((moment - mean_t) ** 2 for moment, _ in pairs)
         gradient = sum((moment - mean_t) * (value - mean_v) for moment, value in pairs) / spread
         residuals = [value - mean_v - gradient * (moment - mean_t) for moment, value in pairs]
+    return max(residuals) - min(residuals)
+
+
+def ripple(time, values, start, stop, span=1e-6):
+    """Peak-to-peak between start and stop about the running mean over span, so a slow slope or knee is not counted."""
+    if stop - start < 2 * span:
+        raise MeasureError(f"the window from {start:g} to {stop:g} s is shorter than twice the {span:g} s mean")
+    pairs = [(moment, value) for moment, value in zip(time, values) if start - span <= moment <= stop + span]
+    if pairs[0][0] > start - span / 2 or pairs[-1][0] < stop + span / 2:
+        raise MeasureError("the run does not cover the window and its mean")
+    residuals, low = [], 0
+    for moment, value in pairs:
+        if not start <= moment <= stop:
+            continue
+        while pairs[low][0] < moment - span / 2:
+            low += 1
+        high = low
+        while high + 1 < len(pairs) and pairs[high + 1][0] <= moment + span / 2:
+            high += 1
+        residuals.append(value - _mean([pair[0] for pair in pairs[low:high + 1]], [pair[1] for pair in pairs[low:high + 1]], moment - span, moment + span))
+    if len(residuals) < 3:
+        raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
     return max(residuals) - min(residuals)
 
 
@@ -307,8 +329,8 @@ def wake_response(time, vout, enable, ready, supply, target=1.2, band=0.01):
     after_ready = _window(time, vout, ready_at, end)
     inrush = max(-current for moment, current in zip(time, supply) if moment >= start)
     ramp_start = _crossing(time, vout, 0.3 * final, rising=True, start=start)
-    ramp_stop = _crossing(time, vout, 0.6 * final, rising=True, start=ramp_start)
-    ramp_ripple = peak_to_peak(time, supply, ramp_start, ramp_stop, detrend=True)
+    ramp_stop = _crossing(time, vout, 0.7 * final, rising=True, start=ramp_start)
+    ramp_ripple = ripple(time, supply, ramp_start, ramp_stop)
     return {"wake_us": 1e6 * (outside[-1] - start),
             "vout_error_mv": 1e3 * (final - target),
             "ready_error_mv": 1e3 * max(abs(value - final) for value in after_ready),

@@ -1,5 +1,5 @@
 * error amplifier: cascoded flipped-voltage-follower transconductor and gate driver
-.subckt ea vdd vss vrefp fb gate ibias en enb fbgp fbgn ilim
+.subckt ea vdd vss vrefp fb gate ibias en enb fbgp fbgn ilim vout
 
 * bias input, 2 uA from the bias block
 xmb0 ibias ibias vdd vdd sg13_hv_pmos w=4u l=2u
@@ -60,14 +60,23 @@ xmd dsink eo gate gate sg13_hv_pmos w=40u l=0.5u
 * 10 uA ceiling on the pull-down slows the first fall of the gate at wake-up
 xmdl dsink ndio vss vss sg13_hv_nmos w=20u l=4u ng=10
 
-* current limit, about 40 mA with the output low at tt
+* current limit, about 33 mA with the output low and 45 mA in regulation at tt
 * the pass current over 1000 into a diode, divided by 12.5 against 2 uA
 xmld ilim ilim vss vss sg13_hv_nmos w=50u l=1u ng=25
 xmls lim ilim vss vss sg13_hv_nmos w=4u l=1u ng=2
 xmlr lim ibias vdd vdd sg13_hv_pmos w=4u l=2u
-* the excess leaves this diode, and five times it lifts the node
+* the excess leaves this diode, and five times it lifts the gate
+* the limit acts on the gate, not the node: against the driver's 10 uA ceiling the
+* gate and its 2.5 pF are then the loop's one slow pole
 xmlj lim lim vdd vdd sg13_hv_pmos w=2u l=1u
-xmlm eo lim vdd vdd sg13_hv_pmos w=10u l=1u ng=5
+xmlg gate lim vdd vdd sg13_hv_pmos w=10u l=1u ng=5
+
+* foldback
+* once vout is above a threshold voltage a second diode of 12 fingers takes a third of the
+* sense current, so the limit rises by half with the output in regulation
+xmlx fold ilim vss vss sg13_hv_nmos w=24u l=1u ng=12
+* wide, so it passes that half with its gate only a threshold above fold
+xmlf ilim vout fold vss sg13_hv_nmos w=20u l=0.5u ng=4
 
 * power-down: park the node, gate and mirror gates at vdd, nmos bias at vss
 xpk1 ibias en vdd vdd sg13_hv_pmos w=1u l=0.5u

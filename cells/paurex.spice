@@ -12,7 +12,7 @@ xlst3 vdd dvdd vss trim3 t3 t3b lvlshift
 
 * regulator
 xbias vdd vss bias_on bias_off ibias bias
-xea vdd vss vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim ea
+xea vdd vss vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim vout ea
 xrefctl vdd vss vref vrefp isen fbgp fbgn ctl_on ctl_off refctl
 xpass vdd vss gate vout isen ilim pass
 xdivider vout fb vss t0 t0b t1 t1b t2 t2b t3 t3b divider

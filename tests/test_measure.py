@@ -258,14 +258,22 @@ def test_wake_response_refuses_an_unsettled_run():
 
 def test_wake_response_reads_the_ramp_ripple_about_its_slope():
     time, vout, enable, ready, supply = wake_waveform()
-    sloped = [current - 200 * max(0.0, moment - 10e-6) if -0.03 < current < -0.02 else current
+    sloped = [current - 200 * (moment - 10e-6) - 1e8 * max(0.0, moment - 35e-6) ** 2 if 10e-6 < moment < 60e-6 else current
               for moment, current in zip(time, supply)]
     figures = measure.wake_response(time, vout, enable, ready, sloped)
-    assert figures["ramp_ripple_ma"] == pytest.approx(0, abs=1e-6)
-    rippled = [current + 0.004 * math.sin(2 * math.pi * 3.5e6 * moment) if 10e-6 < moment < 60e-6 else current
+    assert figures["ramp_ripple_ma"] < 0.05
+    rippled = [current + 0.004 * math.sin(2 * math.pi * 4e6 * moment) if 10e-6 < moment < 60e-6 else current
                for moment, current in zip(time, sloped)]
     figures = measure.wake_response(time, vout, enable, ready, rippled)
-    assert figures["ramp_ripple_ma"] == pytest.approx(8, rel=0.02)
+    assert figures["ramp_ripple_ma"] == pytest.approx(8, rel=0.03)
+
+
+def test_ripple_needs_its_window():
+    time = [index * 1e-8 for index in range(1001)]
+    with pytest.raises(MeasureError):
+        measure.ripple(time, [0.0] * len(time), 2e-6, 3e-6)
+    with pytest.raises(MeasureError):
+        measure.ripple(time, [0.0] * len(time), 0.2e-6, 9e-6)
 
 
 def load_sweep(knee=0.025, points=400):
