@@ -72,11 +72,11 @@ xmlj lim lim vdd vdd sg13_hv_pmos w=2u l=1u
 xmlg gate lim vdd vdd sg13_hv_pmos w=10u l=1u ng=5
 
 * foldback
-* once vout is above a threshold voltage a second diode of 12 fingers takes a third of the
-* sense current, so the limit rises by half with the output in regulation
-xmlx fold ilim vss vss sg13_hv_nmos w=24u l=1u ng=12
-* wide, so it passes that half with its gate only a threshold above fold
-xmlf ilim vout fold vss sg13_hv_nmos w=20u l=0.5u ng=4
+* a second diode of 12 fingers against the 25 of xmld takes a third of the sense current
+* once vout turns on its switch, so the limit rises by half with the output in regulation
+xmlx ilim ilim fold vss sg13_hv_nmos w=24u l=1u ng=12
+* switch at vss, so it is fully on at 1.2 V at every corner
+xmlf fold vout vss vss sg13_hv_nmos w=20u l=0.5u ng=4
 
 * power-down: park the node, gate and mirror gates at vdd, nmos bias at vss
 xpk1 ibias en vdd vdd sg13_hv_pmos w=1u l=0.5u
