@@ -1,5 +1,6 @@
 """Figures of the Paurex benches, computed from the tables that the decks write with wrdata."""
 
+import bisect
 import cmath
 import math
 import os
@@ -253,38 +254,33 @@ def limit_onset(load, vout, reference=1e-3, drop=0.01):
     raise MeasureError(f"the output never fell {100 * drop:g}% below its value at {reference:g} A within the sweep")
 
 
-def peak_to_peak(time, values, start, stop, detrend=False):
-    """Peak-to-peak of values between start and stop, about a least-squares line if detrend."""
-    pairs = [(moment, value) for moment, value in zip(time, values) if start <= moment <= stop]
-    if len(pairs) < 3:
+def peak_to_peak(time, values, start, stop):
+    """Peak-to-peak of values between start and stop."""
+    chosen = [value for moment, value in zip(time, values) if start <= moment <= stop]
+    if len(chosen) < 3:
         raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
-    residuals = [value for _, value in pairs]
-    if detrend:
-        mean_t = sum(moment for moment, _ in pairs) / len(pairs)
-        mean_v = sum(residuals) / len(pairs)
-        spread = sum((moment - mean_t) ** 2 for moment, _ in pairs)
-        gradient = sum((moment - mean_t) * (value - mean_v) for moment, value in pairs) / spread
-        residuals = [value - mean_v - gradient * (moment - mean_t) for moment, value in pairs]
-    return max(residuals) - min(residuals)
+    return max(chosen) - min(chosen)
 
 
 def ripple(time, values, start, stop, span=1e-6):
-    """Peak-to-peak between start and stop about the running mean over span, so a slow slope or knee is not counted."""
+    """Peak-to-peak between start and stop about the mean over span centred on each point, so a slope or a slow knee is not counted."""
     if stop - start < 2 * span:
         raise MeasureError(f"the window from {start:g} to {stop:g} s is shorter than twice the {span:g} s mean")
-    pairs = [(moment, value) for moment, value in zip(time, values) if start - span <= moment <= stop + span]
-    if pairs[0][0] > start - span / 2 or pairs[-1][0] < stop + span / 2:
+    if time[0] > start - span / 2 or time[-1] < stop + span / 2:
         raise MeasureError("the run does not cover the window and its mean")
-    residuals, low = [], 0
-    for moment, value in pairs:
-        if not start <= moment <= stop:
-            continue
-        while pairs[low][0] < moment - span / 2:
-            low += 1
-        high = low
-        while high + 1 < len(pairs) and pairs[high + 1][0] <= moment + span / 2:
-            high += 1
-        residuals.append(value - _mean([pair[0] for pair in pairs[low:high + 1]], [pair[1] for pair in pairs[low:high + 1]], moment - span, moment + span))
+    area = [0.0]
+    for index in range(1, len(time)):
+        area.append(area[-1] + (time[index] - time[index - 1]) * (values[index] + values[index - 1]) / 2)
+
+    def area_to(moment):
+        index = max(1, bisect.bisect_left(time, moment))
+        step = time[index] - time[index - 1]
+        share = (moment - time[index - 1]) / step if step > 0 else 0.0
+        value = values[index - 1] + share * (values[index] - values[index - 1])
+        return area[index - 1] + (moment - time[index - 1]) * (values[index - 1] + value) / 2
+
+    residuals = [value - (area_to(moment + span / 2) - area_to(moment - span / 2)) / span
+                 for moment, value in zip(time, values) if start <= moment <= stop]
     if len(residuals) < 3:
         raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
     return max(residuals) - min(residuals)
@@ -296,7 +292,7 @@ def limit(folder):
     time, supply = load["time"], load["i(vvdd)"]
     figures = {"onset_ma": 1e3 * limit_onset(sweep["i(vload)"], sweep["v(vout)"])}
     step_at, overload_at, end = 10e-6, 110e-6, time[-1]
-    if not time[0] < step_at < overload_at < end:
+    if not time[0] < step_at < overload_at - 21e-6 < overload_at < end - 20e-6:
         raise MeasureError("the run does not hold the load step and the overload")
     figures["step_ripple_ma"] = 1e3 * peak_to_peak(time, supply, overload_at - 21e-6, overload_at - 1e-6)
     figures["overload_ripple_ma"] = 1e3 * peak_to_peak(time, supply, end - 20e-6, end)
@@ -306,7 +302,7 @@ def limit(folder):
     if voltage["frequency"] != current["frequency"]:
         raise MeasureError("overload: the two runs have different frequencies")
     gain = tian_loop_gain(voltage["v(driver)"], voltage["v(load)"], current["i(vprobe)"])
-    pm, crossover, margin_db = margins(voltage["frequency"], gain)
+    pm, crossover, _ = margins(voltage["frequency"], gain)
     figures["pm_limit_deg"] = pm
     figures["crossover_limit_mhz"] = crossover / 1e6
     figures["dc_gain_limit_db"] = 20 * math.log10(abs(gain[0]))

@@ -315,6 +315,8 @@ def test_limit_onset_refuses_a_sweep_without_onset_or_order():
         measure.limit_onset(load[20:], [1.2 - 0.5 * current for current in load[20:]])
     with pytest.raises(MeasureError):
         measure.limit_onset(load[:2], [1.2, 1.1])
+    with pytest.raises(MeasureError):
+        measure.limit_onset([1e-4, 0.5e-4] + load[20:], [1.2] * 2 + [1.2 - 0.5 * current for current in load[20:]])
 
 
 def test_peak_to_peak_in_a_window():
@@ -324,7 +326,8 @@ def test_peak_to_peak_in_a_window():
     assert measure.peak_to_peak(time, values, 60e-6, 100e-6) == pytest.approx(0.01, rel=1e-3)
     sloped = [value + 100 * moment for moment, value in zip(time, values)]
     assert measure.peak_to_peak(time, sloped, 0, 40e-6) == pytest.approx(4e-3, rel=1e-3)
-    assert measure.peak_to_peak(time, sloped, 0, 40e-6, detrend=True) == pytest.approx(0, abs=1e-9)
+    assert measure.ripple(time, sloped, 5e-6, 40e-6) == pytest.approx(0, abs=1e-9)
+    assert measure.ripple(time, sloped, 55e-6, 95e-6) == pytest.approx(0.01, rel=1e-3)
     with pytest.raises(MeasureError):
         measure.peak_to_peak(time, values, 200e-6, 300e-6)
 

@@ -6,10 +6,10 @@ A second sense finger in the pass block feeds a current limit in the amplifier, 
 
 | Corner | Supply with the output at 0.3 V (mA) | Peak at the end of the ramp (mA) | Ripple over 30% to 70% of the ramp (mA) |
 |---|---|---|---|
-| tt | 33.1 | 46.6 | 0.18 |
-| ss_cold | 26.3 | 37.0 | 0.14 |
-| ff_hot | 44.2 | 61.5 | 0.28 |
-| ff_cold_slowrc | 22.6 | 31.3 | 0.09 |
+| tt | 33.1 | 46.6 | 0.08 |
+| ss_cold | 26.3 | 37.0 | 0.06 |
+| ff_hot | 44.2 | 61.5 | 0.13 |
+| ff_cold_slowrc | 22.6 | 31.3 | 0.04 |
 
 The figures are from the wake bench at 1 mA (schematic). wake_us is 33.9 us at ff_hot and 58.2 us at ff_cold_slowrc, and the output is within 0.01 mV of its final value from ready onward at every corner. The ripple is taken about the supply current's 1 us running mean, so the slope of the foldback is not counted.
 
