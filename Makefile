@@ -3,7 +3,7 @@ CONFIG := signoff/paurex.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all build main test clean
+.PHONY: all build main test spread clean
 
 all: main
 
@@ -20,6 +20,9 @@ main: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+spread:
+	$(PYTHON) benches/spread.py
 
 clean:
 	rm -rf build
