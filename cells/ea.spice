@@ -4,8 +4,9 @@
 * bias input, 2 uA from the bias block
 xmb0 ibias ibias vdd vdd sg13_hv_pmos w=4u l=2u
 * 1 uA into each follower's feedback node
-xmbta fbgp ibias vdd vdd sg13_hv_pmos w=2u l=2u
-xmbtb fbgn ibias vdd vdd sg13_hv_pmos w=2u l=2u
+* 36 um2 each: their difference is a follower offset
+xmbta fbgp ibias vdd vdd sg13_hv_pmos w=6u l=6u
+xmbtb fbgn ibias vdd vdd sg13_hv_pmos w=6u l=6u
 * 2 uA for the nmos sinks, 1 uA for the cascode gate
 xmbn ndio ibias vdd vdd sg13_hv_pmos w=4u l=2u
 xmbc ncas ibias vdd vdd sg13_hv_pmos w=2u l=2u
@@ -15,8 +16,9 @@ xmbd gate ibias vdd vdd sg13_hv_pmos w=8u l=2u
 * nmos bias
 xmnd ndio ndio vss vss sg13_hv_nmos w=4u l=4u
 * 3 uA sinks: 2 uA through each follower, 1 uA through its cascode
-xmnsa da ndio vss vss sg13_hv_nmos w=6u l=4u
-xmnsb db ndio vss vss sg13_hv_nmos w=6u l=4u
+* long and wide for matching; the pair's common error only moves the follower bias
+xmnsa da ndio vss vss sg13_hv_nmos w=24u l=16u
+xmnsb db ndio vss vss sg13_hv_nmos w=24u l=16u
 * long device: its vgs sets the follower drains near 0.5 V
 xmnc ncas ncas vss vss sg13_hv_nmos w=1u l=16u
 
@@ -27,32 +29,36 @@ xmcp2 vcp vcp cp1 cp1 sg13_hv_pmos w=2u l=2u
 
 * follower, vrefp side
 * wide, body tied to source: low and process-matched level shift
-xm1a da vrefp na na sg13_hv_pmos w=20u l=1u
+* 40 um2 for the vgs match; longer adds gate load on fb and costs phase at 10 mA
+xm1a da vrefp na na sg13_hv_pmos w=40u l=1u ng=2
 * common gate holds the follower drain low, so a 0.6 V input biases at 2.7 V
 xm5a fbgp ncas da vss sg13_hv_nmos w=10u l=1u
-* feedback device, 2 fingers of 2 um like every mirror tap
-xm2a na fbgp vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2
+* feedback device, 16 fingers of 2 um like every mirror tap
+* 0.55 um: at 0.45 um the threshold roll-off made dl the largest mismatch, and longer
+* fingers raise the gain and cost phase at 10 mA
+xm2a na fbgp vdd vdd sg13_hv_pmos w=32u l=0.55u ng=16
 
 * follower, fb side
-xm1b db fb nb nb sg13_hv_pmos w=20u l=1u
+xm1b db fb nb nb sg13_hv_pmos w=40u l=1u ng=2
 xm5b fbgn ncas db vss sg13_hv_nmos w=10u l=1u
-xm2b nb fbgn vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2
+xm2b nb fbgn vdd vdd sg13_hv_pmos w=32u l=0.55u ng=16
 
 * rd 50 k: gm = 2K/Rd = 80 uS with K = 2
 xrd na nb vss rppd w=1u l=190u
 
 * output mirrors, ratio K = 2
-* short length: its output resistance sets the gain near 48 dB and the node pole
-xm3 eo fbgn vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
-xm3a m3c fbgp vdd vdd sg13_hv_pmos w=8u l=0.45u ng=4
+* short length: its output resistance sets the gain and the node pole
+xm3 eo fbgn vdd vdd sg13_hv_pmos w=64u l=0.55u ng=32
+xm3a m3c fbgp vdd vdd sg13_hv_pmos w=64u l=0.55u ng=32
 * cascode keeps the vds of xm3a tracking vdd like that of xm3, for line regulation
 xm3c m4d vcp m3c vdd sg13_hv_pmos w=8u l=1u
-xm4 m4d m4d vss vss sg13_hv_nmos w=8u l=2u
-xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=2u
+* long, strong inversion, so the copy matches to under 1%
+xm4 m4d m4d vss vss sg13_hv_nmos w=8u l=8u ng=4
+xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=8u ng=4
 * cascode on the nmos side, so the node follows vdd
 xm6 eo ncas m6s vss sg13_hv_nmos w=8u l=1u
-* node capacitance: 10 mA crossover near 1 MHz, 0.1 mA near 80 kHz
-xcc eo vdd cap_cmim w=7u l=7u
+* node capacitance on top of the wide xm3 drain: 10 mA crossover near 1 MHz, 0.1 mA near 80 kHz
+xcc eo vdd cap_cmim w=3u l=3u
 
 * gate driver, source follower
 * wide for a small vgs: the node stays above 0.6 V at 10 mA, slow and cold
