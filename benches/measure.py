@@ -257,7 +257,46 @@ def wake(folder):
     return wake_response(table["time"], table["v(vout)"], table["v(en)"], table["v(ready)"], table["i(vvdd)"])
 
 
-BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake}
+def follower_response(time, values, start, stop, band=0.05):
+    """Overshoot in % of the final change, and the number of times the response swings across its final value.
+
+    The initial value is the mean over the tenth of the window before start, the final value the mean over
+    the last tenth of [start, stop]. A swing counts when the response passes from more than band above the
+    final value to more than band below it, or back, in units of the change."""
+    if not time[0] < start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    span = stop - start
+    initial = _mean(time, values, start - 0.1 * span, start)
+    final = _mean(time, values, stop - 0.1 * span, stop)
+    change = final - initial
+    response = [(value - final) / change for value in _window(time, values, start, stop)] if change else []
+    if not response or abs(change) < 1e-7:
+        raise MeasureError("the node does not move with the step")
+    overshoot = max(0.0, max(response))
+    swings, side = 0, None
+    for value in response:
+        here = 1 if value > band else -1 if value < -band else None
+        if here is not None and side is not None and here != side:
+            swings += 1
+        side = here if here is not None else side
+    # the response starts below its final value by the whole change, so the first crossing is the rise itself
+    return 100 * overshoot, max(0, swings - 1)
+
+
+def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
+    table = read_table(folder / "fvf.txt")
+    figures = {}
+    for input_name, (start, stop) in zip(("vrefp", "fb"), steps):
+        for node in ("fbgp", "fbgn"):
+            overshoot, swings = follower_response(table["time"], table[f"v({node})"], start, stop)
+            figures[f"overshoot_{node}_{input_name}_pct"] = overshoot
+            figures[f"swings_{node}_{input_name}"] = swings
+    figures["overshoot_pct"] = max(value for name, value in figures.items() if name.startswith("overshoot_"))
+    figures["swings"] = max(value for name, value in figures.items() if name.startswith("swings_"))
+    return figures
+
+
+BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake, "fvf": fvf}
 
 
 def main(argv):

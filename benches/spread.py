@@ -226,7 +226,7 @@ def simulate(folder, name, deck):
         raise SpreadError(f"{name}: {error}") from None
 
 
-def run(folder, seeds, jobs):
+def run(folder, seeds, jobs, only=None):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SpreadError("PDK_ROOT is not set")
@@ -238,6 +238,10 @@ def run(folder, seeds, jobs):
 
     cases = {ALL: set().union(*members.values())}
     cases.update((group, members[group]) for group in [*GROUPS, REST])
+    if only:
+        if unknown := set(only) - set(cases):
+            raise SpreadError(f"no group {', '.join(sorted(unknown))}")
+        cases = {group: keep for group, keep in cases.items() if group in only}
     tasks = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for group, keep in cases.items():
@@ -261,9 +265,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "spread")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1 to N")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", nargs="+", metavar="GROUP", help="these groups alone, while designing")
     options = parser.parse_args(argv)
     try:
-        rows = run(options.out, range(1, options.seeds + 1), options.jobs)
+        rows = run(options.out, range(1, options.seeds + 1), options.jobs, options.only)
     except (SpreadError, trim.TrimError, OSError) as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1

@@ -254,3 +254,68 @@ def test_wake_response_sees_a_low_output():
 def test_wake_response_refuses_an_unsettled_run():
     with pytest.raises(MeasureError):
         measure.wake_response(*wake_waveform(decay=200e-6, overshoot=0.2))
+
+
+# follower loops
+
+def second_order(zeta, step=4e-4, natural=2 * math.pi * 20e6, start=2e-6, stop=6e-6, points=8000, base=2.1):
+    """Step response of a second-order loop sampled from 1 us before the step to its window's end."""
+    time = [1e-6 + (stop - 1e-6) * index / points for index in range(points + 1)]
+    values = []
+    for moment in time:
+        t = moment - start
+        if t <= 0:
+            values.append(base)
+            continue
+        if zeta < 1:
+            damped = natural * math.sqrt(1 - zeta ** 2)
+            shape = 1 - math.exp(-zeta * natural * t) * (math.cos(damped * t) + zeta * natural / damped * math.sin(damped * t))
+        else:
+            shape = 1 - math.exp(-natural * t)
+        values.append(base + step * shape)
+    return time, values
+
+
+def test_follower_overshoot_known():
+    time, values = second_order(0.3)
+    overshoot, swings = measure.follower_response(time, values, 2e-6, 6e-6)
+    assert overshoot == pytest.approx(100 * math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09)), rel=0.02)
+    assert swings >= 1
+
+
+@pytest.mark.parametrize("step", [4e-4, -4e-4])
+def test_follower_without_ringing_either_sign(step):
+    time, values = second_order(1.0, step=step)
+    overshoot, swings = measure.follower_response(time, values, 2e-6, 6e-6)
+    assert overshoot == pytest.approx(0, abs=0.01)
+    assert swings == 0
+
+
+def test_follower_falling_step_overshoot():
+    time, values = second_order(0.5, step=-4e-4)
+    overshoot, _ = measure.follower_response(time, values, 2e-6, 6e-6)
+    assert overshoot == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=0.02)
+
+
+def test_follower_small_overshoot_is_no_swing():
+    time, values = second_order(0.75)
+    overshoot, swings = measure.follower_response(time, values, 2e-6, 6e-6)
+    assert 2 < overshoot < 4
+    assert swings == 0
+
+
+def test_follower_flat_node_fails():
+    time = [index * 1e-8 for index in range(1001)]
+    with pytest.raises(MeasureError):
+        measure.follower_response(time, [1.5] * len(time), 2e-6, 6e-6)
+
+
+def test_follower_window_outside_fails():
+    time, values = second_order(0.5)
+    with pytest.raises(MeasureError):
+        measure.follower_response(time, values, 2e-6, 7e-6)
+
+
+def test_fvf_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.fvf(tmp_path)
