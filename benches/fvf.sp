@@ -24,7 +24,7 @@ xea vdd 0 vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim ea
 xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl
 xpass vdd 0 gate vout isenpass ilim pass
 
-* the sense current held at its 1 mA value, so the open loop's drift does not move vrefp
+* the sense current held at its 1 mA value while the open loop drifts
 visenpass isenpass 0 0.6
 isense vdd isen 1u
 xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider

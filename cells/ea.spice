@@ -52,9 +52,9 @@ xm3 eo fbgn vdd vdd sg13_hv_pmos w=64u l=0.55u ng=32
 xm3a m3c fbgp vdd vdd sg13_hv_pmos w=64u l=0.55u ng=32
 * cascode keeps the vds of xm3a tracking vdd like that of xm3, for line regulation
 xm3c m4d vcp m3c vdd sg13_hv_pmos w=8u l=1u
-* long, strong inversion, so the copy matches to under 1%
-xm4 m4d m4d vss vss sg13_hv_nmos w=8u l=8u ng=4
-xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=8u ng=4
+* 4 fingers of 2 by 4 um: longer leaves xm4a under 150 mV of headroom at 2.7 V
+xm4 m4d m4d vss vss sg13_hv_nmos w=8u l=4u ng=4
+xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=4u ng=4
 * cascode on the nmos side, so the node follows vdd
 xm6 eo ncas m6s vss sg13_hv_nmos w=8u l=1u
 * node capacitance on top of the wide xm3 drain: 10 mA crossover near 1 MHz, 0.1 mA near 80 kHz
