@@ -20,4 +20,4 @@ The wider xm3 drain adds capacitance at the node, and the gates of the wider fee
 
 ## Fix
 
-Fingers of 2 by 0.55 um, 16 for each feedback device and 32 for each output device, the followers at 40 by 1 um, and the node capacitor cut from 7 by 7 to 3 by 3 um, so that the 10 mA crossover stays near 1 MHz. At ss_cold the loop bench gives 77.9 degrees at 0.1 mA and 53.1 degrees at 10 mA, the gain is 47.7 dB, and the mirrors' share of the output sigma is 4.47 mV (loop, loadreg and make spread, schematic). Halving it at the present gain needs a conductance at the node that follows neither the mirrors nor vdd, for example an rppd resistor of about 3 Mohm to vdd with a replica at the drain of xm3a, which is about 11,500 squares for each and is not drawn here.
+Fingers of 2 by 0.55 um, 16 for each feedback device and 32 for each output device, the followers at 40 by 1 um, and the node capacitor cut from 7 by 7 to 3 by 3 um, so that the 10 mA crossover stays near 1 MHz. With the output nmos mirror at 2 by 4 um fingers, the loop bench gives 78.1 degrees at 0.1 mA and 55.1 degrees at 10 mA at ss_cold, and the mirrors' share of the output sigma is 4.46 mV (loop, ss_cold, and make spread, schematic of commit 36b1111). The gain was 47.3 to 47.8 dB over the corners with 2 by 8 um fingers there (loadreg, schematic of commit eebe2a3). Halving it at the present gain needs a conductance at the node that follows neither the mirrors nor vdd, for example an rppd resistor of about 3 Mohm to vdd with a replica at the drain of xm3a, which is about 11,500 squares for each and is not drawn here.

@@ -45,7 +45,7 @@ Schematic of commit 008631c, `make spread`, with the output nmos mirror at 2 by 
 | all, final | 6.07 | 9.03 | 266 | 254 | -302 | 766 |
 | mirrors, final | 4.46 | 13.88 | 257 | 8 | 238 | 274 |
 
-The controller fell by 52% and the followers by 56%. The mirrors fell by 40%, short of half, for the reason given in the note on mirror length and gain. The standing pin current rose from 168 to 257 nA, which the note on the reference pin current explains. The worst untrimmed error of the trim bench's 20 samples at tt fell from 40.2 mV to 10.9 mV (trim, tt, schematic of commit eebe2a3).
+The controller fell by 52% and the followers by 56%. The mirrors fell by 40%, short of half, for the reason given in the note on mirror length and gain. The standing pin current rose from 168 to 257 nA, which the note on the reference pin current explains. The worst untrimmed error of the trim bench's samples at tt fell from 40.2 mV to 10.9 mV (trim, tt, schematic of commit eebe2a3, 19 samples, because sample 3 did not converge there; see the note on operating points).
 
 ## Changes
 
