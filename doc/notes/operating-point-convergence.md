@@ -4,4 +4,4 @@ The kit's rppd subcircuit leaves the thermal node of its r3_cmc model tied to gr
 
 Fix: the sign-off options raise ngspice's limit of Newton iterations for an operating point (itl1) from 100 to 500, which solved the failing case directly. More gmin or source steps did not help.
 
-The same failure returned for one mismatch sample. With the output nmos mirror drawn as four fingers of 2 by 8 um, the trim bench's first operating point of tt sample 3 failed after gmin and source stepping, and the trim rows lost that sample (trim, tt sample 3, schematic). The spread tool met it once too, for the controller group of seed 3 with an intermediate sizing. With the mirror at 2 by 4 um fingers, which the amplifier's headroom at 2.7 V needs anyway, the sample converges (trimmed error 2.13 mV, untrimmed 7.17 mV, code 7). Both tools stop on such a failure instead of taking a transient operating point.
+The same failure returned for one mismatch sample. With the output nmos mirror drawn as four fingers of 2 by 8 um, the trim bench's first operating point of tt sample 3 failed after gmin and source stepping, and the trim rows lost that sample (trim, tt sample 3, schematic). The spread tool met it once too, for the controller group of seed 3 with an intermediate sizing. With the mirror at 2 by 4 um fingers, which the amplifier's headroom at 2.7 V needs anyway, sample 3 converges (trimmed error 2.13 mV, untrimmed 7.17 mV, code 7), but in that circuit one operating point of tt sample 15 fails the same way and its transient operating point fails too (trim, tt sample 15, schematic of commit 36b1111). Both tools stop on such a failure instead of taking a transient operating point, so the trim rows miss that sample until the operating points of the trim search converge reliably.
