@@ -10,7 +10,7 @@ CROSSING_BENCHES := eaop arc loadreg loop step startup nodvdd idle psrr wake
 CROSSINGS_OUT := build/signoff/crossings
 JOBS ?= 2
 
-.PHONY: all build main test crossings crossings-table clean
+.PHONY: all build main test crossings crossings-table spread clean
 
 all: main
 
@@ -36,6 +36,9 @@ crossings: build
 
 crossings-table:
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
+
+spread:
+	$(PYTHON) benches/spread.py
 
 clean:
 	rm -rf build
