@@ -56,7 +56,8 @@ xm3c m4d vcp m3c vdd sg13_hv_pmos w=8u l=1u
 xm4 m4d m4d vss vss sg13_hv_nmos w=8u l=4u ng=4
 xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=4u ng=4
 * cascode on the nmos side, so the node follows vdd
-xm6 eo ncas m6s vss sg13_hv_nmos w=8u l=1u
+* two fingers: a smaller vgs leaves xm4a its headroom at 2.7 V with fast devices and slow passives
+xm6 eo ncas m6s vss sg13_hv_nmos w=16u l=1u ng=2
 * node capacitance on top of the wide xm3 drain: 10 mA crossover near 1 MHz, 0.1 mA near 80 kHz
 xcc eo vdd cap_cmim w=3u l=3u
 
