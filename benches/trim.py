@@ -18,6 +18,10 @@ CHECK_POINTS = [(vdd, temp, load) for vdd in (2.7, 3.6) for temp in (-40, 27, 85
 # the trim point is solved twice, and both answers must agree this closely
 REPEAT_TOLERANCE = 10e-6
 
+# a sample whose operating points fail is run again, each point then reached by continuation from a
+# neighbour 1 mV above or below its supply, because Newton from scratch fails at isolated points of a few samples
+ATTEMPTS = (0, 1e-3, -1e-3)
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "paurex.spice"
 
@@ -81,17 +85,20 @@ def _fixed_code(code):
     return [f"alter vtrim{bit} dc={DVDD if code >> bit & 1 else 0}" for bit in range(4)]
 
 
-def _solve(name):
+def _solve(name, vdd, approach):
     # the plot goes after each point, so a failed op leaves its value missing instead of stale
-    return ["op", f"let {name} = v(vout)", f"print {name}", "destroy all"]
+    if not approach:
+        return ["op", f"let {name} = v(vout)", f"print {name}", "destroy all"]
+    return [f"dc vsupply {vdd + approach:.4f} {vdd:.4f} {-approach:g}",
+            f"let {name} = v(vout)[length(v(vout)) - 1]", f"print {name}", "destroy all"]
 
 
-def control():
+def control(approach=0):
     lines = [".control", "set num_threads=1", "set numdgt=12", "set bestcode = -1", "set besterror = 1e30"]
 
     lines += ["", "* code search at the trim point", *_conditions(*TRIM_POINT)]
     for code in CODES:
-        lines += _fixed_code(code) + _solve(f"vout_search_{code}")[:-1]
+        lines += _fixed_code(code) + _solve(f"vout_search_{code}", TRIM_POINT[0], approach)[:-1]
         lines += [f"let error = abs(vout_search_{code} - {TARGET}) * 1e6",
                   "if error < $besterror", 'set besterror = "$&error"', f"set bestcode = {code}", "end",
                   "destroy all"]
@@ -102,16 +109,16 @@ def control():
         lines += [f"let level = (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})) * {DVDD}",
                   f"alter vtrim{bit} dc = $&level"]
     for index, point in enumerate(CHECK_POINTS):
-        lines += _conditions(*point) + _solve(f"vout_trimmed_{index}")
-    lines += _conditions(*TRIM_POINT) + _solve("vout_repeat")
+        lines += _conditions(*point) + _solve(f"vout_trimmed_{index}", point[0], approach)
+    lines += _conditions(*TRIM_POINT) + _solve("vout_repeat", TRIM_POINT[0], approach)
 
     lines += ["", "* default code", *_fixed_code(DEFAULT_CODE)]
     for index, point in enumerate(CHECK_POINTS):
-        lines += _conditions(*point) + _solve(f"vout_untrimmed_{index}")
+        lines += _conditions(*point) + _solve(f"vout_untrimmed_{index}", point[0], approach)
     return lines + [".endc"]
 
 
-def make_deck(header, netlist, top, title="trim search"):
+def make_deck(header, netlist, top, title="trim search", approach=0):
     vdd, temp, load = TRIM_POINT
     lines = [f"* {title}", filter_header(header), f".temp {temp}", f".param vdd={vdd} dvdd={DVDD}",
              f".include {netlist}", top_subcircuit(top), "",
@@ -125,7 +132,7 @@ def make_deck(header, netlist, top, title="trim search"):
 
     # vout starts near its target, because from zero both gmin and source stepping failed at 3.6 V and -40 C
     lines += [f".nodeset v(vout)={TARGET}", ""]
-    return "\n".join(lines + control() + [".end"]) + "\n"
+    return "\n".join(lines + control(approach) + [".end"]) + "\n"
 
 
 # measurement
@@ -225,14 +232,20 @@ def run(top=TOP):
     top_text = top_subcircuit(Path(top).read_text())
     check_cells(netlist.read_text(), top_text)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "trim.sp").write_text(make_deck(header.read_text(), netlist, top_text, title))
-
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout)
-    (folder / "trim.err").write_text(done.stderr)
-    if done.returncode:
-        raise TrimError(f"ngspice exited with {done.returncode}; see {folder / 'trim.err'}")
-    check_log(done.stdout + "\n" + done.stderr)
+    for attempt, approach in enumerate(ATTEMPTS, 1):
+        (folder / "trim.sp").write_text(make_deck(header.read_text(), netlist, top_text, title, approach))
+        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / f"trim.{attempt}.log").write_text(done.stdout)
+        (folder / f"trim.{attempt}.err").write_text(done.stderr)
+        try:
+            if done.returncode:
+                raise TrimError(f"ngspice exited with {done.returncode}; see {folder / f'trim.{attempt}.err'}")
+            check_log(done.stdout + "\n" + done.stderr)
+            break
+        except TrimError as error:
+            print(f"trim: attempt {attempt} ({f'from {approach * 1e3:+g} mV' if approach else 'operating points'}): {error}", file=sys.stderr)
+            if attempt == len(ATTEMPTS):
+                raise
 
     values, chosen = parse_points(done.stdout)
     figures = evaluate(values, chosen)

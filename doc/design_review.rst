@@ -1,7 +1,7 @@
 Design review of the Paurex plan
 ================================
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``); every figure is from the schematic.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Cases R20 to R26 came from a review of the first whole regulator, which read every cell, bench and waveform at the three corners and ran further load, line, ESR and wake cases at four crossings of the ranges. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``); every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R11
      - At en_amp the gate is driven fully down: 65 to 205 mA of inrush, then an overshoot that 0.1 mA bleeds off slowly, so a timer-only ready can rise with vout more than 1% off.
      - medium
-     - A current limit from a second sense finger lifts the amplifier node above about 40 mA of pass current, and a 10 uA ceiling on the driver's pull-down slows the first fall of the gate. The supply still peaks at 72 mA at ff_hot for under 1 us, which stays on the list of open items.
+     - A current limit from a second sense finger holds the wake-up current, and a 10 uA ceiling on the driver's pull-down slows the first fall of the gate. The first limit oscillated and acted too early in regulation, and its redesign is R20 and R21.
      - wake at every corner printing inrush_ma and ready_error_mv, at 0.1 and 1 mA (project row ready_error).
    * - R12
      - Without a power-on reset, the timer raises ready while vdd is still ramping.
@@ -107,3 +107,38 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - medium
      - The trim bench takes only the process from the corner, chooses the code at 27 C, 3.3 V and 1 mA, and keeps that code and sample over 2.7 to 3.6 V, -40 to 85 C and 0.1 to 10 mA.
      - trim (trimmed_error, untrimmed_error) and its tests in tests/test_trim.py.
+   * - R20
+     - The current-limit loop oscillated through the whole wake ramp, at about 3.5 MHz between 28 and 53 mA at tt and between 39 and 70 mA at ff_hot. A 4 ohm overload showed the same oscillation, 24.2 mA peak-to-peak at tt.
+     - high
+     - The limit mirrors its excess onto the pass gate instead of the amplifier node. Against the driver's 10 uA pull-down ceiling the node then leaves the loop, and the gate with its 2.5 pF is the one slow pole. The limit loop has about 87 degrees of margin near 2 MHz.
+     - limit at every corner (project rows limit_overload, limit_phase_margin) and wake (wake_ramp_ripple, the supply current's peak-to-peak while the output ramps).
+   * - R21
+     - With the output in regulation the limit acted just above the maximum load. At ff devices with slow passives, -40 C and 3.6 V the output dropped 1% at 13.4 mA, and a resistive load of 10.5 mA there made the regulator oscillate between 4.4 and 18.7 mA of supply current.
+     - high
+     - A second diode, switched in by vout, takes a third of the sensed current, so the limit rises by half once the output is up. That crossing is a corner of the project's own, ff_cold_slowrc, so every row runs there.
+     - limit at every corner including ff_cold_slowrc (project rows limit_onset, at least 20 mA, and limit_load_step); the planted fault limit_sense_two_fingers, which limit_onset catches.
+   * - R22
+     - The untrimmed error of the 20 trim samples at tt reached 40.2 mV, beyond the 37.5 mV reach of the trim. The output sigma of 13.8 mV came from the controller (8.3 mV), the amplifier's feedback devices and output mirrors (7.5 mV) and its input followers (5.1 mV, 6.6 mV with a wider group).
+     - high
+     - Larger followers and bias devices, mirrors of 2 by 0.55 um fingers in larger counts, and controller taps and NMOS copies of the same fingers for both ends of Rf. The output sigma fell to 6.1 mV, the controller's share to 4.0 mV and the followers' to 2.3 mV. The mirrors' share fell only to 4.5 mV, because their output resistance sets the gain and the margin at 10 mA. Four sizings are recorded in the design notes, and the item stays open.
+     - trim at tt with 20 samples (project row untrimmed_budget, at most 30 mV), refpin with 20 samples (stretch row refpin_samples), ``make spread`` for the breakdown by group.
+   * - R23
+     - The two flipped-voltage-follower loops and the current-limit loop had no run that showed their stability.
+     - medium
+     - The follower loops settle without overshoot. The limit loop is stabilised as in R20.
+     - fvf at every corner (project rows fvf_overshoot and fvf_ringing, 1 mV steps on each input with the pass gate held) and limit (limit_phase_margin).
+   * - R24
+     - The loop keeps 45 degrees only near the specified 0.3 ohm ESR, since the 10 mA crossover relies on the ESR zero. The schematic left about 8 degrees above the limit at 10 mA for the extracted core's parasitics.
+     - medium
+     - No change of the specified load. The resized amplifier leaves 54.6 degrees at 10 mA worst, at ff_cold_slowrc. The margin on the extracted core and the ESR range for the datasheet are not run yet.
+     - loop at every corner (schematic). The recheck on the extracted core comes with the layout of ea and refctl, and the ESR sweep with the datasheet, both listed as open items.
+   * - R25
+     - settle_us reads 0 because the output never leaves the 1% band, so it says nothing about the recovery.
+     - low
+     - step also prints the settling time to within 1 mV of the final value.
+     - step at every corner (stretch row settling_1mv) and its tests in tests/test_measure.py.
+   * - R26
+     - .ci/run checked for its tools but installed only pytest, and a committed test case held an absolute kit path.
+     - low
+     - .ci/run installs make, Icarus Verilog, python3 and pytest where they are missing and names what cannot come from a registry (ngspice 45 with its OSDI models and Icarus bridge, the kit, signoff). The trim header case takes the kit's path from $PDK_ROOT.
+     - CI on a clean clone; tests/test_trim.py.

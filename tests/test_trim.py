@@ -179,3 +179,19 @@ def test_unknown_cell_fails():
     with pytest.raises(trim.TrimError, match="pass"):
         trim.check_cells(".subckt divider vout fb vss t0 t0b t1 t1b t2 t2b t3 t3b\n.ends\n", TOP)
     trim.check_cells(".subckt divider a\n.ends\n.subckt pass b\n.ends\n", TOP)
+
+
+def test_retries_reach_each_point_from_a_neighbour():
+    assert PDK_ROOT, "PDK_ROOT is not set, so the corner header has no kit path"
+    assert trim.ATTEMPTS[0] == 0 and sorted(trim.ATTEMPTS[1:]) == [-1e-3, 1e-3]
+    for approach in (1e-3, -1e-3):
+        deck = trim.make_deck(HEADER, "/cells.spice", TOP, approach=approach)
+        assert not re.search(r"(?m)^op$", deck)
+        sweeps = re.findall(r"(?m)^dc vsupply (\S+) (\S+) (\S+)$", deck)
+        assert len(sweeps) == 16 + 2 * len(trim.CHECK_POINTS) + 1
+        # each sweep starts beside its point and ends on it, stepping towards it
+        ends = [float(end) for _, end, _ in sweeps]
+        assert all(abs(float(start) - float(end) - approach) < 1e-9 and abs(float(step) + approach) < 1e-12
+                   for start, end, step in sweeps)
+        assert ends[16:28] == [vdd for vdd, _, _ in trim.CHECK_POINTS]
+        assert ends[:16] == [3.3] * 16 and ends[28] == 3.3

@@ -21,8 +21,8 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 
 | Block | Function |
 |---|---|
-| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), about 48 dB of gain, a PMOS source-follower driver onto the pass gate, and a current limit near 40 mA from a sense finger of the pass device. en_amp low parks the node and the gate at vdd. |
-| refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end, so the reference pin carries no standing current. 2K Rf/Rd = 0.4. |
+| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), about 47 dB of gain, and a PMOS source-follower driver onto the pass gate. Its mirrors are built from equal fingers of 2 by 0.55 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 33 mA with the output low and 47 mA in regulation at tt. en_amp low parks the node and the gate at vdd. |
+| refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end through taps and copies of the same finger, so the reference pin carries only the difference of the two ends. 2K Rf/Rd = 0.4. |
 | pass | sg13_hv PMOS pass device, 1000 fingers of 1.5 um by 0.45 um, with two single-finger sense devices. |
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
 | bias | Beta-multiplier bias of 2 uA at tt, with a start-up that fires only while enabled. |
@@ -48,42 +48,53 @@ rst_n must be held low while vdd and dvdd ramp, because the sequencer counts fro
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet), from one run of `signoff run signoff/paurex.toml` at tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors) and ff_hot (3.6 V, 85 C, fast resistors and capacitors). Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
+All figures below are from the schematic (no layout is extracted yet), from `signoff run signoff/paurex.toml` at tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it. The trim figures come from `signoff sim signoff/paurex.toml trim --samples 20`.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.02 mV | tt | step |
-| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.22 mV | ss_cold | step |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.26 mV | ff_hot | step |
+| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.31 mV | ff_cold_slowrc | step |
 | Settling to 1% after the heavy step (stretch) | at most 5 us | 0 us, the output never leaves the 1% band | every corner | step |
-| Phase margin at 0.1 mA | at least 45 deg | 76.0 deg | ss_cold | loop |
-| Phase margin at 10 mA | at least 45 deg | 52.8 deg | ss_cold | loop |
-| Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.416 | ss_cold | arc |
-| Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.156 mV/mA | ff_hot | loadreg |
-| Error after trim, 20 mismatch samples | at most 10 mV | 6.18 mV | tt, sample 14 | trim |
-| Error before trim, 20 mismatch samples (stretch) | reported | 4.8 to 40.2 mV, one sample beyond the 37.5 mV reach of the trim | tt | trim |
-| Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 68.4 dB | ff_hot | psrr |
-| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | 1.19 mV at tt, 2.36 mV at ff_hot | tt, ff_hot | wake |
-| Enable to within 1% of the final output, 1 mA | at most 150 us | 52.9 us | ss_cold | wake |
-| Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.52 uA | ss_cold | startup |
-| Quiescent current, no load | at most 60 uA at tt | 42.8 uA (55.5 uA at ff_hot) | tt | idle |
-| Power-down current | at most 1 uA at ff_hot | 0.025 uA | ff_hot | idle |
+| Phase margin at 0.1 mA | at least 45 deg | 78.1 deg | ss_cold | loop |
+| Phase margin at 10 mA | at least 45 deg | 54.6 deg | ff_cold_slowrc | loop |
+| Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.417 | ss_cold | arc |
+| Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.172 mV/mA | ff_hot | loadreg |
+| Error after trim, 20 mismatch samples | at most 10 mV | TRIMMED | TRIMWHERE | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | UNTRIMMED | tt | trim |
+| Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 65.7 dB | ff_hot | psrr |
+| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | 2.47 mV at tt, 3.98 mV at ff_hot | tt, ff_hot | wake |
+| Enable to within 1% of the final output, 1 mA | at most 150 us | 58.9 us | ff_cold_slowrc | wake |
+| Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | startup |
+| Quiescent current, no load | at most 60 uA at tt | 49.9 uA (64.6 uA at ff_hot) | tt | idle |
+| Power-down current | at most 1 uA at ff_hot | 0.030 uA | ff_hot | idle |
 | Model undershoot against the transistors | at most 15% | not built yet | | model |
 | Sequencer bench, reset test and flow | no failure, no unknown, no violation, no negative slack | not built yet | | sequencer, flow |
 
-The project adds rows of its own for faults found in the review of the plan (`doc/design_review.rst`):
+The project adds rows of its own for faults found in the reviews (`doc/design_review.rst`):
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | Least Vds - Vdsat in the amplifier, at 2.7 and 3.6 V | at least 150 mV | 163 mV | ff_hot, 3.6 V | eaop |
-| Load regulation at both supply ends | within 0.5 mV/mA | 0.156 mV/mA | ff_hot, 3.6 V | loadreg |
-| Output error from ready onward, 0.1 and 1 mA | within 12 mV | under 0.01 mV | ff_hot | wake |
+| Load regulation at both supply ends | within 0.5 mV/mA | 0.172 mV/mA | ff_hot, 3.6 V | loadreg |
+| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 0.011 mV | ss_cold, 0.1 mA | wake |
+| Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.13 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
-| Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.003 uA | ff_hot | parked |
+| Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.008 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
-| Supply current while vdd is up without dvdd | at most 1 uA | 0.041 uA | ff_hot | nodvdd |
-| Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 47.9 dB | ff_hot | loadreg |
+| Supply current while vdd is up without dvdd | at most 1 uA | 0.046 uA | ff_hot | nodvdd |
+| Load at which the output has fallen 1% | at least 20 mA | 31.2 mA | ff_cold_slowrc | limit |
+| Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | under 0.001 mA | ff_cold_slowrc | limit |
+| Supply current peak-to-peak with a 4 ohm overload on the limit | at most 0.5 mA | under 0.001 mA | ff_cold_slowrc | limit |
+| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 87.2 deg | ff_cold_slowrc | limit |
+| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.011% | ff_cold_slowrc | fvf |
+| Follower-loop swings across the final value | none | none | every corner | fvf |
+| Error before trim, every one of 20 mismatch samples | at most 30 mV | UNTRIMMED_SHORT | tt | trim |
+| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.437 | tt, sample 11 | arc |
+| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -261 to 711 nA | tt | refpin |
+| Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 47.2 dB | ff_cold_slowrc | loadreg |
+| Settling to within 1 mV after the heavy step (reported) | no limit | 0.53 us | ff_hot | step |
 
-The wake-up inrush is reported without a limit: the pass current holds near 40 mA while the output ramps, and the supply peaks at 72 mA at ff_hot for under 1 us. The line regulation at 10 mA is under 0.3 mV/V. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit holds 33 mA at tt while the output is low and folds up to about 47 mA in regulation. The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.6 mA at tt, 37.0 mA at ss_cold, 61.5 mA at ff_hot and 31.3 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.25 mV/V (loadreg). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst`. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -93,7 +104,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 |---|---|
 | `make` | builds the sequencer for co-simulation and runs the main job, the wake and step benches at tt, printing their figures |
 | `make test` | the tests of the measurement code, then `signoff run signoff/paurex.toml`, the whole sign-off at every corner |
+| `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
+| `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
 
-`.ci/run` checks the tools, installs pytest where it is missing, prints the open items and runs `make test`.
+`.ci/run` installs make, Icarus Verilog, python3 and pytest where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
 
 The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.

@@ -5,3 +5,7 @@ The kit's rppd subcircuit leaves the thermal node of its r3_cmc model tied to gr
 Fix: the sign-off options raise ngspice's limit of Newton iterations for an operating point (itl1) from 100 to 500, which solved the failing case directly. More gmin or source steps did not help.
 
 The same failure returned for one mismatch sample. With the output nmos mirror drawn as four fingers of 2 by 8 um, the trim bench's first operating point of tt sample 3 failed after gmin and source stepping, and the trim rows lost that sample (trim, tt sample 3, schematic). The spread tool met it once too, for the controller group of seed 3 with an intermediate sizing. With the mirror at 2 by 4 um fingers, which the amplifier's headroom at 2.7 V needs anyway, sample 3 converges (trimmed error 2.13 mV, untrimmed 7.17 mV, code 7), but in that circuit one operating point of tt sample 15 fails the same way and its transient operating point fails too (trim, tt sample 15, schematic of commit 36b1111). Both tools stop on such a failure instead of taking a transient operating point, so the trim rows miss that sample until the operating points of the trim search converge reliably.
+
+After the current limit and the resized amplifier were merged, samples 3 and 15 converged, but four others did not: tt samples 2, 13, 14 and 20 each lost one operating point of the trim bench (sample 2 at 3.6 V, -40 C and 10 mA with the default code), after a singular matrix at the internal nodes of divider resistors and gmin and source stepping (`signoff run`, trim, tt, schematic of commit b75544f). The same deck of sample 2 was run again by hand with three changes of the options. gmin raised from 1e-12 to 1e-11 S still lost one point. itl1 1000 with 50 gmin and source steps had not solved its first point after about 12 minutes and was stopped. rshunt=1e12, 1 pS from every node to ground, solved all 41 points in about 2 minutes.
+
+Fix: the sign-off options add rshunt=1e12 for every bench. Its 1 pA per volt is about 2e-7 of the divider's 5 uA, and well under the 25 nA of the power-down current.
