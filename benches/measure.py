@@ -394,7 +394,7 @@ def follower_response(time, values, start, stop, band=0.05):
         if here is not None and side is not None and here != side:
             swings += 1
         side = here if here is not None else side
-    # the response starts below its final value by the whole change, so the first crossing is the rise itself
+    # the first swing counted is the rise past the final value, which the overshoot already gives
     return 100 * overshoot, max(0, swings - 1)
 
 

@@ -67,7 +67,7 @@ xmd dsink eo gate gate sg13_hv_pmos w=40u l=0.5u
 * 10 uA ceiling on the pull-down slows the first fall of the gate at wake-up
 xmdl dsink ndio vss vss sg13_hv_nmos w=20u l=4u ng=10
 
-* current limit, about 33 mA with the output low and 45 mA in regulation at tt
+* current limit, about 33 mA with the output low and 47 mA in regulation at tt
 * the pass current over 1000 into a diode, divided by 12.5 against 2 uA
 xmld ilim ilim vss vss sg13_hv_nmos w=50u l=1u ng=25
 xmls lim ilim vss vss sg13_hv_nmos w=4u l=1u ng=2

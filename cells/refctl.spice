@@ -12,7 +12,7 @@ xkb kb kb vss vss sg13_hv_nmos w=4u l=8u ng=2
 xkb1 ks1 kb vss vss sg13_hv_nmos w=8u l=8u ng=4
 xks1 vrefp en ks1 vss sg13_hv_nmos w=4u l=0.5u
 
-* the same current out of the vref end, so the pin carries none
+* the same current out of the vref end, so the pin carries only the mismatch of the two ends
 xtb2 sb2 fbgn vdd vdd sg13_hv_pmos w=64u l=0.55u ng=32
 xsb2 vref en sb2 vss sg13_hv_nmos w=4u l=0.5u
 xta2 sa2 fbgp vdd vdd sg13_hv_pmos w=32u l=0.55u ng=16

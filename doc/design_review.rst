@@ -120,7 +120,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R22
      - The untrimmed error of the 20 trim samples at tt reached 40.2 mV, beyond the 37.5 mV reach of the trim. The output sigma of 13.8 mV came from the controller (8.3 mV), the amplifier's feedback devices and output mirrors (7.5 mV) and its input followers (5.1 mV, 6.6 mV with a wider group).
      - high
-     - Larger followers and bias devices, mirrors of 2 by 0.55 um fingers in larger counts, and controller taps and NMOS copies of the same fingers for both ends of Rf. The output sigma fell to 6.1 mV, the controller's share to 4.0 mV and the followers' to 2.3 mV. The mirrors' share fell only to 4.5 mV, because their output resistance sets the gain and the margin at 10 mA. Four sizings are recorded in the design notes, and the item stays open.
+     - Larger followers and bias devices, mirrors of 2 by 0.55 um fingers in larger counts, and controller taps and NMOS copies of the same fingers for both ends of Rf. The controller's share fell to 4.0 mV and the followers' to 2.3 mV, and a run with every device on gives 9.0 mV on the final circuit. The mirrors' share fell only to 4.5 mV, because their output resistance sets the gain and the margin at 10 mA. Four sizings are recorded in the design notes, and the item stays open.
      - trim at tt with 20 samples (project row untrimmed_budget, at most 30 mV), refpin with 20 samples (stretch row refpin_samples), ``make spread`` for the breakdown by group.
    * - R23
      - The two flipped-voltage-follower loops and the current-limit loop had no run that showed their stability.

@@ -48,7 +48,7 @@ rst_n must be held low while vdd and dvdd ramp, because the sequencer counts fro
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet), from `signoff run signoff/paurex.toml` at tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it. The trim figures come from `signoff sim signoff/paurex.toml trim --samples 20`.
+All figures below are from the schematic (no layout is extracted yet), from `signoff run signoff/paurex.toml` at tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it. The run was made by `.ci/run` on a clean clone of commit a510220 and ended in SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -59,8 +59,8 @@ All figures below are from the schematic (no layout is extracted yet), from `sig
 | Phase margin at 10 mA | at least 45 deg | 54.6 deg | ff_cold_slowrc | loop |
 | Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.417 | ss_cold | arc |
 | Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.172 mV/mA | ff_hot | loadreg |
-| Error after trim, 20 mismatch samples | at most 10 mV | TRIMMED | TRIMWHERE | trim |
-| Error before trim, 20 mismatch samples (stretch) | reported | UNTRIMMED | tt | trim |
+| Error after trim, 20 mismatch samples | at most 10 mV | 4.37 mV | tt, sample 8 | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | 2.2 to 19.6 mV | tt | trim |
 | Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 65.7 dB | ff_hot | psrr |
 | Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | 2.47 mV at tt, 3.98 mV at ff_hot | tt, ff_hot | wake |
 | Enable to within 1% of the final output, 1 mA | at most 150 us | 58.9 us | ff_cold_slowrc | wake |
@@ -88,7 +88,7 @@ The project adds rows of its own for faults found in the reviews (`doc/design_re
 | Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 87.2 deg | ff_cold_slowrc | limit |
 | Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.011% | ff_cold_slowrc | fvf |
 | Follower-loop swings across the final value | none | none | every corner | fvf |
-| Error before trim, every one of 20 mismatch samples | at most 30 mV | UNTRIMMED_SHORT | tt | trim |
+| Error before trim, every one of 20 mismatch samples | at most 30 mV | 19.6 mV | tt, sample 17 | trim |
 | Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.437 | tt, sample 11 | arc |
 | Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -261 to 711 nA | tt | refpin |
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 47.2 dB | ff_cold_slowrc | loadreg |

@@ -47,6 +47,22 @@ Schematic of commit 008631c, `make spread`, with the output nmos mirror at 2 by 
 
 The controller fell by 52% and the followers by 56%. The mirrors fell by 40%, short of half, for the reason given in the note on mirror length and gain. The standing pin current rose from 168 to 257 nA, which the note on the reference pin current explains. The worst untrimmed error of the trim bench's samples at tt fell from 40.2 mV to 10.9 mV (trim, tt, schematic of commit eebe2a3, 19 samples, because sample 3 did not converge there; see the note on operating points).
 
+## Final circuit
+
+Schematic of commit a510220, which adds the foldback current limit and the wider cascode xm6 to the sizes above, `make spread`.
+
+| Group | Output sigma (mV) | Worst error (mV) | Pin current mean (nA) | Sigma (nA) | Least (nA) | Greatest (nA) |
+|---|---|---|---|---|---|---|
+| all | 9.01 | 18.36 | 248 | 250 | -261 | 711 |
+| controller | 4.01 | 7.95 | 164 | 273 | -380 | 531 |
+| mirrors | 4.46 | 14.02 | 257 | 8 | 238 | 274 |
+| followers | 2.25 | 7.86 | 259 | 9 | 246 | 277 |
+| divider | 0.88 | 4.10 | 257 | 0 | 257 | 257 |
+| resistors | 0.02 | 2.52 | 257 | 0 | 257 | 257 |
+| rest | 0.09 | 2.68 | 259 | 10 | 240 | 283 |
+
+The groups give the same figures as before the merge, and against the first breakdown the controller fell by 52%, the followers by 56% and the mirrors by 40%. The run with every device on gives 9.0 mV, above the 6.5 mV root-sum-square of the groups. Seed by seed, the group runs' errors do not add up to the all-on run's, so each run is a draw of its own, and the difference is not explained here. The untrimmed error that the rows judge comes from the trim bench's own samples, which have every device on.
+
 ## Changes
 
 | Device | Before | After | Reason |
