@@ -2,6 +2,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/paurex.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+# the klayout module with the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := ea refctl
 
 # crossings of the ranges: the short bench of each block, run by hand and never by CI
 CROSSINGS_CONFIG := crossings/paurex.toml
@@ -10,11 +13,20 @@ CROSSING_BENCHES := eaop fvf arc loadreg loop step limit startup nodvdd idle psr
 CROSSINGS_OUT := build/signoff/crossings
 JOBS ?= 2
 
-.PHONY: all build main test crossings crossings-table spread clean
+.PHONY: all build layout layout-views main test crossings crossings-table spread clean
 
 all: main
 
-build: build/sequencer.vvp
+build: build/sequencer.vvp layout
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/common.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# committed views of the drawn blocks
+layout-views: layout
+	for cell in $(LAYOUTS); do $(LAYOUT_PYTHON) layout/common.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
