@@ -253,16 +253,6 @@ def headroom(table):
     return 1e3 * margins[worst], worst
 
 
-def eaop(folder):
-    figures = {}
-    for name in ("heavy", "light"):
-        margin, device = headroom(read_table(folder / f"eaop_{name}.txt"))
-        figures[f"headroom_{name}_mv"] = margin
-        print(f"least headroom at {name} load: {device}")
-    figures["headroom_mv"] = min(figures.values())
-    return figures
-
-
 def limit_onset(load, vout, reference=1e-3, drop=0.01):
     """Load current at which the output has fallen by drop below its value at the reference load.
 
@@ -411,7 +401,7 @@ def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
     return figures
 
 
-BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake, "limit": limit, "fvf": fvf}
+BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "wake": wake, "limit": limit, "fvf": fvf}
 
 
 def main(argv):
