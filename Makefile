@@ -19,10 +19,14 @@ all: main
 
 build: build/sequencer.vvp layout
 
-layout: $(LAYOUTS:%=build/gds/%.gds)
+# drawn blocks and the netlists that the regulator simulates
+layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/pex/%.spice)
 
 build/gds/%.gds: layout/%.py layout/common.py
 	$(LAYOUT_PYTHON) layout/$*.py $@
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice layout/extract.py
+	$(PYTHON) layout/extract.py $*
 
 # committed views of the drawn blocks
 layout-views: layout

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Netlist of a drawn block for simulation: Magic's extraction with the parallel fingers of each device merged.
+
+ngspice finds no operating point for the regulator once the amplifier's and controller's mirror fingers are
+separate devices (gmin and source stepping both fail, and the transient fallback ends unsettled), so fingers that
+share every terminal become one device of ng fingers, as the schematic writes them, with their junction areas
+and perimeters summed. Wiring capacitances and every other device are kept as Magic gives them.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MAGICRC = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+SCRIPT = """crashbackups stop
+drc off
+gds read {gds}
+load {cell}
+select top cell
+flatten {cell}_flat
+load {cell}_flat
+select top cell
+extract do local
+extract no resistance
+extract do aliases
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract all
+ext2spice -o {spice}
+quit -noprompt
+"""
+
+SIZE = re.compile(r"^([a-z]+)=([-+0-9.eE]+)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ExtractError(Exception):
+    pass
+
+
+def value(word):
+    found = SIZE.match(word)
+    if not found or found[3].lower() not in SCALE:
+        raise ExtractError(f"unparsed size {word!r}")
+    return found[1].lower(), float(found[2]) * SCALE[found[3].lower()]
+
+
+def joined_lines(text):
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def subcircuit(text, name):
+    """Port list and body lines of one subcircuit."""
+    lines = joined_lines(text)
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            for end in range(start + 1, len(lines)):
+                if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
+                    return ports, lines[start + 1:end]
+            raise ExtractError(f"the subcircuit {name} has no .ends")
+    raise ExtractError(f"no subcircuit {name}")
+
+
+def merge_fingers(body):
+    """Body lines with the MOS fingers that share model, length, finger width and all terminals merged."""
+    groups, order, kept = {}, [], []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].lower() != "x" or len(words) < 6 or not words[5].lower().startswith("sg13_hv_"):
+            kept.append(line)
+            continue
+        drain, gate, source, body_net, model = words[1:6]
+        sizes = dict(value(word) for word in words[6:] if not word.lower().startswith("pre_layout"))
+        for name in ("w", "l"):
+            if name not in sizes:
+                raise ExtractError(f"{words[0]} has no {name}")
+        if len({drain, gate, source, body_net}) == 1:
+            continue  # a dummy with every terminal on one net carries nothing
+        key = (model, sizes["l"], sizes["w"], gate, body_net, frozenset((drain, source)))
+        if key not in groups:
+            groups[key] = {"drain": drain, "source": source, "fingers": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            order.append(key)
+        group = groups[key]
+        group["fingers"] += 1
+        flipped = drain != group["drain"]
+        for side, other in (("d", "s"), ("s", "d")):
+            here = other if flipped else side
+            group[f"a{here}"] += sizes.get(f"a{side}", 0.0)
+            group[f"p{here}"] += sizes.get(f"p{side}", 0.0)
+
+    devices = []
+    for index, key in enumerate(order):
+        model, length, width, gate, body_net, _ = key
+        group = groups[key]
+        devices.append(
+            f"XM{index} {group['drain']} {gate} {group['source']} {body_net} {model} "
+            f"w={width * group['fingers'] * 1e6:.6g}u l={length * 1e6:.6g}u ng={group['fingers']} "
+            f"ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
+            f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u")
+    return devices + kept
+
+
+def simulation_netlist(extracted, schematic, cell):
+    """The extracted subcircuit with merged fingers and the schematic's port order."""
+    schematic_ports, _ = subcircuit(schematic, cell)
+    ports, body = subcircuit(extracted, cell)
+    if missing := [port for port in schematic_ports if port.lower() not in {name.lower() for name in ports}]:
+        raise ExtractError(f"the layout has no port {', '.join(missing)}")
+    if extra := [port for port in ports if port.lower() not in {name.lower() for name in schematic_ports}]:
+        raise ExtractError(f"the layout has ports that the schematic lacks: {', '.join(extra)}")
+    # magic names an unlabelled net after a corner of it, with a '#' that is no spice name
+    body = [re.sub(r"(?<![\w#])a_(\w+)#", r"a_\1", line) for line in body]
+    lines = [f"* {cell}, extracted by Magic, parallel fingers merged by layout/extract.py",
+             f".subckt {cell} {' '.join(schematic_ports)}", *merge_fingers(body), f".ends {cell}"]
+    return "\n".join(lines) + "\n"
+
+
+def extract(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    folder = ROOT / "build" / "pex" / cell
+    if not gds.is_file():
+        raise ExtractError(f"{gds} is missing")
+    if not MAGICRC.is_file():
+        raise ExtractError(f"{MAGICRC} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    raw = folder / f"{cell}_flat.spice"
+    raw.unlink(missing_ok=True)
+    (folder / "extract.tcl").write_text(SCRIPT.format(gds=gds, cell=cell, spice=raw.name))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "extract.tcl"],
+                          cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "extract.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not raw.is_file():
+        raise ExtractError(f"Magic failed; see {folder / 'extract.log'}")
+    text = raw.read_text().replace(f".subckt {cell}_flat", f".subckt {cell}").replace(f".ends {cell}_flat", f".ends {cell}")
+    netlist = simulation_netlist(text, (ROOT / "cells" / f"{cell}.spice").read_text(), cell)
+    (ROOT / "build" / "pex" / f"{cell}.spice").write_text(netlist)
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: extract.py CELL", file=sys.stderr)
+        return 2
+    try:
+        extract(sys.argv[1])
+    except (ExtractError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
