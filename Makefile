@@ -9,7 +9,7 @@ LAYOUTS := ea refctl
 # crossings of the ranges: the short bench of each block, run by hand and never by CI
 CROSSINGS_CONFIG := crossings/paurex.toml
 CROSSINGS := ss_cold_3v6,ff_hot_2v7,ff_cold_slowrc,ss_hot_fastrc
-CROSSING_BENCHES := eaop fvf arc loadreg loop step limit startup nodvdd idle psrr wake
+CROSSING_BENCHES := eaop fvf arc loadreg loop step onset limit startup nodvdd idle psrr wake
 CROSSINGS_OUT := build/signoff/crossings
 JOBS ?= 2
 

@@ -1,4 +1,4 @@
-limit: current limit, load sweep to the limit, load step, overload, limit loop gain
+limit: current limit, load step, overload, limit loop gain
 .include supplies.inc
 .include enabled.inc
 
@@ -19,10 +19,10 @@ vprobe driver load dc 0 ac 0
 iprobe 0 load dc 0 ac 0
 
 * resistive load, its conductance in siemens is v(gsum)
-* sweep, then 0.1 to 10.5 mA at 10 us, then 4 ohm at 110 us, all with 100 ns edges
+* 0.1 to 10.5 mA at 10 us, then 4 ohm at 50 us, both with 100 ns edges
 vgsweep gsum gstep dc 0
 vgstep gstep gover pwl(0 83.3u 10u 83.3u 10.1u 8.75m)
-vgover gover 0 pwl(0 0 110u 0 110.1u 0.25)
+vgover gover 0 pwl(0 0 50u 0 50.1u 0.25)
 vload vout loadin 0
 bload loadin 0 i=v(loadin)*v(gsum)
 
@@ -31,31 +31,10 @@ bload loadin 0 i=v(loadin)*v(gsum)
 .control
 set wr_singlescale
 set wr_vecnames
-* the sweep runs in pieces of 1 mS and stops once the output is 2% below its light-load value,
-* because further on the foldback leaves two solutions for some loads and a sweep breaks there
-let sweepfrom = 0
-let sweepto = 0
-let vstop = 0
-dowhile sweepfrom < 200m
-  let sweepto = sweepfrom + 0.75m
-  dc vgsweep $&sweepfrom $&sweepto 0.25m
-  if sweepfrom = 0
-    let vstop = 0.98 * v(vout)[0]
-  end
-  wrdata sweep.txt v(vout) i(vload)
-  set appendwrite
-  unset wr_vecnames
-  let sweepfrom = sweepfrom + 1m
-  if v(vout)[length(v(vout)) - 1] < vstop
-    break
-  end
-end
-unset appendwrite
-set wr_vecnames
-
-alter vgsweep dc=0
+* the supply settles within 20 us of the step and 40 us of the overload, and the limit loop crosses
+* over near 2 MHz, so 20 ns steps resolve any swing of the loop
 save v(vout) i(vvdd) i(vload) v(driver) v(load) i(vprobe)
-tran 10n 170u 0 10n
+tran 20n 110u 0 20n
 wrdata load.txt v(vout) i(vvdd) i(vload)
 
 * limit loop gain at the 4 ohm overload, tian's method at the pass gate

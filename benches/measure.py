@@ -318,12 +318,20 @@ def ripple(time, values, start, stop, span=1e-6):
     return max(residuals) - min(residuals)
 
 
-def limit(folder):
+def onset(folder):
     sweep = read_table(folder / "sweep.txt")
+    return {"onset_ma": 1e3 * limit_onset(sweep["i(vload)"], sweep["v(vout)"])}
+
+
+# times of the limit bench's load step and overload
+LIMIT_STEP_AT, LIMIT_OVERLOAD_AT = 10e-6, 50e-6
+
+
+def limit(folder):
     load = read_table(folder / "load.txt")
     time, supply = load["time"], load["i(vvdd)"]
-    figures = {"onset_ma": 1e3 * limit_onset(sweep["i(vload)"], sweep["v(vout)"])}
-    step_at, overload_at, end = 10e-6, 110e-6, time[-1]
+    figures = {}
+    step_at, overload_at, end = LIMIT_STEP_AT, LIMIT_OVERLOAD_AT, time[-1]
     if not time[0] < step_at < overload_at - 21e-6 < overload_at < end - 20e-6:
         raise MeasureError("the run does not hold the load step and the overload")
     figures["step_ripple_ma"] = 1e3 * peak_to_peak(time, supply, overload_at - 21e-6, overload_at - 1e-6)
@@ -411,7 +419,7 @@ def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
     return figures
 
 
-BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake, "limit": limit, "fvf": fvf}
+BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "eaop": eaop, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
 
 
 def main(argv):

@@ -395,16 +395,20 @@ def test_peak_to_peak_in_a_window():
         measure.peak_to_peak(time, values, 200e-6, 300e-6)
 
 
-def write_limit_tables(folder, oscillation=0.0, phase_margin_poles=(1e3, 1e9)):
+def write_sweep_table(folder, knee=0.025):
     rows = [" v-sweep v(vout) i(vload)"]
-    for index, (current, value) in enumerate(zip(*load_sweep())):
+    for index, (current, value) in enumerate(zip(*load_sweep(knee))):
         rows.append(f" {index} {value} {current}")
     (folder / "sweep.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_limit_tables(folder, oscillation=0.0, phase_margin_poles=(1e3, 1e9)):
+    step_at, overload_at = measure.LIMIT_STEP_AT, measure.LIMIT_OVERLOAD_AT
     rows = [" time v(vout) i(vvdd) i(vload)"]
-    for index in range(17001):
+    for index in range(round((overload_at + 60e-6) / 1e-8) + 1):
         moment = index * 1e-8
-        current = 1e-4 if moment < 10e-6 else (1.05e-2 if moment < 110e-6 else 0.03)
-        if moment > 110e-6:
+        current = 1e-4 if moment < step_at else (1.05e-2 if moment < overload_at else 0.03)
+        if moment > overload_at:
             current += oscillation * math.sin(2 * math.pi * 3.5e6 * moment)
         rows.append(f" {moment} 1.2 {-current - 5e-5} {current}")
     (folder / "load.txt").write_text("\n".join(rows) + "\n")
@@ -420,10 +424,24 @@ def write_limit_tables(folder, oscillation=0.0, phase_margin_poles=(1e3, 1e9)):
     (folder / "overload_i.txt").write_text("\n".join(current) + "\n")
 
 
+def test_onset_figure_from_its_table(tmp_path):
+    for knee in (0.025, 0.0125):
+        write_sweep_table(tmp_path, knee)
+        assert measure.onset(tmp_path)["onset_ma"] == pytest.approx(1e3 * expected_onset(knee), abs=0.1)
+
+
+def test_onset_fails_without_its_table(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.onset(tmp_path)
+    (tmp_path / "sweep.txt").write_text(" v-sweep v(vout) i(vload)\n 0 1.2 1e-4\n 1 1.2 nan-ish\n")
+    with pytest.raises(MeasureError):
+        measure.onset(tmp_path)
+
+
 def test_limit_figures_from_tables(tmp_path):
     write_limit_tables(tmp_path)
     figures = measure.limit(tmp_path)
-    assert figures["onset_ma"] == pytest.approx(1e3 * expected_onset(0.025), abs=0.1)
+    assert "onset_ma" not in figures
     assert figures["step_ripple_ma"] == pytest.approx(0, abs=1e-6)
     assert figures["overload_ripple_ma"] == pytest.approx(0, abs=1e-6)
     assert figures["overload_ma"] == pytest.approx(30.05, rel=1e-3)
@@ -436,12 +454,37 @@ def test_limit_figures_from_tables(tmp_path):
     assert figures["pm_limit_deg"] < 25
 
 
+def test_limit_ripple_windows_follow_the_events(tmp_path):
+    # a swing left after the load step shows in the step window, not in the overload's
+    write_limit_tables(tmp_path)
+    table = (tmp_path / "load.txt").read_text().splitlines()
+    rows = [table[0]]
+    for line in table[1:]:
+        moment, vout, supply, load = map(float, line.split())
+        if measure.LIMIT_STEP_AT < moment < measure.LIMIT_OVERLOAD_AT:
+            supply += 1e-4 * math.sin(2 * math.pi * 1e6 * moment)
+        rows.append(f" {moment} {vout} {supply} {load}")
+    (tmp_path / "load.txt").write_text("\n".join(rows) + "\n")
+    figures = measure.limit(tmp_path)
+    assert figures["step_ripple_ma"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["overload_ripple_ma"] == pytest.approx(0, abs=1e-6)
+
+
 def test_limit_fails_without_its_tables(tmp_path):
     with pytest.raises(MeasureError):
         measure.limit(tmp_path)
     write_limit_tables(tmp_path)
     (tmp_path / "overload_i.txt").unlink()
     with pytest.raises(MeasureError):
+        measure.limit(tmp_path)
+
+
+def test_limit_run_too_short_fails(tmp_path):
+    write_limit_tables(tmp_path)
+    rows = (tmp_path / "load.txt").read_text().splitlines()
+    end = round((measure.LIMIT_OVERLOAD_AT + 10e-6) / 1e-8) + 2
+    (tmp_path / "load.txt").write_text("\n".join(rows[:end]) + "\n")
+    with pytest.raises(MeasureError, match="overload"):
         measure.limit(tmp_path)
 
 
