@@ -18,6 +18,9 @@ CHECK_POINTS = [(vdd, temp, load) for vdd in (2.7, 3.6) for temp in (-40, 27, 85
 # the trim point is solved twice, and both answers must agree this closely
 REPEAT_TOLERANCE = 10e-6
 
+# steps of the load sweep from 0.1 to 10 mA at each supply and temperature
+LOAD_STEPS = 10
+
 # a sample whose operating points fail is run again, each point then reached by continuation from a
 # neighbour 1 mV above or below its supply, because Newton from scratch fails at isolated points of a few samples
 ATTEMPTS = (0, 1e-3, -1e-3)
@@ -93,28 +96,78 @@ def _solve(name, vdd, approach):
             f"let {name} = v(vout)[length(v(vout)) - 1]", f"print {name}", "destroy all"]
 
 
-def control(approach=0):
-    lines = [".control", "set num_threads=1", "set numdgt=12", "set bestcode = -1", "set besterror = 1e30"]
+def _solve_loads(names, vdd, loads, approach):
+    """Both loads of one supply and temperature; the heavier is reached from the lighter by continuation."""
+    if approach:
+        return [line for name, load in zip(names, loads)
+                for line in [f"alter iload dc={load:g}"] + _solve(name, vdd, approach)]
+    # steps of about 1 mA converge in a few iterations each, while one step to 10 mA fails and
+    # falls back to a new operating point
+    light, heavy = loads
+    return [f"dc iload {light:g} {heavy:g} {(heavy - light) / LOAD_STEPS:g}",
+            f"if length(v(vout)) <> {LOAD_STEPS + 1}", 'echo "error: the load sweep has the wrong number of points"', "end",
+            f"let {names[0]} = v(vout)[0]", f"let {names[1]} = v(vout)[{LOAD_STEPS}]",
+            f"print {names[0]} {names[1]}", "destroy all"]
 
-    lines += ["", "* code search at the trim point", *_conditions(*TRIM_POINT)]
-    for code in CODES:
-        lines += _fixed_code(code) + _solve(f"vout_search_{code}", TRIM_POINT[0], approach)[:-1]
-        lines += [f"let error = abs(vout_search_{code} - {TARGET}) * 1e6",
-                  "if error < $besterror", 'set besterror = "$&error"', f"set bestcode = {code}", "end",
-                  "destroy all"]
-    lines += ['echo "chosen_code = $bestcode"']
 
-    lines += ["", "* chosen code over supply, temperature and load", "let code = $bestcode"]
+def _checks(phase, approach):
+    lines = []
+    for index in range(0, len(CHECK_POINTS), 2):
+        (vdd, temp, light), (_, _, heavy) = CHECK_POINTS[index:index + 2]
+        names = [f"vout_{phase}_{index}", f"vout_{phase}_{index + 1}"]
+        lines += _conditions(vdd, temp, light) + _solve_loads(names, vdd, (light, heavy), approach)
+    return lines
+
+
+def _code_from_vector():
+    lines = []
     for bit in range(4):
         lines += [f"let level = (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})) * {DVDD}",
                   f"alter vtrim{bit} dc = $&level"]
-    for index, point in enumerate(CHECK_POINTS):
-        lines += _conditions(*point) + _solve(f"vout_trimmed_{index}", point[0], approach)
+    return lines
+
+
+def _search_point(approach):
+    """The output at the code held in the vector code, once for each code."""
+    lines = ["if searched[code] = 0", 'set codename = "$&code"', *_code_from_vector()]
+    lines += _solve("vout_search_$codename", TRIM_POINT[0], approach)[:-1]
+    lines += ["let searchvolts[code] = vout_search_$codename", "let searched[code] = 1", "destroy all", "end"]
+    return lines
+
+
+def control(approach=0):
+    lines = [".control", "set num_threads=1", "set numdgt=12"]
+
+    # the output rises with the code, so a bisection finds the first code at or above the target;
+    # the code chosen is then the closest of those solved, which include both its neighbours
+    lines += ["", "* code search at the trim point", *_conditions(*TRIM_POINT),
+              f"let searched = vector({len(CODES)}) * 0", f"let searchvolts = vector({len(CODES)}) * 0",
+              "let low = 0", f"let high = {len(CODES)}",
+              "dowhile low < high", "let code = floor((low + high) / 2)", *_search_point(approach),
+              f"if searchvolts[code] < {TARGET}", "let low = code + 1", "else", "let high = code", "end", "end"]
+    lines += ["", "* the closer of the two codes about the target, and its neighbours",
+              f"let best = low", f"if best > {CODES[-1]}", f"let best = {CODES[-1]}", "end"]
+    for offset in (-1, 0):
+        lines += [f"let code = best + {offset}", "if code >= 0", *_search_point(approach), "end"]
+    lines += ["if best > 0",
+              f"if abs(searchvolts[best - 1] - {TARGET}) <= abs(searchvolts[best] - {TARGET})", "let best = best - 1", "end",
+              "end"]
+    # the closest solved code, the lower on a tie, until both its neighbours are solved as well
+    lines += ["let chosen = -1", "dowhile chosen <> best", "let chosen = best"]
+    for offset in (-1, 1):
+        lines += [f"let code = chosen + {offset}", f"if code >= 0 & code <= {CODES[-1]}", *_search_point(approach), "end"]
+    lines += ["let besterror = 1e30", f"let code = {CODES[-1]}", "dowhile code >= 0",
+              f"if searched[code] = 1 & abs(searchvolts[code] - {TARGET}) <= besterror",
+              f"let besterror = abs(searchvolts[code] - {TARGET})", "let best = code", "end",
+              "let code = code - 1", "end", "end"]
+    lines += ['set bestcode = "$&chosen"', 'echo "chosen_code = $bestcode"']
+
+    lines += ["", "* chosen code over supply, temperature and load", "let code = chosen", *_code_from_vector()]
+    lines += _checks("trimmed", approach)
     lines += _conditions(*TRIM_POINT) + _solve("vout_repeat", TRIM_POINT[0], approach)
 
     lines += ["", "* default code", *_fixed_code(DEFAULT_CODE)]
-    for index, point in enumerate(CHECK_POINTS):
-        lines += _conditions(*point) + _solve(f"vout_untrimmed_{index}", point[0], approach)
+    lines += _checks("untrimmed", approach)
     return lines + [".endc"]
 
 
@@ -181,9 +234,19 @@ def _take(values, names):
 
 def choose_code(search):
     """The code whose output lies closest to the target; the lower code on a tie."""
-    if missing := [code for code in CODES if code not in search]:
-        raise TrimError(f"the search lacks codes {missing}")
-    return min(CODES, key=lambda code: (abs(search[code] - TARGET), code))
+    if not search:
+        raise TrimError("the search solved no code")
+    return min(search, key=lambda code: (abs(search[code] - TARGET), code))
+
+
+def check_search(search, chosen):
+    """The codes that the deck solved must show the output rising with the code and hold both neighbours of
+    the code chosen, because only then is the closest of them the closest of all codes."""
+    codes = sorted(search)
+    if any(search[lower] > search[upper] for lower, upper in zip(codes, codes[1:])):
+        raise TrimError("the output does not rise with the code")
+    if missing := [code for code in (chosen - 1, chosen, chosen + 1) if code in CODES and code not in search]:
+        raise TrimError(f"the search lacks codes {missing} beside code {chosen}")
 
 
 def worst_error_mv(volts):
@@ -193,7 +256,8 @@ def worst_error_mv(volts):
 
 
 def evaluate(values, chosen):
-    search = dict(zip(CODES, _take(values, [f"vout_search_{code}" for code in CODES])))
+    search = {code: values[f"vout_search_{code}"] for code in CODES if f"vout_search_{code}" in values}
+    check_search(search, chosen)
     code = choose_code(search)
     if code != chosen:
         raise TrimError(f"the deck applied code {chosen}, but the search table gives code {code}")
@@ -211,7 +275,7 @@ def evaluate(values, chosen):
 def point_table(values):
     rows = ["point,vdd,temp,load_ma,vout"]
     rows += [f"search_{code},{TRIM_POINT[0]},{TRIM_POINT[1]},{TRIM_POINT[2] * 1e3:g},{values[f'vout_search_{code}']:.9f}"
-             for code in CODES]
+             for code in CODES if f"vout_search_{code}" in values]
     for phase in ("trimmed", "untrimmed"):
         rows += [f"{phase}_{index},{vdd},{temp},{load * 1e3:g},{values[f'vout_{phase}_{index}']:.9f}"
                  for index, (vdd, temp, load) in enumerate(CHECK_POINTS)]

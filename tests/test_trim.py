@@ -1,6 +1,7 @@
 import importlib.util
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -82,10 +83,22 @@ def test_best_code_falling_table():
 
 # missing and garbled input
 
-@pytest.mark.parametrize("name", ["vout_search_11", "vout_trimmed_0", "vout_untrimmed_11", "vout_repeat"])
+@pytest.mark.parametrize("name", ["vout_search_6", "vout_search_8", "vout_trimmed_0", "vout_untrimmed_11", "vout_repeat"])
 def test_missing_point_fails(name):
     with pytest.raises(trim.TrimError, match="missing|lacks"):
         trim.evaluate(*trim.parse_points(drop(KNOWN, name)))
+
+
+def test_search_without_far_codes_passes():
+    log = KNOWN
+    for code in (0, 1, 2, 3, 4, 5, 9, 10, 11, 12, 13, 14, 15):
+        log = drop(log, f"vout_search_{code}")
+    assert trim.evaluate(*trim.parse_points(log))["code"] == 7
+
+
+def test_output_falling_with_the_code_fails():
+    with pytest.raises(trim.TrimError, match="rise"):
+        trim.evaluate(*trim.parse_points(replace(KNOWN, "vout_search_12", "1.1")))
 
 
 def test_missing_code_fails():
@@ -164,8 +177,10 @@ def test_deck_sets_its_own_conditions():
     deck = trim.make_deck(HEADER, "/cells.spice", TOP)
     assert re.findall(r"(?m)^\.temp .*$", deck) == [".temp 27"]
     assert ".param vdd=3.3 dvdd=1.2" in deck
-    assert len(re.findall(r"(?m)^op$", deck)) == 16 + 2 * len(trim.CHECK_POINTS) + 1
-    assert len(re.findall(r"(?m)^option temp=-40$", deck)) == 8
+    # five places in the search solve a code, then the trim point once more and each load pair once
+    assert len(re.findall(r"(?m)^op$", deck)) == 5 + 1
+    assert re.findall(r"(?m)^dc iload .*$", deck) == ["dc iload 0.0001 0.01 0.00099"] * len(trim.CHECK_POINTS)
+    assert len(re.findall(r"(?m)^option temp=-40$", deck)) == 4
     assert ".include /cells.spice" in deck
     assert deck.index(".include /cells.spice") < deck.index(".subckt paurex")
 
@@ -188,10 +203,69 @@ def test_retries_reach_each_point_from_a_neighbour():
         deck = trim.make_deck(HEADER, "/cells.spice", TOP, approach=approach)
         assert not re.search(r"(?m)^op$", deck)
         sweeps = re.findall(r"(?m)^dc vsupply (\S+) (\S+) (\S+)$", deck)
-        assert len(sweeps) == 16 + 2 * len(trim.CHECK_POINTS) + 1
+        assert len(sweeps) == 5 + 2 * len(trim.CHECK_POINTS) + 1
         # each sweep starts beside its point and ends on it, stepping towards it
         ends = [float(end) for _, end, _ in sweeps]
         assert all(abs(float(start) - float(end) - approach) < 1e-9 and abs(float(step) + approach) < 1e-12
                    for start, end, step in sweeps)
-        assert ends[16:28] == [vdd for vdd, _, _ in trim.CHECK_POINTS]
-        assert ends[:16] == [3.3] * 16 and ends[28] == 3.3
+        assert ends[5:17] == [vdd for vdd, _, _ in trim.CHECK_POINTS]
+        assert ends[:5] == [3.3] * 5 and ends[17] == 3.3
+        assert not re.search(r"(?m)^dc iload", deck)
+
+
+# the deck's search on a stand-in for the regulator
+
+def stand_in_deck(table, approach=0):
+    """The trim deck's control section on an output set by the trim inputs alone, volts[code] at each code."""
+    points = ", ".join(f"{code}, {volts}" for code, volts in sorted(table.items()))
+    lines = ["* trim search stand-in", "vsupply vdd 0 3.3", "rsupply vdd 0 1k", "iload vout 0 1m"]
+    for bit in range(4):
+        lines += [f"vtrim{bit} trimsource{bit} 0 0", f"rtrim{bit} trimsource{bit} trim{bit} 1k", f"rinput{bit} trim{bit} 0 1meg"]
+    code = " + ".join(f"{2 ** bit} * (v(trim{bit}) > {trim.DVDD / 2} ? 1 : 0)" for bit in range(4))
+    lines += [f"bout vout 0 v = pwl({code}, {points})"]
+    return "\n".join(lines + trim.control(approach) + [".end"]) + "\n"
+
+
+def run_stand_in(tmp_path, table, approach=0):
+    (tmp_path / "trim.sp").write_text(stand_in_deck(table, approach))
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    trim.check_log(done.stdout)
+    return trim.parse_points(done.stdout)
+
+
+def stand_in_table(offset, step=0.005):
+    # rounded as the deck prints them, so both sides compare the same numbers
+    return {code: round(trim.TARGET + offset + step * (code - 8), 9) for code in trim.CODES}
+
+
+@pytest.mark.parametrize("offset", [-0.06, -0.0371, -0.0275, -0.0124, -0.0026, -0.0025, 0, 0.0013, 0.0025, 0.0149, 0.0351, 0.06])
+def test_bisection_picks_the_code_of_the_whole_scan(tmp_path, offset):
+    table = stand_in_table(offset)
+    values, chosen = run_stand_in(tmp_path, table)
+    assert chosen == trim.choose_code(table)
+    assert trim.evaluate(values, chosen)["code"] == chosen
+    assert len([name for name in values if name.startswith("vout_search_")]) <= 6
+
+
+def test_bisection_takes_the_lower_code_on_a_tie(tmp_path):
+    table = stand_in_table(0.001)
+    table[7] = table[8] = round(trim.TARGET - 0.001, 9)
+    table[9] = round(trim.TARGET + 0.001, 9)
+    values, chosen = run_stand_in(tmp_path, table)
+    assert chosen == trim.choose_code(table) == 7
+
+
+def test_bisection_from_a_neighbouring_supply(tmp_path):
+    table = stand_in_table(0.0013)
+    values, chosen = run_stand_in(tmp_path, table, approach=1e-3)
+    assert chosen == trim.choose_code(table) == 8
+    assert values["vout_trimmed_11"] == pytest.approx(table[8], abs=1e-12)
+    assert values["vout_untrimmed_0"] == pytest.approx(table[8], abs=1e-12)
+
+
+def test_load_pairs_print_both_loads(tmp_path):
+    values, chosen = run_stand_in(tmp_path, stand_in_table(-0.0124))
+    assert chosen == 10
+    assert all(values[f"vout_{phase}_{index}"] == pytest.approx(stand_in_table(-0.0124)[code], abs=1e-12)
+               for phase, code in (("trimmed", 10), ("untrimmed", 8)) for index in range(len(trim.CHECK_POINTS)))
