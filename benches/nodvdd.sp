@@ -17,7 +17,8 @@ xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
 bload vout 0 i={1m*tanh(v(vout)/0.05)}
 
 * logic inputs follow dvdd; reset released after it
-vclk clks 0 pulse(0 1 0.5u 1n 1n 0.499u 1u)
+* the clock's edges start with dvdd, which holds the clock at zero before, so the ramp is solved without them
+vclk clks 0 pulse(0 1 1100.5u 1n 1n 0.499u 1u)
 bclk clkd 0 v={v(clks)*v(dvdd)}
 rclk clkd clk 1k
 ben end 0 v={v(dvdd)}
