@@ -96,6 +96,24 @@ def test_search_without_far_codes_passes():
     assert trim.evaluate(*trim.parse_points(log))["code"] == 7
 
 
+@pytest.mark.parametrize("search, code", [
+    ({5: 1.1935, 6: 1.1985, 7: 1.2030}, 6),
+    ({5: 1.1970, 6: 1.2015, 7: 1.2065}, 6),
+    ({6: 1.1960, 7: 1.2012, 8: 1.2061}, 7),
+    ({6: 1.1940, 7: 1.1988, 8: 1.2039}, 7),
+])
+def test_partial_search_takes_the_closest_code(search, code):
+    assert trim.choose_code(search) == code
+    trim.check_search(search, code)
+
+
+@pytest.mark.parametrize("search, code", [({0: 1.2010, 1: 1.2060}, 0), ({14: 1.1890, 15: 1.1940}, 15)])
+def test_end_codes_need_one_neighbour(search, code):
+    trim.check_search(search, code)
+    with pytest.raises(trim.TrimError, match="lacks"):
+        trim.check_search({code: search[code]}, code)
+
+
 def test_output_falling_with_the_code_fails():
     with pytest.raises(trim.TrimError, match="rise"):
         trim.evaluate(*trim.parse_points(replace(KNOWN, "vout_search_12", "1.1")))
