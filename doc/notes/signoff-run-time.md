@@ -44,7 +44,7 @@ Before is the decks of commit 602c13d and after is this change, both run with `s
 | nodvdd | tt | vout_nodvdd_mv, isupply_nodvdd_ua | 1.212e-4, 0.0037033 | 1.212e-4, 0.0037034 |
 | nodvdd | ss_cold | vout_nodvdd_mv, isupply_nodvdd_ua | 1.150e-4, 0.0030288 | 1.150e-4, 0.0030282 |
 
-At the other two corners the onset is 36.957 mA at ss_cold and 61.484 mA at ff_hot, and the limit bench gives 26.437 and 44.848 mA of overload current and 87.513 and 87.346 deg, against 37.0 and 61.5 mA, 26.4 and 44.8 mA and 87.5 and 87.3 deg in the design note on the current limit. With the planted fault it is 15.64 mA at ff_cold_slowrc, so limit_onset fails, and 30.87 mA at ff_hot.
+At the other two corners the onset is 36.957 mA at ss_cold and 61.484 mA at ff_hot, and the limit bench gives 26.437 and 44.848 mA of overload current and 87.513 and 87.346 deg, against 37.0 and 61.5 mA, 26.4 and 44.8 mA and 87.5 and 87.3 deg in the design note on the current limit. With the planted fault the onset is 23.39 mA at tt, 18.57 mA at ss_cold, 30.87 mA at ff_hot and 15.64 mA at ff_cold_slowrc, so limit_onset fails at two corners (`signoff run --only faults`, whose run of the clean rows was stopped before it ended). At the crossings ss_cold_3v6 and ss_hot_fastrc the onset bench gives 34.109 and 64.519 mA, against 34.11 and 64.52 mA from the limit bench in the crossings table.
 
 | Run | Before | After |
 |---|---|---|
