@@ -2,23 +2,23 @@
 .subckt refctl vdd vss vref vrefp isen fbgp fbgn en enb
 
 * error current into the vrefp end: 2 I2a in, 2 I2b out
-* taps of the feedback devices' finger, 16 fingers for I2
-* nmos copies 1:2 in 2 um by 8 um fingers, strong inversion
-xta1 sa1 fbgp vdd vdd sg13_hv_pmos w=64u l=0.55u ng=32
+* taps of the feedback devices' 8 um finger, 4 fingers for I2
+* nmos copies 1:2 in 4 um by 8 um fingers, strong inversion
+xta1 sa1 fbgp vdd vdd sg13_hv_pmos w=64u l=0.55u ng=8
 xsa1 vrefp en sa1 vss sg13_hv_nmos w=4u l=0.5u
-xtb1 sb1 fbgn vdd vdd sg13_hv_pmos w=32u l=0.55u ng=16
+xtb1 sb1 fbgn vdd vdd sg13_hv_pmos w=32u l=0.55u ng=4
 xsb1 kb en sb1 vss sg13_hv_nmos w=4u l=0.5u
-xkb kb kb vss vss sg13_hv_nmos w=4u l=8u ng=2
-xkb1 ks1 kb vss vss sg13_hv_nmos w=8u l=8u ng=4
+xkb kb kb vss vss sg13_hv_nmos w=4u l=8u
+xkb1 ks1 kb vss vss sg13_hv_nmos w=8u l=8u ng=2
 xks1 vrefp en ks1 vss sg13_hv_nmos w=4u l=0.5u
 
 * the same current out of the vref end, so the pin carries only the mismatch of the two ends
-xtb2 sb2 fbgn vdd vdd sg13_hv_pmos w=64u l=0.55u ng=32
+xtb2 sb2 fbgn vdd vdd sg13_hv_pmos w=64u l=0.55u ng=8
 xsb2 vref en sb2 vss sg13_hv_nmos w=4u l=0.5u
-xta2 sa2 fbgp vdd vdd sg13_hv_pmos w=32u l=0.55u ng=16
+xta2 sa2 fbgp vdd vdd sg13_hv_pmos w=32u l=0.55u ng=4
 xsa2 ka en sa2 vss sg13_hv_nmos w=4u l=0.5u
-xka ka ka vss vss sg13_hv_nmos w=4u l=8u ng=2
-xka2 ks2 ka vss vss sg13_hv_nmos w=8u l=8u ng=4
+xka ka ka vss vss sg13_hv_nmos w=4u l=8u
+xka2 ks2 ka vss vss sg13_hv_nmos w=8u l=8u ng=2
 xks2 vref en ks2 vss sg13_hv_nmos w=4u l=0.5u
 
 * off, the taps run into vss, so that their drains do not charge to vdd and kick the reference on enable
@@ -37,8 +37,4 @@ xcp2 vrefp cp vdd vdd sg13_hv_pmos w=1u l=4u
 
 * rf 5 k: 2K Rf/Rd = 0.4
 xrf vrefp vref vss rppd w=1u l=19u
-
-* wire estimates
-cwp vrefp vss 20f
-cwr vref vss 20f
 .ends refctl
