@@ -131,20 +131,18 @@ ROWS = [
 ]
 
 y = 0
-tops = []
+bases = {}
 for place, top_nets, bottom_nets in ROWS:
-    if place is cascodes:
-        pmos_first = len(terminals)
     y += 1.2 + PITCH * (len(bottom_nets) - 1)
+    bases[place] = (y, len(terminals))
     top = row(y, place, top_nets, bottom_nets)
-    tops.append((place.__name__, y, top))
-    # wells: keep the nmos rows clear of the nwell
+    # keep the nmos rows clear of the nwell
     y = top + (6 if place is copies else 1.6)
 
-# one well over both pmos rows, thick oxide over everything
-pmos_low = tops[2][1] - 2.5
+# one well over both pmos rows
+pmos_base, pmos_first = bases[cascodes]
 pmos_right = max(x for x, _, side, _ in terminals[pmos_first:] if side == "bottom") + 3
-block.box(NWELL, -4, pmos_low, pmos_right, tops[3][1] + 9.5)
+block.box(NWELL, -4, pmos_base - 2.5, pmos_right, bases[tap_array][0] + 9.5)
 
 # trunks on metal 3 at the right, one per net, joining its tracks
 right = max(x for xs in tracks.values() for x in xs) + 3
@@ -163,6 +161,7 @@ for index, net in enumerate(nets):
         xs = tracks[(net, levels[0])]
         block.box(METAL[2], min(xs) - 0.25, levels[0] - TRACK / 2, max(xs) + 0.25, levels[0] + TRACK / 2)
 
+# thick oxide over everything
 left, bottom, right_edge, top_edge = block.bbox_um()
 block.box(THICKGATEOX, left - 0.5, bottom - 0.5, right_edge + 0.5, top_edge + 0.5)
 block.write(sys.argv[1])
