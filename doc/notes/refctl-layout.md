@@ -9,7 +9,7 @@ layout/refctl.py draws refctl in four rows from the kit's PCells, each with a ch
 | copies | three nmos pairs of 4 by 8 um fingers sharing a source, kb1 with ka2, kb with ka, kb1 with ka2, so each copy's fingers lie either side of its diode |
 | switches | the enable switches, the pull-downs, the load sense and Rf on its side |
 
-Both pmos rows share one NWell at vdd, and one ThickGateOx rectangle covers the block. The extracted netlist matches the schematic, and the block is 7,800 um2 (signoff run signoff/refctl.toml).
+Both pmos rows share one NWell at vdd, and one ThickGateOx rectangle covers the block. The extracted netlist matches the schematic, and the block takes 8,020 um2 (signoff run signoff/refctl.toml).
 
 ## Latch-up taps
 
