@@ -228,8 +228,10 @@ def main(gds):
     ]
 
     # rows about a channel; y of the rows is fixed once the track count is known
-    order = ["vss", "vout", "enb", "en", "ibias", "ndio", "ncas", "vcp", "cp1", "lim", "ilim", "fold", "dsink",
-             "gate", "eo", "m3c", "m4d", "m6s", "fbgp", "fbgn", "da", "db", "na", "nb", "vrefp", "fb"]
+    # tracks from the nmos side up; the quiet bias nets part the high-impedance ones, and the nets
+    # mostly on the pmos row sit at the top, so that their stubs stay short
+    order = ["m6s", "fold", "vout", "ilim", "enb", "ndio", "m4d", "ncas", "dsink", "lim", "vcp", "da", "cp1", "db",
+             "vrefp", "na", "fb", "nb", "fbgp", "ibias", "fbgn", "en", "eo", "m3c", "gate"]
     nets = set(order)
     channel_bottom = 1.0
     edge_n = 0.0
