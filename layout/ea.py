@@ -340,7 +340,9 @@ def main(gds):
         drawing.block.port(net, 3, x1, y - 0.1, x1 + 1.0, y + 0.1)
     drawing.block.port("vdd", 1, band_left + 0.62, rail_p, band_left + 2.62, rail_p + 1.0)
     drawing.block.port("vss", 1, 0.0, rail_n - 1.0, 2.0, rail_n)
-    for net in ("eo", "na", "nb", "da", "db"):
+    # every inner net of the channel carries its name, so benches find the devices by their nets
+    ports = {"vdd", "vss", "vrefp", "fb", "gate", "ibias", "en", "enb", "fbgp", "fbgn", "ilim", "vout"}
+    for net in sorted(set(drawing.track_span) - ports):
         x1, _ = drawing.track_span[net]
         drawing.block.net_label(net, 3, x1 + 0.3, drawing.track_y[net])
 
