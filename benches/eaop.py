@@ -5,7 +5,6 @@ The devices are found in the simulated netlist by their model and terminal nets,
 block renumbers its devices and splits each finger into a device of its own.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, headroom, read_table  # noqa: E402
-from trim import TrimError, check_cells, check_log, top_subcircuit  # noqa: E402
+from trim import TrimError, check_cells, check_log, signoff_paths, top_subcircuit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "ea.spice"
@@ -121,12 +120,7 @@ def figures(folder):
 
 
 def run():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as name:
-        raise OperatingPointError(f"{name.args[0]} is not set") from None
+    header, netlist, folder = signoff_paths(OperatingPointError)
 
     netlist_text = netlist.read_text()
     top = top_subcircuit(TOP.read_text())

@@ -284,13 +284,17 @@ def point_table(values):
 
 # run
 
-def run(top=TOP):
+def signoff_paths(error=TrimError):
+    """Header, netlist and run folder that the sign-off gives a command bench."""
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                Path(os.environ["SIGNOFF_DIR"]))
     except KeyError as name:
-        raise TrimError(f"{name.args[0]} is not set") from None
+        raise error(f"{name.args[0]} is not set") from None
+
+
+def run(top=TOP):
+    header, netlist, folder = signoff_paths()
     title = " ".join(["trim search", os.environ.get("SIGNOFF_CORNER", ""), f"seed {os.environ.get('SIGNOFF_SEED', '')}"])
 
     top_text = top_subcircuit(Path(top).read_text())
