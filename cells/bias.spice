@@ -20,14 +20,17 @@ xoffn n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 xoffp p en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 
 * start-up
-* the rising edge of en lifts kick, which pulls p low until the core raises n1
-* and xsense discharges kick, so nothing conducts here once the core runs
+* the rising edge of en lifts kick, which pulls p low until the core raises n1;
+* xhold keeps lifting kick while enabled, so a core with no current starts again
+* at any time, and xsense holds kick low against it once the core runs
 * 150 fF, so kick rises to about 90% of en
 xkick en kick cap_cmim w=10u l=10u
 * weak, because enb falls some ns after en rises and must not drain the kick
 xclear kick enb vss vss sg13_hv_nmos w=0.5u l=8u
 * on once n1 carries the core current
 xsense kick n1 vss vss sg13_hv_nmos w=1u l=1u
+* long and narrow: 0.11 to 0.36 uA over the corners from 2.7 to 3.6 V, all that the start-up draws while the core runs
+xhold kick enb vdd vdd sg13_hv_pmos w=0.5u l=200u
 * long, limits the start-up pulse to tens of uA
 xstart p kick vss vss sg13_hv_nmos w=0.5u l=2u
 

@@ -13,4 +13,4 @@ None of these helped: `gminfactor`, `srcsteps`, `noopiter`, KLU, a larger `absto
 
 Fix: the simulated netlist of a drawn block is Magic's flat extraction with the fingers that share model, length, finger width and all four nets merged into one device of ng fingers, as the schematic writes them, with their drain and source areas and perimeters summed onto the right terminal (`layout/extract.py`, run by `make layout`). Wiring capacitance and every other device are kept as Magic gives them, and shorted dummies are dropped, as LVS drops them. Each drawn cell takes this netlist through its `extracted` key, and the sign-off matches it to the schematic. Mismatch is drawn once for each merged device, whose area is the sum of its fingers', as in the schematic. With it the operating point converges by gmin stepping at every corner tried, and the loop bench gives 83.6 and 65.7 degrees at tt, 81.5 and 63.0 at ss_cold and 81.8 and 62.0 at ff_cold_slowrc (loop, extracted controller, schematic amplifier).
 
-The ss_cold state above also shows that the bias block has a zero-current solution which its start-up does not leave while en stays high: a 200 us transient started from it stayed there. The start-up fires on the enable edge, which every wake-up has, and the startup bench shows it after a slow supply ramp, but a bias that collapsed while enabled would not recover. This is listed as an open item.
+The ss_cold state above also showed that the bias block had a zero-current solution which its start-up did not leave while en stayed high: a 200 us transient started from it stayed there. That start-up has since been made to act whenever the bias is enabled (design note "Bias that stayed at zero current while enabled").

@@ -1,0 +1,8 @@
+# Bias that stayed at zero current while enabled
+
+The beta multiplier has two operating points, its running state and a state with no current. Its start-up was a capacitor from en to the gate of the start-up device, so it acted only on the rising edge of en. Two failures came of it.
+
+- With the amplifier and the controller simulated from their extraction, the loop bench's operating point at 10 mA and the eaop bench's at 2.7 V found no solution at ss_cold: gmin and source stepping failed, and the transient fallback failed with the timestep too small (`signoff sim`, loop and eaop, ss_cold, extracted core). A DC sweep of the load from 0.1 to 10 mA in the same deck converged at every point, so the running state was there, and the search fell into the zero-current state instead. The same state is described in the design note "Operating point with the fingers of the drawn blocks apart".
+- A core held at zero current while enabled stayed there once let go. The restart bench draws 20 uA from the core's diode node through the operating point and the first microsecond, then lets go with the enables high. With the edge-only start-up the bias current 99 us later was 2.3e-11 uA at tt (restart, tt, schematic bias).
+
+Fix: a pmos of 0.5 by 200 um (xhold, gate on enb) lifts the start-up node whenever the bias is enabled, so a core without current starts at any time; xsense, on once the core runs, holds the node low against it. It draws 0.11 to 0.36 uA over the corners from 2.7 to 3.6 V (a DC sweep of the device alone at tt, ff_hot, ss_cold, ff_cold and ss_hot) and is off when powered down. The capacitor stays for a fast start on the enable edge. With it the restart bench reads 2.0 uA at tt, the loop bench converges at ss_cold with 74.7 and 55.8 degrees at 0.1 and 10 mA, and eaop at ss_cold gives 185.0 mV at 2.7 V (`signoff sim`, loop, eaop and restart, extracted core). The quiescent current at tt is 48.9 uA, wake 43.5 us, and bias_startup 2.0 uA (idle, wake and startup, tt, extracted core).
