@@ -21,11 +21,11 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 
 | Block | Function |
 |---|---|
-| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), about 47 dB of gain, and a PMOS source-follower driver onto the pass gate. Its mirrors are built from equal fingers of 2 by 0.55 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 33 mA with the output low and 47 mA in regulation at tt. en_amp low parks the node and the gate at vdd. |
-| refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end through taps and copies of the same finger, so the reference pin carries only the difference of the two ends. 2K Rf/Rd = 0.4. |
+| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), about 47 dB of gain, and a PMOS source-follower driver onto the pass gate. Its input pair, mirrors and feedback devices are built from equal fingers (mirrors 8 by 0.55 um), and Rd is five rppd units of 1 by 37.8 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 33 mA with the output low and 47 mA in regulation at tt. en_amp low parks the node and the gate at vdd. |
+| refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end through taps and copies of the same 8 um finger, each tap behind a PMOS cascode, so the reference pin carries only the difference of the two ends. 2K Rf/Rd = 0.4. |
 | pass | sg13_hv PMOS pass device, 1000 fingers of 1.5 um by 0.45 um, with two single-finger sense devices. |
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
-| bias | Beta-multiplier bias of 2 uA at tt, with a start-up that fires only while enabled. |
+| bias | Beta-multiplier bias of 2 uA at tt. Its start-up acts whenever the bias is enabled, so a core with no current starts again at any time, and draws 0.11 to 0.36 uA once the core runs; powered down it draws nothing but leakage. |
 | lvlshift | Level shifter from dvdd logic to vdd swing that resolves to off when dvdd is absent. |
 | sequencer | Enables the bias at once, the amplifier and pass device after 8 clocks, the controller after 104, and raises ready after 128. en low drops ready at once, then the controller and amplifier, then the bias. |
 
@@ -46,55 +46,69 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 
 rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone.
 
+## Layout
+
+The amplifier and the reference controller are drawn by two short klayout scripts, `layout/ea.py` and `layout/refctl.py`, which place the kit's PCells and route them by hand-written paths; `layout/common.py` holds what both use. Each block lies in one row of PMOS and one of NMOS about a channel of Metal3 tracks. The amplifier's input pair (ABBA), its two follower feedback devices with the output mirrors that copy them (C D A B C D D C B A D C, with dummies at both ends), and the controller's taps onto both ends of Rf and its NMOS copies are in common centroid. The amplifier covers 9285 um2 and the controller 8024 um2. `make layout` writes build/gds/ea.gds and build/gds/refctl.gds and their netlists for simulation, build/pex/ea.spice and build/pex/refctl.spice: Magic's flat extraction with wiring capacitance, in which the parallel fingers of a device are merged into one device of ng fingers as the schematic writes them (`layout/extract.py`; with the fingers apart ngspice lost the operating point, design note "Operating point with the fingers of the drawn blocks apart"). GDS and netlists are built, never committed. `doc/layout_ea.png` and `doc/layout_refctl.png` show both layouts (`make layout-views`).
+
+Each drawn block has its own sign-off, `signoff/ea.toml` and `signoff/refctl.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction. Both end in SIGNOFF PASS:
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ea | transconductance of the mirrors, the plan's 2K/Rd | 68 to 92 uS | 84.5 uS | 78.7 uS | 91.9 uS |
+| refctl | standing current in the reference pin, no mismatch | within 100 nA | 48 nA | 43 nA | 58 nA |
+
+The planted fault ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`) draws one unit of the input pair onto the other side's drain, and LVS catches it.
+
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet), from `signoff run signoff/paurex.toml` at tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it. The run was made by `.ci/run` on a clean clone of commit a510220 and ended in SIGNOFF OPEN.
+The figures below come from `signoff run signoff/paurex.toml` on a clone of commit 1af99a3, which ended in SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.26 mV | ff_hot | step |
-| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.31 mV | ff_cold_slowrc | step |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.54 mV | ff_hot | step |
+| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.41 mV | ff_cold_slowrc | step |
 | Settling to 1% after the heavy step (stretch) | at most 5 us | 0 us, the output never leaves the 1% band | every corner | step |
-| Phase margin at 0.1 mA | at least 45 deg | 78.1 deg | ss_cold | loop |
-| Phase margin at 10 mA | at least 45 deg | 54.6 deg | ff_cold_slowrc | loop |
-| Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.417 | ss_cold | arc |
-| Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.172 mV/mA | ff_hot | loadreg |
-| Error after trim, 20 mismatch samples | at most 10 mV | 4.37 mV | tt, sample 8 | trim |
-| Error before trim, 20 mismatch samples (stretch) | reported | 2.2 to 19.6 mV | tt | trim |
-| Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 65.7 dB | ff_hot | psrr |
-| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | 2.47 mV at tt, 3.98 mV at ff_hot | tt, ff_hot | wake |
-| Enable to within 1% of the final output, 1 mA | at most 150 us | 58.9 us | ff_cold_slowrc | wake |
+| Phase margin at 0.1 mA | at least 45 deg | 74.7 deg | ss_cold | loop |
+| Phase margin at 10 mA | at least 45 deg | 55.0 deg | ff_cold_slowrc | loop |
+| Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.403 | ss_cold | arc |
+| Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.142 mV/mA | ff_hot | loadreg |
+| Error after trim, 20 mismatch samples | at most 10 mV | 4.80 mV | tt, sample 12 | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | 2.1 to 16.9 mV | tt | trim |
+| Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 79.5 dB | ff_hot | psrr |
+| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | -0.28 mV at tt, -1.56 mV at ss_cold | tt, ss_cold | wake |
+| Enable to within 1% of the final output, 1 mA | at most 150 us | 59.2 us | ff_cold_slowrc | wake |
 | Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | startup |
-| Quiescent current, no load | at most 60 uA at tt | 49.9 uA (64.6 uA at ff_hot) | tt | idle |
-| Power-down current | at most 1 uA at ff_hot | 0.030 uA | ff_hot | idle |
+| Quiescent current, no load | at most 60 uA at tt | 48.9 uA (63.4 uA at ff_hot) | tt | idle |
+| Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
 | Model undershoot against the transistors | at most 15% | not built yet | | model |
 | Sequencer bench, reset test and flow | no failure, no unknown, no violation, no negative slack | not built yet | | sequencer, flow |
 
-The project adds rows of its own for faults found in the reviews (`doc/design_review.rst`):
+The project adds rows of its own for faults found in the reviews and while drawing the core (`doc/design_review.rst`), from the same run:
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | Least Vds - Vdsat in the amplifier, at 2.7 and 3.6 V | at least 150 mV | 163 mV | ff_hot, 3.6 V | eaop |
-| Load regulation at both supply ends | within 0.5 mV/mA | 0.172 mV/mA | ff_hot, 3.6 V | loadreg |
-| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 0.011 mV | ss_cold, 0.1 mA | wake |
+| Load regulation at both supply ends | within 0.5 mV/mA | 0.142 mV/mA | ff_hot, 3.6 V | loadreg |
+| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 0.26 mV | ff_cold_slowrc, 0.1 mA | wake |
 | Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.13 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
-| Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.008 uA | ff_hot | parked |
+| Bias current after its core was held at zero current with the enables high | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | restart |
+| Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.006 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
-| Supply current while vdd is up without dvdd | at most 1 uA | 0.046 uA | ff_hot | nodvdd |
-| Load at which the output has fallen 1% | at least 20 mA | 31.2 mA | ff_cold_slowrc | limit |
-| Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | under 0.001 mA | ff_cold_slowrc | limit |
+| Supply current while vdd is up without dvdd | at most 1 uA | 0.045 uA | ff_hot | nodvdd |
+| Load at which the output has fallen 1% | at least 20 mA | 31.2 mA | ff_cold_slowrc | onset |
+| Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | under 0.001 mA | ff_hot | limit |
 | Supply current peak-to-peak with a 4 ohm overload on the limit | at most 0.5 mA | under 0.001 mA | ff_cold_slowrc | limit |
-| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 87.2 deg | ff_cold_slowrc | limit |
-| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.011% | ff_cold_slowrc | fvf |
+| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 86.6 deg | ff_cold_slowrc | limit |
+| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.11% | ss_cold | fvf |
 | Follower-loop swings across the final value | none | none | every corner | fvf |
-| Error before trim, every one of 20 mismatch samples | at most 30 mV | 19.6 mV | tt, sample 17 | trim |
-| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.437 | tt, sample 11 | arc |
-| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -261 to 711 nA | tt | refpin |
-| Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 47.2 dB | ff_cold_slowrc | loadreg |
-| Settling to within 1 mV after the heavy step (reported) | no limit | 0.53 us | ff_hot | step |
+| Error before trim, every one of 20 mismatch samples | at most 30 mV | 16.9 mV | tt, sample 6 | trim |
+| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.438 | tt, sample 17 | arc |
+| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -182 to 533 nA, 11 outside | tt | refpin |
+| Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.6 dB | ff_hot | loadreg |
+| Settling to within 1 mV after the heavy step (reported) | no limit | 0.72 us | ff_hot | step |
 
-The current limit holds 33 mA at tt while the output is low and folds up to about 47 mA in regulation. The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.6 mA at tt, 37.0 mA at ss_cold, 61.5 mA at ff_hot and 31.3 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.25 mV/V (loadreg). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst`. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst`; those figures are from the schematic of an earlier commit, before the core was drawn. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
