@@ -1,7 +1,7 @@
 Design review of the Paurex plan
 ================================
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Cases R20 to R26 came from a review of the first whole regulator, which read every cell, bench and waveform at the three corners and ran further load, line, ESR and wake cases at four crossings of the ranges. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``); every figure is from the schematic.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Cases R20 to R26 came from a review of the first whole regulator, which read every cell, bench and waveform at the three corners and ran further load, line, ESR and wake cases at four crossings of the ranges. Cases R27 and R28 were met while the amplifier and the controller were drawn. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``). Figures of the regulator are from ``signoff run`` on a clone of commit 1af99a3, with the amplifier and the controller simulated from their extracted layout and the other blocks from the schematic, unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R4
      - In power-down the driver conducts from the held-up gate when the undriven node drifts low, and a start-up that is on while the core is held off draws current.
      - high
-     - en_amp low parks the node, the gate and the mirror gates at vdd and grounds the NMOS bias lines. The bias start-up is switched by en_bias and draws nothing once the core runs.
+     - en_amp low parks the node, the gate and the mirror gates at vdd and grounds the NMOS bias lines. The bias start-up is switched by en_bias: powered down it draws only leakage, and enabled it draws 0.11 to 0.36 uA once the core runs (R27).
      - idle at ff_hot (power_down); parked, which starts the node and gate at 0 V (project row parked_power_down); startup's en toggle at every corner.
    * - R5
      - With 40 dB before the adaptive reference, the load term can cancel only about 28% of the droop, and load regulation reaches 0.52 mV/mA at ff_hot.
@@ -120,7 +120,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R22
      - The untrimmed error of the 20 trim samples at tt reached 40.2 mV, beyond the 37.5 mV reach of the trim. The output sigma of 13.8 mV came from the controller (8.3 mV), the amplifier's feedback devices and output mirrors (7.5 mV) and its input followers (5.1 mV, 6.6 mV with a wider group).
      - high
-     - Larger followers and bias devices, mirrors of 2 by 0.55 um fingers in larger counts, and controller taps and NMOS copies of the same fingers for both ends of Rf. The controller's share fell to 4.0 mV and the followers' to 2.3 mV, and a run with every device on gives 9.0 mV on the final circuit. The mirrors' share fell only to 4.5 mV, because their output resistance sets the gain and the margin at 10 mA. Four sizings are recorded in the design notes, and the item stays open.
+     - Larger followers and bias devices, mirrors of 0.55 um long fingers in larger counts (8 um wide since the layout), and controller taps and NMOS copies of the same fingers for both ends of Rf, each tap behind a PMOS cascode. The controller's share fell to 4.0 mV and the followers' to 2.3 mV, and a run with every device on gives 9.0 mV (``make spread``, schematic, before the layout). On the extracted core the untrimmed error of the 20 samples is 2.1 to 16.9 mV and the reference pin carries -182 to 533 nA. The mirrors' share fell only to 4.5 mV, because their output resistance sets the gain and the margin at 10 mA. Four sizings are recorded in the design notes, and the item stays open.
      - trim at tt with 20 samples (project row untrimmed_budget, at most 30 mV), refpin with 20 samples (stretch row refpin_samples), ``make spread`` for the breakdown by group.
    * - R23
      - The two flipped-voltage-follower loops and the current-limit loop had no run that showed their stability.
@@ -130,8 +130,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R24
      - The loop keeps 45 degrees only near the specified 0.3 ohm ESR, since the 10 mA crossover relies on the ESR zero. The schematic left about 8 degrees above the limit at 10 mA for the extracted core's parasitics.
      - medium
-     - No change of the specified load. The resized amplifier leaves 54.6 degrees at 10 mA worst, at ff_cold_slowrc. The margin on the extracted core and the ESR range for the datasheet are not run yet.
-     - loop at every corner (schematic). The recheck on the extracted core comes with the layout of ea and refctl, and the ESR sweep with the datasheet, both listed as open items.
+     - No change of the specified load. On the extracted core the 10 mA margin is 58.2 degrees at tt, 55.8 at ss_cold, 62.9 at ff_hot and 55.0 at ff_cold_slowrc, against 54.6 worst on the schematic. The ESR range for the datasheet is not run yet.
+     - loop at every corner on the extracted core (phase_margin_heavy). The ESR sweep comes with the datasheet, listed as an open item.
    * - R25
      - settle_us reads 0 because the output never leaves the 1% band, so it says nothing about the recovery.
      - low
@@ -142,3 +142,13 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - .ci/run installs make, Icarus Verilog, python3 and pytest where they are missing and names what cannot come from a registry (ngspice 45 with its OSDI models and Icarus bridge, the kit, signoff). The trim header case takes the kit's path from $PDK_ROOT.
      - CI on a clean clone; tests/test_trim.py.
+   * - R27
+     - With the amplifier and the controller extracted, the operating points of loop at 10 mA and of eaop at 2.7 V found no solution at ss_cold, because the bias has a zero-current state and the search fell into it. Its start-up acted only on the rising edge of en, so a bias held at zero current while enabled stayed there: 2.3e-11 uA 99 us after it was let go (restart, tt).
+     - high
+     - A 0.5 by 200 um PMOS lifts the start-up node whenever the bias is enabled, and the core's own current holds the node low against it, so the bias starts at any time. It draws 0.11 to 0.36 uA. Design note "Bias that stayed at zero current while enabled".
+     - restart at every corner (project row bias_restart, at least 0.5 uA; 1.48 uA worst at ff_cold_slowrc); loop and eaop at ss_cold on the extracted core.
+   * - R28
+     - With every finger of a drawn block extracted as a device of its own, ngspice lost the regulator's operating point: at tt the step bench started with vout at -3.44 V and read 11.7 mV of undershoot, and at ss_cold the loop gain never reached 0 dB.
+     - high
+     - The simulated netlist of each drawn block merges the fingers that share model, sizes and all four nets into one device, with their junction areas summed, as the schematic writes them; the sign-off matches it to the schematic. Design note "Operating point with the fingers of the drawn blocks apart".
+     - tests/test_extract.py; every bench of the regulator on the extracted core.

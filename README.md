@@ -112,15 +112,17 @@ The current limit holds 33 mA at tt while the output is low and folds up to 46.7
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pytest, KLayout with its Python module, Magic and Netgen, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for co-simulation and runs the main job, the wake and step benches at tt, printing their figures |
-| `make test` | the tests of the measurement code, then `signoff run signoff/paurex.toml`, the whole sign-off at every corner |
+| `make layout` | draws the amplifier and the controller into build/gds/ and writes their merged extracted netlists into build/pex/ (`make` and `make test` run it first) |
+| `make test` | the tests of the measurement and layout code, then `signoff run` on signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml: DRC, LVS and the row of each drawn block, and the whole sign-off of the regulator at every corner |
+| `make layout-views` | redraws doc/layout_ea.png and doc/layout_refctl.png from the built GDS |
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
 | `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
 
-`.ci/run` installs make, Icarus Verilog, python3 and pytest where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
+`.ci/run` installs make, Icarus Verilog, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
 
 The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.

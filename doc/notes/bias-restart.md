@@ -6,3 +6,5 @@ The beta multiplier has two operating points, its running state and a state with
 - A core held at zero current while enabled stayed there once let go. The restart bench draws 20 uA from the core's diode node through the operating point and the first microsecond, then lets go with the enables high. With the edge-only start-up the bias current 99 us later was 2.3e-11 uA at tt (restart, tt, schematic bias).
 
 Fix: a pmos of 0.5 by 200 um (xhold, gate on enb) lifts the start-up node whenever the bias is enabled, so a core without current starts at any time; xsense, on once the core runs, holds the node low against it. It draws 0.11 to 0.36 uA over the corners from 2.7 to 3.6 V (a DC sweep of the device alone at tt, ff_hot, ss_cold, ff_cold and ss_hot) and is off when powered down. The capacitor stays for a fast start on the enable edge. With it the restart bench reads 2.0 uA at tt, the loop bench converges at ss_cold with 74.7 and 55.8 degrees at 0.1 and 10 mA, and eaop at ss_cold gives 185.0 mV at 2.7 V (`signoff sim`, loop, eaop and restart, extracted core). The quiescent current at tt is 48.9 uA, wake 43.5 us, and bias_startup 2.0 uA (idle, wake and startup, tt, extracted core).
+
+The restart bench's operating point, with the 20 uA sink against the start-up, converges only by ngspice's transient fallback at every corner, and the sign-off says so in a note. The bias current is held at 0.05 to 0.16 uA there, and the figure is read 95 to 100 us after the sink lets go, when the output is back at 1.198 to 1.201 V (`signoff run`, restart, extracted core of commit 1af99a3).
