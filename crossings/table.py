@@ -30,6 +30,25 @@ def load_config(path, seen=()):
     return corners + data.get("corner", []), rows + data.get("spec", [])
 
 
+def extracted_cells(path, seen=()):
+    """Cells of a configuration, with everything it includes, that are simulated from their extraction."""
+    path = Path(path)
+    if path in seen:
+        raise TableError(f"{path}: included twice")
+    try:
+        data = tomllib.loads((ROOT / path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    cells = {}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        cells.update(extracted_cells(name, seen + (path,)))
+    for cell in data.get("cell", []):
+        if cell.get("extracted"):
+            cells[cell["name"]] = cell["extracted"]
+    return cells
+
+
 def read_values(path):
     if not path.is_file():
         raise TableError(f"{path}: missing, so the run made no table")
@@ -151,7 +170,15 @@ def render(config, folder, corners, order, lines, missed):
             f"(``make crossings``, configuration ``{config}``). Edit the script or rerun it, not this page.", "",
             "The short bench of each block is run once at the crossings of the supply and temperature ranges "
             "with the process corners of the devices and passives, outside the sign-off. "
-            "Every figure names its run by bench, corner and netlist.", "",
+            "Every figure names its run by bench, corner and netlist.", ""]
+    cells = extracted_cells(config)
+    if cells:
+        names = sorted(cells)
+        listed = ", ".join(f"{name} from ``{cells[name]}``" for name in names)
+        text += [f"The netlist column is the sign-off's word, which stays 'schematic' while any block has no layout. "
+                 f"In this run {listed} were simulated from their extracted layout, and every other block "
+                 f"from the schematic.", ""]
+    text += [
             f"Benches with figures in this run: {', '.join(sorted({line[2] for line in lines if line[5] != 'none'}))}.", ""]
 
     heading = "Corners"

@@ -134,3 +134,21 @@ def test_row_without_a_figure_is_missed(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(table.TableError, match="corner"):
         table.build(*run_folder(tmp_path, values=VALUES.replace("settling_1mv,hot", "settling_1mv,warm")))
+
+
+def test_page_names_the_extracted_cells(tmp_path):
+    config, folder = run_folder(tmp_path)
+    base = tmp_path / "base.toml"
+    base.write_text('[[cell]]\nname = "ea"\nlayout = "build/gds/ea.gds"\nextracted = "build/pex/ea.spice"\n\n'
+                    '[[cell]]\nname = "pass"\nlayout = ""\n')
+    Path(config).write_text(f'include = "{base}"\n' + CONFIG
+                            + '\n[[cell]]\nname = "refctl"\nextracted = "build/pex/refctl.spice"\n')
+    page = table.render(config, folder, *table.build(config, folder))
+    assert "ea from ``build/pex/ea.spice``, refctl from ``build/pex/refctl.spice`` were simulated" in page
+    assert "pass from" not in page
+
+
+def test_page_without_extracted_cells_says_nothing_of_them(tmp_path):
+    config, folder = run_folder(tmp_path)
+    page = table.render(config, folder, *table.build(config, folder))
+    assert "extracted layout" not in page

@@ -108,7 +108,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.6 dB | ff_hot | loadreg |
 | Settling to within 1 mV after the heavy step (reported) | no limit | 0.72 us | ff_hot | step |
 
-The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst`; those figures are from the schematic of an earlier commit, before the core was drawn. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
