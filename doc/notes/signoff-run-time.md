@@ -56,7 +56,9 @@ At the other two corners the onset is 36.957 mA at ss_cold and 61.484 mA at ff_h
 | trim, tt samples 1 to 3 | 123 operating points, 760 s CPU | 52 operating points, 502 s CPU |
 | nodvdd, tt and ss_cold | 1696 s CPU | 582 s CPU |
 
-Scaled by these ratios (trim 0.45, limit 0.32, onset and the planted fault 0.10 of the earlier limit bench, nodvdd 0.34), the benches that summed to about 17600 s in the last whole run would sum to about 9700 s, 55% of it. No whole run was made after the change.
+Scaled by these ratios (trim 0.45, limit 0.32, onset and the planted fault 0.10 of the earlier limit bench, nodvdd 0.34), the benches that summed to about 17600 s in the last whole run would sum to about 9700 s, 55% of it.
+
+The first whole run after the change, with the amplifier and the controller extracted, was `.ci/run` on a clean clone of commit cbc944c with an empty HOME on 8 cores: 6 min 37 s of wall time and 46 min of CPU, of which the regulator's spec check took 359 s, its planted fault 17 s, and DRC, LVS and the row of each drawn block about 10 s each. It ended in SIGNOFF PASS for ea and refctl and SIGNOFF OPEN for the regulator, with the figures of the README.
 
 ## Benches left as they are
 
