@@ -12,41 +12,33 @@ class TableError(Exception):
     pass
 
 
-def load_config(path, seen=()):
+def read_configs(path, seen=()):
+    """A configuration and everything it includes, the included ones first."""
+    path = Path(path)
+    if path in seen:
+        raise TableError(f"{path}: included twice")
+    try:
+        data = tomllib.loads((ROOT / path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    included = data.get("include", [])
+    datas = []
+    for name in [included] if isinstance(included, str) else included:
+        datas += read_configs(name, seen + (path,))
+    return datas + [data]
+
+
+def load_config(path):
     """Corners and rows of a configuration with everything it includes."""
-    path = Path(path)
-    if path in seen:
-        raise TableError(f"{path}: included twice")
-    try:
-        data = tomllib.loads((ROOT / path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: {error}") from None
-    corners, rows = [], []
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        more_corners, more_rows = load_config(name, seen + (path,))
-        corners += more_corners
-        rows += more_rows
-    return corners + data.get("corner", []), rows + data.get("spec", [])
+    datas = read_configs(path)
+    return ([corner for data in datas for corner in data.get("corner", [])],
+            [row for data in datas for row in data.get("spec", [])])
 
 
-def extracted_cells(path, seen=()):
+def extracted_cells(path):
     """Cells of a configuration, with everything it includes, that are simulated from their extraction."""
-    path = Path(path)
-    if path in seen:
-        raise TableError(f"{path}: included twice")
-    try:
-        data = tomllib.loads((ROOT / path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: {error}") from None
-    cells = {}
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        cells.update(extracted_cells(name, seen + (path,)))
-    for cell in data.get("cell", []):
-        if cell.get("extracted"):
-            cells[cell["name"]] = cell["extracted"]
-    return cells
+    return {cell["name"]: cell["extracted"] for data in read_configs(path) for cell in data.get("cell", [])
+            if cell.get("extracted")}
 
 
 def read_values(path):
