@@ -1,4 +1,4 @@
-restart: the bias core held off while enabled, then let go, with no enable edge
+restart: the bias core held near zero current while enabled, then let go, with no enable edge
 .include ../cells/paurex.spice
 .include supplies.inc
 .include enabled.inc
@@ -6,8 +6,9 @@ xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
 * 1 mA that fades below 50 mV, as a load's own supply would, so the output is not driven below ground
 bload vout 0 i={1m*tanh(v(vout)/0.05)}
 
-* 20 uA drawn from the core's diode node holds the bias at zero current through the
-* operating point and the first 1 us; the start-up then has no enable edge to act on
+* 20 uA drawn from the core's diode node holds the bias near zero current (ibias_held, against
+* 1.5 to 2.6 uA running) through the operating point and the first 1 us, with the start-up pulling
+* against it; once the sink lets go there is no enable edge for the start-up to act on
 ipull xdut.xbias.n1 0 pwl(0 20u 1u 20u 1.1u 0)
 
 .control

@@ -27,7 +27,7 @@ xoffp p en vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xkick en kick cap_cmim w=10u l=10u
 * weak, because enb falls some ns after en rises and must not drain the kick
 xclear kick enb vss vss sg13_hv_nmos w=0.5u l=8u
-* on once n1 carries the core current
+* on once n1 carries the core current, and holds kick within 10 mV of vss against xhold
 xsense kick n1 vss vss sg13_hv_nmos w=1u l=1u
 * long and narrow: 0.11 to 0.36 uA over the corners from 2.7 to 3.6 V, all that the start-up draws while the core runs
 xhold kick enb vdd vdd sg13_hv_pmos w=0.5u l=200u

@@ -92,7 +92,8 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Output error from ready onward, 0.1 and 1 mA | within 12 mV | 0.26 mV | ff_cold_slowrc, 0.1 mA | wake |
 | Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.13 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
-| Bias current after its core was held at zero current with the enables high | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | restart |
+| Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | restart |
+| Bias current while the restart bench holds its core (row added after that run; `signoff sim` of restart at the four corners, extracted core) | at most 0.5 uA | 0.157 uA | tt | restart |
 | Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.006 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
 | Supply current while vdd is up without dvdd | at most 1 uA | 0.045 uA | ff_hot | nodvdd |

@@ -8,3 +8,5 @@ The beta multiplier has two operating points, its running state and a state with
 Fix: a pmos of 0.5 by 200 um (xhold, gate on enb) lifts the start-up node whenever the bias is enabled, so a core without current starts at any time; xsense, on once the core runs, holds the node low against it. It draws 0.11 to 0.36 uA over the corners from 2.7 to 3.6 V (a DC sweep of the device alone at tt, ff_hot, ss_cold, ff_cold and ss_hot) and is off when powered down. The capacitor stays for a fast start on the enable edge. With it the restart bench reads 2.0 uA at tt, the loop bench converges at ss_cold with 74.7 and 55.8 degrees at 0.1 and 10 mA, and eaop at ss_cold gives 185.0 mV at 2.7 V (`signoff sim`, loop, eaop and restart, extracted core). The quiescent current at tt is 48.9 uA, wake 43.5 us, and bias_startup 2.0 uA (idle, wake and startup, tt, extracted core).
 
 The restart bench's operating point, with the 20 uA sink against the start-up, converges only by ngspice's transient fallback at every corner, and the sign-off says so in a note. The bias current is held at 0.05 to 0.16 uA there, and the figure is read 95 to 100 us after the sink lets go, when the output is back at 1.198 to 1.201 V (`signoff run`, restart, extracted core of commit 1af99a3).
+
+With the new start-up the sink no longer stops the core outright: the start-up pulls against it, and the bias is held at 0.05 to 0.16 uA, against 1.5 to 2.6 uA running. A second row, bias_restart_held (at most 0.5 uA), checks that the bench still starts from a stopped core, so that bias_restart cannot pass because the sink failed to hold it. While held, the start-up node sits at 1.7 to 1.8 V; once the core runs, xsense holds it at 3 to 7 mV, so xstart is off (`signoff sim`, restart, ss_cold and ff_hot, extracted core, with the start-up node saved).
