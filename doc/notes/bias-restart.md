@@ -11,4 +11,4 @@ The restart bench's operating point, with the 20 uA sink against the start-up, c
 
 With the new start-up the sink no longer stops the core outright: the start-up pulls against it, and the bias is held at 0.05 to 0.16 uA, against 1.5 to 2.6 uA running. A second row, bias_restart_held (at most 0.5 uA), checks that the bench still starts from a stopped core, so that bias_restart cannot pass because the sink failed to hold it. While held, the start-up node sits at 1.7 to 1.8 V; once the core runs, xsense holds it at 3 to 7 mV, so xstart is off (`signoff sim`, restart, ss_cold and ff_hot, extracted core, with the start-up node saved).
 
-The bench's first draft loaded the output with an ideal 1 mA sink. With the bias held and the pass device off, the sink drove the output to -11.6 V at the operating point, and 100 us later it had only come back to 4 mV (restart, tt, first draft). The load is now 1 mA that fades below 50 mV, as in the startup bench, and the output is back at 1.2 V well before the figure is read.
+The bench's first draft loaded the output with an ideal 1 mA sink. With the bias held and the pass device off, the sink drove the output to -11.6 V at the operating point, and 60 us later it had only come back to 4 mV (restart, tt, first draft of 60 us). The load is now 1 mA that fades below 50 mV, as in the startup bench, and the output is back at 1.2 V well before the figure is read.
