@@ -146,7 +146,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - With the amplifier and the controller extracted, the operating points of loop at 10 mA and of eaop at 2.7 V found no solution at ss_cold, because the bias has a zero-current state and the search fell into it. Its start-up acted only on the rising edge of en, so a bias held at zero current while enabled stayed there: 2.3e-11 uA 99 us after it was let go (restart, tt).
      - high
      - A 0.5 by 200 um PMOS lifts the start-up node whenever the bias is enabled, and the core's own current holds the node low against it, so the bias starts at any time. It draws 0.11 to 0.36 uA. Design note "Bias that stayed at zero current while enabled".
-     - restart at every corner (project row bias_restart, at least 0.5 uA, 1.48 uA worst at ff_cold_slowrc; bias_restart_held, at most 0.5 uA while the core is held, 0.157 uA worst at tt); loop and eaop at ss_cold on the extracted core.
+     - restart at every corner (project row bias_restart, at least 0.5 uA, 1.48 uA worst at ff_cold_slowrc; bias_restart_held, at most 0.5 uA while the core is held, 0.155 uA worst at tt); loop and eaop at ss_cold on the extracted core.
    * - R28
      - With every finger of a drawn block extracted as a device of its own, ngspice lost the regulator's operating point: at tt the step bench started with vout at -3.44 V and read 11.7 mV of undershoot, and at ss_cold the loop gain never reached 0 dB.
      - high

@@ -61,7 +61,7 @@ The planted fault ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`)
 
 ## Results
 
-The figures below come from `signoff run signoff/paurex.toml` on a clone of commit 1af99a3, which ended in SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open; `.ci/run` on a clean clone of commit cbc944c gave the same figures in 6.6 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
+The figures below come from `signoff run signoff/paurex.toml` on a clone of commit 1af99a3, which ended in SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open; `.ci/run` on clean clones of commits cbc944c and 399e915 gave the same figures in 6.6 and 7.1 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.13 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
 | Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | restart |
-| Bias current while the restart bench holds its core (row added after that run; `signoff sim` of restart at the four corners, extracted core) | at most 0.5 uA | 0.157 uA | tt | restart |
+| Bias current while the restart bench holds its core (row added after that run; `.ci/run` on a clean clone of commit 399e915) | at most 0.5 uA | 0.155 uA | tt | restart |
 | Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.006 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
 | Supply current while vdd is up without dvdd | at most 1 uA | 0.045 uA | ff_hot | nodvdd |
