@@ -1,0 +1,450 @@
+"""Block runs that give the regulator model its parameters at one corner.
+
+Each block is simulated through the corner header and the netlist that the sign-off gives a command
+bench, and loaded with its next stage: the amplifier drives the pass device, the pass device's drain is
+held at the output voltage, and the controller sees the amplifier's feedback devices.
+"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from measure import MeasureError, read_table
+from trim import FAILURE, top_subcircuit
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "paurex.spice"
+
+OUTPUT = 1.2
+REFERENCE = 0.6
+DVDD = 1.2
+NOMINAL_LOAD = 1e-3
+LIGHT_LOAD = 0.1e-3
+HEAVY_LOAD = 10e-3
+
+# grids of the pass device's table and of the limit's table
+PASS_OUTPUTS = (0.0, 0.6, 1.2)
+GATE_STEP = 0.01
+LIMIT_OUTPUTS = (0.0, 0.3, 0.6, 0.9, 1.2)
+LIMIT_STEP = 1e-3
+LIMIT_TOP = 80e-3
+
+# the amplifier's output current is read within this error of its 1 mA point for gm, and at this
+# error for its limits, which the output at 0 V sets at wake-up
+GM_SPAN = 2e-3
+SATURATION_ERROR = 0.6
+
+# unity-gain search of the amplifier's node, from the error input to the node
+NODE_FREQUENCIES = (1e3, 1e9)
+
+# the gate's capacitance is read where the driver's conductance is small against it
+GATE_FREQUENCY = 10e6
+
+
+class BlockError(Exception):
+    pass
+
+
+# decks
+
+def deck(title, header, netlist, body, control):
+    return "\n".join([f"* {title}", header.rstrip(), f".include {netlist}", "", *body, "",
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+                      *control, ".endc", ".end"]) + "\n"
+
+
+def enables(*names):
+    """Enables at dvdd through 1 k, each into its level shifter."""
+    lines = ["vlogic dvdd 0 {dvdd}", "renable dvdd enable 1k"]
+    for name in names:
+        lines.append(f"xls{name} vdd dvdd 0 enable {name}_on {name}_off lvlshift")
+    return lines
+
+
+def pass_deck(header, netlist):
+    body = ["vsupply vdd 0 {vdd}",
+            "xpass vdd 0 gate vout isen ilim pass",
+            "vgate gate 0 {vdd}",
+            f"vout vout 0 {OUTPUT}",
+            "* the sense drains at the diodes' voltages",
+            "vsen isen 0 0.6",
+            "vlim ilim 0 0.6"]
+    control = []
+    for output in PASS_OUTPUTS:
+        control += [f"alter vout dc={output}", f"dc vgate 0 $vdd_value {GATE_STEP}",
+                    f"wrdata pass_{_label(output)}.txt i(vout)", "destroy all"]
+    return deck("pass device, drain current against gate", header, netlist, body,
+                ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
+
+
+def amplifier_body():
+    return ["vsupply vdd 0 {vdd}", *enables("bias", "amp", "ctl"),
+            "xbias vdd 0 bias_on bias_off ibias bias",
+            "xea vdd 0 vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim vout ea",
+            "xpass vdd 0 gate vout isen ilim pass",
+            "* the controller loads the feedback devices; both ends of its rf are held",
+            "xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl",
+            f"vref vref 0 {REFERENCE}",
+            f"vrefp vrefp 0 {REFERENCE}",
+            f"vfb fb 0 {REFERENCE}",
+            f"vout vout 0 {OUTPUT}",
+            "* the node and the gate can each be held through a switch of 1 mohm, open at 1 tohm",
+            "vnode nodeheld 0 {vdd}",
+            "rnode xea.eo nodeheld 1e12",
+            "vgate gateheld 0 {vdd}",
+            "rgate gate gateheld 1e12"]
+
+
+def amplifier_deck(header, netlist):
+    control = [
+        "* open loop: node and gate free",
+        f"dc vfb {REFERENCE - 0.03} {REFERENCE + 0.03} 0.1m",
+        "wrdata amp_open.txt v(xea.eo) v(gate) i(vout)",
+        f"meas dc fb_nominal find v(fb) when i(vout)={NOMINAL_LOAD:g}",
+        f"meas dc node_nominal find v(xea.eo) when i(vout)={NOMINAL_LOAD:g}",
+        f"meas dc gate_nominal find v(gate) when i(vout)={NOMINAL_LOAD:g}",
+        'set fb_value = "$&fb_nominal"',
+        'set node_value = "$&node_nominal"',
+        'set gate_value = "$&gate_nominal"',
+        "destroy all",
+
+        "* node held at its 1 mA value: the output current against the error",
+        "alter rnode = 1e-3",
+        "alter vnode dc=$node_value",
+        f"dc vfb {REFERENCE - SATURATION_ERROR} {REFERENCE + SATURATION_ERROR} 1m",
+        "wrdata amp_current.txt i(vnode)",
+        "destroy all",
+
+        "* node and gate held at their 1 mA values: the driver's gate current against the node",
+        "alter vfb dc=$fb_value",
+        "alter rgate = 1e-3",
+        "alter vgate dc=$gate_value",
+        "dc vnode 0 $vdd_value 5m",
+        "wrdata amp_driver.txt i(vgate)",
+        "destroy all",
+
+        "* gate capacitance at the 1 mA point, node held",
+        "alter vnode dc=$node_value",
+        "alter vgate ac=1",
+        f"ac lin 1 {GATE_FREQUENCY:g} {GATE_FREQUENCY:g}",
+        "wrdata amp_gate.txt i(vgate)",
+        "destroy all",
+
+        "* node response to the error input, node and gate free at the 1 mA point",
+        "alter vgate ac=0",
+        "alter rgate = 1e12",
+        "alter rnode = 1e12",
+        "alter vfb ac=1",
+        f"ac dec 20 {NODE_FREQUENCIES[0]:g} {NODE_FREQUENCIES[1]:g}",
+        "wrdata amp_node.txt v(xea.eo)",
+        "destroy all",
+        "alter vfb ac=0",
+
+        "* the limit: driver off with the node at vdd, gate swept, output held at each value",
+        "alter rnode = 1e-3",
+        "alter vnode dc=$vdd_value",
+        "alter rgate = 1e-3",
+    ]
+    for output in LIMIT_OUTPUTS:
+        control += [f"alter vout dc={output}", "dc vgate $vdd_value 0 -5m",
+                    f"wrdata amp_limit_{_label(output)}.txt i(vgate) i(vout)", "destroy all"]
+    return deck("amplifier with the pass device as its load", header, netlist, amplifier_body(),
+                ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
+
+
+def bias_deck(header, netlist):
+    body = ["vsupply vdd 0 {vdd}", "vlogic dvdd 0 {dvdd}",
+            "venable enablesource 0 pwl(0 0 1u 0 1.001u {dvdd})",
+            "renable enablesource enable 1k",
+            "xlsbias vdd dvdd 0 enable bias_on bias_off lvlshift",
+            "xbias vdd 0 bias_on bias_off biasout bias",
+            "vbias biasout ibias 0",
+            "* its load, the amplifier, held on",
+            "ramp vdd amp_on 1k", "rampb amp_off 0 1k",
+            "xea vdd 0 vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim vout ea",
+            "xpass vdd 0 gate vout isen ilim pass",
+            f"vrefp vrefp 0 {REFERENCE}", f"vfb fb 0 {REFERENCE}", f"vout vout 0 {OUTPUT}", "vsen isen 0 0.6"]
+    control = ["tran 10n 41u 0 20n", "wrdata bias.txt i(vbias)"]
+    return deck("bias start-up into the amplifier", header, netlist, body, control)
+
+
+def controller_deck(header, netlist):
+    body = ["vsupply vdd 0 {vdd}", *enables("bias", "amp", "ctl"),
+            "xbias vdd 0 bias_on bias_off ibias bias",
+            "xea vdd 0 vrefp fbforced driver ibias amp_on amp_off fbgp fbgn ilim vout ea",
+            "xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl",
+            "xpass vdd 0 gate vout isen ilim pass",
+            "cdriver driver 0 2.5p",
+            f"vreference vref0 0 {REFERENCE}", "rreference vref0 vref 5k", "creference vref 0 10p",
+            f"vfb fbforced 0 {REFERENCE}",
+            "vgate gate 0 {vdd-0.8}",
+            f"vout vout 0 {OUTPUT}"]
+    control = ["dc vgate 0.5 $vdd_value 2m",
+               f"meas dc gate_nominal find v(gate) when i(vout)={NOMINAL_LOAD:g}",
+               f"meas dc gate_light find v(gate) when i(vout)={LIGHT_LOAD:g}",
+               f"meas dc gate_heavy find v(gate) when i(vout)={HEAVY_LOAD:g}",
+               'set gate_value = "$&gate_nominal"',
+               'set light_value = "$&gate_light"',
+               'set heavy_value = "$&gate_heavy"',
+               "destroy all",
+               "alter vgate dc=$gate_value",
+               f"dc vfb {REFERENCE - 0.02} {REFERENCE + 0.02} 1m",
+               "wrdata ctl_error.txt v(vrefp) v(vref0) v(fbforced)",
+               "destroy all",
+               "dc vgate $light_value $heavy_value -5m",
+               "wrdata ctl_load.txt v(vrefp) v(vref0) i(vout)"]
+    return deck("reference controller, fb forced", header, netlist, body,
+                ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
+
+
+def divider_deck(header, netlist):
+    body = ["vsupply vdd 0 {vdd}", "vlogic dvdd 0 {dvdd}", f"vout vout 0 {OUTPUT}",
+            "xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider",
+            "* the amplifier's fb input is a gate: no dc load"]
+    for bit in range(4):
+        body += [f"vtrim{bit} trimsource{bit} 0 0", f"rtrim{bit} trimsource{bit} trim{bit} 1k",
+                 f"xlst{bit} vdd dvdd 0 trim{bit} t{bit} t{bit}b lvlshift"]
+    control = []
+    for code in range(16):
+        control += [f"alter vtrim{bit} dc={DVDD if code >> bit & 1 else 0}" for bit in range(4)]
+        control += ["op", f"let fb_{code} = v(fb)", f"let current_{code} = -i(vout)",
+                    f"print fb_{code} current_{code}", "destroy all"]
+    return deck("divider at each trim code", header, netlist, body, control)
+
+
+def _label(volts):
+    return f"{volts:.1f}".replace(".", "v")
+
+
+DECKS = {"pass": pass_deck, "amp": amplifier_deck, "bias": bias_deck, "ctl": controller_deck,
+         "divider": divider_deck}
+
+
+# runs
+
+def check_log(name, text):
+    if found := FAILURE.search(text):
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n")[0].strip()
+        raise BlockError(f"{name}: ngspice failed: {line}")
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BlockError(f"{name}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+    check_log(name, done.stdout + "\n" + done.stderr)
+    return done.stdout
+
+
+def run_blocks(folder, header, netlist):
+    header_text = Path(header).read_text()
+    return {name: simulate(folder, name, make(header_text, netlist)) for name, make in DECKS.items()}
+
+
+# parameters
+
+def _column(table, name, source):
+    if name not in table:
+        raise BlockError(f"{source}: no column {name}")
+    return table[name]
+
+
+def interpolate(x, y, at):
+    """Linear interpolation of y(x) at a point inside the range of x, which must be monotonic."""
+    if len(x) != len(y) or len(x) < 2:
+        raise BlockError("interpolation needs two points or more")
+    pairs = sorted(zip(x, y))
+    if not pairs[0][0] <= at <= pairs[-1][0]:
+        raise BlockError(f"{at:g} lies outside {pairs[0][0]:g} to {pairs[-1][0]:g}")
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= at <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    raise BlockError("interpolation failed")
+
+
+def crossing(x, y, level):
+    """The x at which y first crosses level."""
+    for index in range(1, len(x)):
+        y0, y1 = y[index - 1], y[index]
+        if (y0 - level) * (y1 - level) <= 0 and y0 != y1:
+            return x[index - 1] + (x[index] - x[index - 1]) * (level - y0) / (y1 - y0)
+    raise BlockError(f"no crossing of {level:g}")
+
+
+def fitted_slope(x, y):
+    """Least-squares slope."""
+    if len(x) != len(y) or len(x) < 3:
+        raise BlockError("a slope needs three points or more")
+    mean_x, mean_y = sum(x) / len(x), sum(y) / len(y)
+    spread = sum((value - mean_x) ** 2 for value in x)
+    if spread == 0:
+        raise BlockError("a slope needs distinct points")
+    return sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+
+
+def printed(text, name):
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise BlockError(f"{name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BlockError(f"{name}: garbled value {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{name} is not finite")
+    return value
+
+
+def pass_parameters(folder, supply):
+    """Drain current on a grid of source-gate voltage (rows) and output (columns)."""
+    columns = []
+    for output in PASS_OUTPUTS:
+        table = read_table(folder / f"pass_{_label(output)}.txt")
+        gate, current = _column(table, "v-sweep", "pass"), _column(table, "i(vout)", "pass")
+        columns.append({round((supply - g) / GATE_STEP): max(i, 0.0) for g, i in zip(gate, current)})
+    rows = sorted(set.intersection(*(set(column) for column in columns)))
+    points = [row for row in rows if row >= 0]
+    if points != list(range(len(points))) or len(points) < 100:
+        raise BlockError("the pass sweep does not cover the supply in whole steps")
+    table = [[column[row] for column in columns] for row in points]
+    if any(table[row][-1] < table[row - 1][-1] for row in range(1, len(table))):
+        raise BlockError("the pass current falls as the gate opens")
+    return {"pass_gate_step": GATE_STEP, "pass_output_step": PASS_OUTPUTS[1] - PASS_OUTPUTS[0],
+            "pass_points": len(points), "pass_outputs": len(PASS_OUTPUTS)}, table
+
+
+def amplifier_parameters(folder, log):
+    nominal_fb = printed(log, "fb_nominal")
+    nominal_node = printed(log, "node_nominal")
+    nominal_gate = printed(log, "gate_nominal")
+    offset = REFERENCE - nominal_fb
+
+    # transconductance and its limits, node held at the 1 mA point
+    table = read_table(folder / "amp_current.txt")
+    fb, current = _column(table, "v-sweep", "amp_current"), _column(table, "i(vnode)", "amp_current")
+    error = [REFERENCE - value for value in fb]
+    sink = [-value for value in current]
+    near = [(e, s) for e, s in zip(error, sink) if abs(e - offset) <= GM_SPAN]
+    gm = fitted_slope([e for e, _ in near], [s for _, s in near])
+    if gm <= 0:
+        raise BlockError(f"the amplifier's gm is {gm:g}: its sign is wrong")
+    # the ends of the sweep, where the output at 0 V or far above its target leaves the amplifier
+    isink, isource = max(sink), -min(sink)
+    if isink <= 0 or isource <= 0:
+        raise BlockError("the amplifier's current does not change sign with the error")
+
+    # node response: low-frequency gain, its pole, and the lag of the mirrors at 1 MHz
+    table = read_table(folder / "amp_node.txt")
+    frequency, response = _column(table, "frequency", "amp_node"), _column(table, "v(xea.eo)", "amp_node")
+    gain = abs(response[0])
+    pole = crossing(frequency, [abs(value) for value in response], gain / math.sqrt(2))
+    ro = gain / gm
+    cnode = 1 / (2 * math.pi * pole * ro)
+    phase = [math.degrees(math.atan2(value.imag, value.real)) for value in response]
+    excess = -interpolate(frequency, phase, 1e6) - math.degrees(math.atan(1e6 / pole))
+    if not 0 < excess < 80:
+        raise BlockError(f"the node lags its pole by {excess:.1f} deg at 1 MHz")
+    mirror_tau = math.tan(math.radians(excess)) / (2 * math.pi * 1e6)
+
+    # driver: net gate current against the node, gate held at its 1 mA value
+    table = read_table(folder / "amp_driver.txt")
+    node, gate_current = _column(table, "v-sweep", "amp_driver"), _column(table, "i(vgate)", "amp_driver")
+    driver_up, driver_ceiling = max(gate_current), max(gate_current) - min(gate_current)
+    balance = crossing(node, gate_current, 0.0)
+    near = [(n, i) for n, i in zip(node, gate_current) if abs(i) < 0.25 * driver_up]
+    driver_gm = fitted_slope([n for n, _ in near], [i for _, i in near])
+    if driver_up <= 0 or driver_gm <= 0:
+        raise BlockError("the driver's pull-up or gain has the wrong sign")
+
+    table = read_table(folder / "amp_gate.txt")
+    admittance = _column(table, "i(vgate)", "amp_gate")[0]
+    cgate = abs(admittance.imag) / (2 * math.pi * GATE_FREQUENCY)
+
+    return {"gm": gm, "ro": ro, "cnode": cnode, "mirror_tau": mirror_tau, "offset": offset,
+            "node_zero": None, "node_nominal": nominal_node, "isink": isink, "isource": isource,
+            "driver_up": driver_up, "driver_ceiling": driver_ceiling, "driver_gm": driver_gm,
+            "driver_shift": nominal_gate - balance, "cgate": cgate}
+
+
+def limit_parameters(folder, driver_up):
+    """Gate current that the limit adds, on a grid of pass current (rows) and output (columns)."""
+    columns = []
+    for output in LIMIT_OUTPUTS:
+        table = read_table(folder / f"amp_limit_{_label(output)}.txt")
+        current = _column(table, "i(vout)", "amp_limit")
+        gate_current = _column(table, "i(vgate)", "amp_limit")
+        if max(current) < LIMIT_TOP:
+            raise BlockError(f"the limit sweep at {output} V reaches only {max(current) * 1e3:.1f} mA")
+        # the driver is off, so all above its pull-up is the limit's; at 1 mA the limit is idle
+        base = interpolate(current, gate_current, NOMINAL_LOAD)
+        if abs(base - driver_up) > 0.05 * driver_up:
+            raise BlockError(f"the pull-up reads {base:g} A with the node at vdd, against {driver_up:g} A")
+        grid = [step * LIMIT_STEP for step in range(round(LIMIT_TOP / LIMIT_STEP) + 1)]
+        columns.append([max(interpolate(current, gate_current, at) - base, 0.0) if at > min(current) else 0.0
+                        for at in grid])
+    table = [list(row) for row in zip(*columns)]
+    return {"limit_current_step": LIMIT_STEP, "limit_output_step": LIMIT_OUTPUTS[1] - LIMIT_OUTPUTS[0],
+            "limit_points": len(table), "limit_outputs": len(LIMIT_OUTPUTS)}, table
+
+
+def bias_parameters(folder, start=1e-6):
+    table = read_table(folder / "bias.txt")
+    time, current = _column(table, "time", "bias"), [-value for value in _column(table, "i(vbias)", "bias")]
+    final = current[-1]
+    if final <= 0:
+        raise BlockError("the bias carries no current")
+    half = crossing(time, current, 0.5 * final)
+    if half <= start:
+        raise BlockError("the bias current rises before its enable")
+    return {"bias_tau": (half - start) / math.log(2), "bias_current": final}
+
+
+def controller_parameters(folder):
+    from measure import arc_ratio
+    table = read_table(folder / "ctl_error.txt")
+    ratio = arc_ratio(table["v(vrefp)"], table["v(vref0)"], table["v(fbforced)"])
+    table = read_table(folder / "ctl_load.txt")
+    rise = [p - r for p, r in zip(_column(table, "v(vrefp)", "ctl_load"), table["v(vref0)"])]
+    current = _column(table, "i(vout)", "ctl_load")
+    # fb is held at the reference, so vrefp - vref = ratio (vrefp - fb) + load_term ipass + offset
+    drive = [value - ratio * (value + r - REFERENCE) for value, r in zip(rise, table["v(vref0)"])]
+    load_term = fitted_slope(current, drive)
+    offset = sum(d - load_term * i for d, i in zip(drive, current)) / len(drive)
+    return {"arc_ratio": ratio, "load_term": load_term, "ctl_offset": offset}
+
+
+def divider_parameters(log):
+    ratios = [printed(log, f"fb_{code}") / OUTPUT for code in range(16)]
+    if any(b >= a for a, b in zip(ratios, ratios[1:])):
+        raise BlockError("the divider's ratio does not fall as the code rises")
+    currents = [printed(log, f"current_{code}") for code in range(16)]
+    return ratios, OUTPUT / (sum(currents) / len(currents))
+
+
+def parameters(folder, logs, supply, bench):
+    """All parameters of the model, as ({name: value}, {table: rows})."""
+    values = dict(bench)
+    grid, pass_table = pass_parameters(folder, supply)
+    values.update(grid)
+    amplifier = amplifier_parameters(folder, logs["amp"])
+    amplifier["node_zero"] = supply - amplifier.pop("node_nominal")
+    values.update(amplifier)
+    grid, limit_table = limit_parameters(folder, amplifier["driver_up"])
+    values.update(grid)
+    values.update(bias_parameters(folder))
+    values.update(controller_parameters(folder))
+    ratios, resistance = divider_parameters(logs["divider"])
+    values["divider_res"] = resistance
+    return values, {"pass_current": pass_table, "limit_lift": limit_table, "divider_ratio": [[r] for r in ratios]}
+
+
+def write_parameters(path, values, tables, title):
+    lines = [f"# {title}"]
+    lines += [f"{name} {value:.9g}" for name, value in values.items() if name != "bias_current"]
+    for name, rows in tables.items():
+        lines += [f"{name} {row} {column} {value:.9g}" for row, values_of_row in enumerate(rows)
+                  for column, value in enumerate(values_of_row)]
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -1,0 +1,221 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the paurex regulator. Its parameters come from block runs at one corner and
+// are read at time 0 from the file named by +model_params=FILE.
+module paurex_model (
+    input  real        vdd,
+    input  real        vref,
+    input  real        iload,
+    input  logic       en_bias,
+    input  logic       en_amp,
+    input  logic       en_ctl,
+    input  logic [3:0] trim,
+    output real        vout,
+    output real        ipass
+);
+
+    // explicit euler at 1 ns; the fastest pole, the driver's on the gate, is near 5 ns
+    localparam real StepNs = 1.0;
+    localparam real Step   = 1e-9;
+
+    localparam int MaxGate   = 512;
+    localparam int MaxOutput = 8;
+    localparam int MaxLimit  = 256;
+
+    // amplifier
+    real gm, ro, cnode, mirror_tau, offset, node_zero, isink, isource;
+    // driver and gate
+    real driver_up, driver_ceiling, driver_gm, driver_shift, cgate;
+    // controller
+    real arc_ratio, load_term, ctl_offset;
+    // divider, bias, output
+    real divider_ratio [16];
+    real divider_res, bias_tau, cout, esr;
+    // pass device: drain current on a grid of source-gate voltage and output
+    real pass_gate_step, pass_output_step;
+    int  pass_points, pass_outputs;
+    real pass_current [MaxGate][MaxOutput];
+    // current limit: gate current that it adds, on a grid of pass current and output
+    real limit_current_step, limit_output_step;
+    int  limit_points, limit_outputs;
+    real limit_lift [MaxLimit][MaxOutput];
+
+    // states
+    real vcap, node, gate, bias, itrans;
+
+    // parameter file
+    string path;
+    integer fd, count, row, column, loaded;
+    reg [8*32-1:0] name;
+    reg [8*256-1:0] comment;
+    real value;
+
+    initial begin
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "paurex_model: no +model_params=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "paurex_model: cannot open %0s", path);
+        loaded = 0;
+        while ($fscanf(fd, "%s", name) == 1) begin
+            if (name == "#") begin
+                count = $fgets(comment, fd);
+            end else if (name == "pass_current" || name == "limit_lift" || name == "divider_ratio") begin
+                count = $fscanf(fd, "%d %d %f", row, column, value);
+                if (count != 3)
+                    $fatal(1, "paurex_model: garbled table entry %0s", name);
+                case (name)
+                    "pass_current":  pass_current[row][column] = value;
+                    "limit_lift":    limit_lift[row][column] = value;
+                    default:         divider_ratio[row] = value;
+                endcase
+            end else begin
+                count = $fscanf(fd, "%f", value);
+                if (count != 1)
+                    $fatal(1, "paurex_model: garbled value of %0s", name);
+                case (name)
+                    "gm":                 gm = value;
+                    "ro":                 ro = value;
+                    "cnode":              cnode = value;
+                    "mirror_tau":         mirror_tau = value;
+                    "offset":             offset = value;
+                    "node_zero":          node_zero = value;
+                    "isink":              isink = value;
+                    "isource":            isource = value;
+                    "driver_up":             driver_up = value;
+                    "driver_ceiling":           driver_ceiling = value;
+                    "driver_gm":          driver_gm = value;
+                    "driver_shift":       driver_shift = value;
+                    "cgate":              cgate = value;
+                    "arc_ratio":          arc_ratio = value;
+                    "load_term":          load_term = value;
+                    "ctl_offset":         ctl_offset = value;
+                    "divider_res":        divider_res = value;
+                    "bias_tau":           bias_tau = value;
+                    "cout":               cout = value;
+                    "esr":                esr = value;
+                    "pass_gate_step":     pass_gate_step = value;
+                    "pass_output_step":   pass_output_step = value;
+                    "pass_points":        pass_points = int'(value);
+                    "pass_outputs":       pass_outputs = int'(value);
+                    "limit_current_step": limit_current_step = value;
+                    "limit_output_step":  limit_output_step = value;
+                    "limit_points":       limit_points = int'(value);
+                    "limit_outputs":      limit_outputs = int'(value);
+                    default:              $fatal(1, "paurex_model: unknown parameter %0s", name);
+                endcase
+                loaded = loaded + 1;
+            end
+        end
+        $fclose(fd);
+        if (loaded < 28 || pass_points < 2 || pass_points > MaxGate || pass_outputs < 2 || pass_outputs > MaxOutput
+                || limit_points < 2 || limit_points > MaxLimit || limit_outputs < 2 || limit_outputs > MaxOutput)
+            $fatal(1, "paurex_model: %0s is incomplete", path);
+    end
+
+    // bilinear interpolation, held at the grid's edges
+    function automatic real lookup_pass(input real source_gate, input real output_voltage);
+        real x, y, fx, fy;
+        int  i, j;
+        x = source_gate / pass_gate_step;
+        y = output_voltage / pass_output_step;
+        if (x < 0.0) x = 0.0;
+        if (y < 0.0) y = 0.0;
+        if (x > pass_points - 1.001) x = pass_points - 1.001;
+        if (y > pass_outputs - 1.001) y = pass_outputs - 1.001;
+        i = int'($floor(x));
+        j = int'($floor(y));
+        fx = x - i;
+        fy = y - j;
+        return (1.0 - fy) * ((1.0 - fx) * pass_current[i][j] + fx * pass_current[i + 1][j])
+             + fy * ((1.0 - fx) * pass_current[i][j + 1] + fx * pass_current[i + 1][j + 1]);
+    endfunction
+
+    function automatic real lookup_limit(input real current, input real output_voltage);
+        real x, y, fx, fy;
+        int  i, j;
+        x = current / limit_current_step;
+        y = output_voltage / limit_output_step;
+        if (x < 0.0) x = 0.0;
+        if (y < 0.0) y = 0.0;
+        if (y > limit_outputs - 1.001) y = limit_outputs - 1.001;
+        // above the grid the lift grows along its last slope
+        if (x > limit_points - 1.0) begin
+            j = int'($floor(y));
+            fy = y - j;
+            return (1.0 - fy) * (limit_lift[limit_points - 1][j]
+                        + (x - limit_points + 1) * (limit_lift[limit_points - 1][j] - limit_lift[limit_points - 2][j]))
+                 + fy * (limit_lift[limit_points - 1][j + 1]
+                        + (x - limit_points + 1) * (limit_lift[limit_points - 1][j + 1] - limit_lift[limit_points - 2][j + 1]));
+        end
+        i = int'($floor(x));
+        j = int'($floor(y));
+        fx = x - i;
+        fy = y - j;
+        return (1.0 - fy) * ((1.0 - fx) * limit_lift[i][j] + fx * limit_lift[i + 1][j])
+             + fy * ((1.0 - fx) * limit_lift[i][j + 1] + fx * limit_lift[i + 1][j + 1]);
+    endfunction
+
+    function automatic real clip(input real x, input real low, input real high);
+        return x < low ? low : (x > high ? high : x);
+    endfunction
+
+    // one step
+    real output_voltage, feedback, reference, error, current, lift, driver, supply;
+
+    initial begin
+        vcap = 0.0;
+        node = 0.0;
+        gate = 0.0;
+        bias = 0.0;
+        itrans = 0.0;
+        vout = 0.0;
+        ipass = 0.0;
+    end
+
+    always #(StepNs) begin
+        supply = vdd > 0.0 ? vdd : 0.0;
+
+        // bias: first order to its full current while enabled
+        bias = bias + Step / bias_tau * ((en_bias ? 1.0 : 0.0) - bias);
+
+        // powered down: node and gate parked at vdd
+        if (!en_amp) begin
+            node = supply;
+            gate = supply;
+            itrans = 0.0;
+        end
+
+        // pass device and limit at the present gate and output
+        ipass = lookup_pass(supply - gate, vout);
+        lift = bias * lookup_limit(ipass, vout);
+
+        // output capacitor with its ESR, the divider and the load
+        output_voltage = (vcap + esr * (ipass - iload)) / (1.0 + esr / divider_res);
+        if (output_voltage < 0.0)
+            output_voltage = 0.0;
+        vcap = vcap + Step / cout * (ipass - iload - output_voltage / divider_res);
+        vout = output_voltage;
+        feedback = divider_ratio[trim] * output_voltage;
+
+        // adaptive reference: vrefp - vref = arc_ratio (vrefp - fb) + load_term ipass + ctl_offset
+        if (en_ctl && en_amp)
+            reference = (vref - arc_ratio * feedback + load_term * ipass + ctl_offset) / (1.0 - arc_ratio);
+        else
+            reference = vref;
+
+        if (en_amp) begin
+            // transconductor: gm with its mirror lag, clipped at its slew limits, into the node
+            error = reference - feedback - offset;
+            current = clip(gm * error, -bias * isource, bias * isink);
+            itrans = itrans + Step / mirror_tau * (current - itrans);
+            node = node + Step / cnode * (-itrans - (node - (supply - node_zero)) / ro);
+            node = clip(node, 0.0, supply);
+
+            // source-follower driver: pull-up current source, pull-down device with its ceiling
+            driver = clip(bias * driver_up + driver_gm * (gate - node - driver_shift), 0.0, bias * driver_ceiling);
+            gate = clip(gate + Step / cgate * (bias * driver_up - driver + lift), 0.0, supply);
+        end
+    end
+
+endmodule
