@@ -13,7 +13,7 @@ CROSSING_BENCHES := eaop fvf arc loadreg loop step onset limit startup nodvdd id
 CROSSINGS_OUT := build/signoff/crossings
 JOBS ?= 2
 
-.PHONY: all build layout layout-views main test crossings crossings-table spread clean
+.PHONY: all build layout layout-views main test crossings crossings-table spread flow clean
 
 all: main
 
@@ -55,6 +55,11 @@ crossings-table:
 
 spread:
 	$(PYTHON) benches/spread.py
+
+# the flow bench by hand, into build/flow
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/flow.py build/flow
 
 clean:
 	rm -rf build
