@@ -81,7 +81,8 @@ The figures below come from `signoff run signoff/paurex.toml` on a clone of comm
 | Quiescent current, no load | at most 60 uA at tt | 48.9 uA (63.4 uA at ff_hot) | tt | idle |
 | Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
 | Model undershoot against the transistors | at most 15% | not built yet | | model |
-| Sequencer bench, reset test and flow | no failure, no unknown, no violation, no negative slack | not built yet | | sequencer, flow |
+| Sequencer bench and reset test | no failure, no unknown | not built yet | | sequencer |
+| Sequencer flow | no violation, no negative slack | not in that run (section "Sequencer flow") | | flow |
 
 The project adds rows of its own for faults found in the reviews and while drawing the core (`doc/design_review.rst`), from the same run:
 
@@ -111,9 +112,23 @@ The project adds rows of its own for faults found in the reviews and while drawi
 
 The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
+## Sequencer flow
+
+The sequencer (module `sequencer`, without its co-simulation wrapper) goes through the kit's stock OpenROAD-flow-scripts flow, with its design configuration and constraints in `flow/`. The clock clk runs at 1 MHz. The flow repairs timing at two Liberty corners of dvdd, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), with a hold margin of 0.1 ns, and the constraints derate every cell and net delay by 5% (0.95 early, 1.05 late). en and rst_n are asynchronous to clk, and every register that they release loads its cleared value at the next edge, except the synchroniser's first stage, so their release needs no timing against clk. In place of setup and recovery checks they carry a 5 ns bound on their delay inside the block, and they have no hold or removal check. ready and the three enables leave with an output delay of 200 ns into 20 fF.
+
+`flow/flow.py` runs the flow and then times the final routed design once for each corner, in an OpenROAD session that loads only that corner's Liberty, the same constraints and parasitics extracted by OpenRCX with the platform's rules, scaled by 1.11 at slow and 0.89 at fast. It prints the detailed router's violation count after its last pass, which must match its DRC report, and the worst setup and hold slack over both corners. It is the command bench flow, and `make flow` runs it into build/flow.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Detailed-route violations | none | 0 | final route |
+| Setup slack, slow and fast, 5% derate | at least 0 | 4.10 ns | slow, rst_n to the counter's reset pins against the 5 ns bound |
+| Hold slack, slow and fast, 5% derate | at least 0 | 0.134 ns | fast, en_sync to en_amp |
+
+The figures come from `signoff sim signoff/paurex.toml flow` on commit 36be4d3, which took 66 s of wall time on 2 cores. The routed block has 63 cells, 14 of them registers, on a die 94.5 um square, and its clocked paths keep 799 ns of setup slack, most of the period after the 200 ns output delay.
+
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pytest, KLayout with its Python module, Magic and Netgen, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pytest, KLayout with its Python module, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts and its ihp-sg13g2 platform under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -123,7 +138,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 | `make layout-views` | redraws doc/layout_ea.png and doc/layout_refctl.png from the built GDS |
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
 | `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
+| `make flow` | the sequencer through the OpenROAD flow and its timing at the slow and fast corners, into build/flow, outside CI |
 
-`.ci/run` installs make, Icarus Verilog, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
+`.ci/run` installs make, Icarus Verilog, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, OpenROAD, Yosys, OpenROAD-flow-scripts, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
 
 The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
