@@ -160,13 +160,10 @@ def bias_deck(header, netlist):
             "xlsbias vdd dvdd 0 enable bias_on bias_off lvlshift",
             "xbias vdd 0 bias_on bias_off biasout bias",
             "vbias biasout ibias 0",
-            "* its load, the amplifier, held on",
-            "ramp vdd amp_on 1k", "rampb amp_off 0 1k",
-            "xea vdd 0 vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim vout ea",
-            "xpass vdd 0 gate vout isen ilim pass",
-            f"vrefp vrefp 0 {REFERENCE}", f"vfb fb 0 {REFERENCE}", f"vout vout 0 {OUTPUT}", "vsen isen 0 0.6"]
-    control = ["tran 10n 41u 0 20n", "wrdata bias.txt i(vbias)"]
-    return deck("bias start-up into the amplifier", header, netlist, body, control)
+            "* its load, the amplifier's input diode; the amplifier itself parks this net while it is off",
+            "xinput ibias ibias vdd vdd sg13_hv_pmos w=4u l=2u"]
+    control = ["tran 10n 21u 0 20n", "wrdata bias.txt i(vbias)"]
+    return deck("bias start-up into the amplifier's input", header, netlist, body, control)
 
 
 def controller_deck(header, netlist):
@@ -310,7 +307,8 @@ def pass_parameters(folder, supply):
     if points != list(range(len(points))) or len(points) < 100:
         raise BlockError("the pass sweep does not cover the supply in whole steps")
     table = [[column[row] for column in columns] for row in points]
-    if any(table[row][-1] < table[row - 1][-1] for row in range(1, len(table))):
+    # leakage near the off state wanders by tens of pA
+    if any(table[row][-1] < table[row - 1][-1] - 1e-9 for row in range(1, len(table))):
         raise BlockError("the pass current falls as the gate opens")
     return {"pass_gate_step": GATE_STEP, "pass_output_step": PASS_OUTPUTS[1] - PASS_OUTPUTS[0],
             "pass_points": len(points), "pass_outputs": len(PASS_OUTPUTS)}, table
