@@ -23,21 +23,22 @@ module paurex_model (
     localparam int MaxLimit  = 256;
 
     // amplifier
-    real gm, ro, cnode, mirror_tau, offset, node_zero, isink, isource;
+    real gm = 0.0, ro = 0.0, cnode = 0.0, mirror_tau = 0.0, offset = 0.0, node_zero = 0.0;
+    real isink = 0.0, isource = 0.0;
     // driver and gate
-    real driver_up, driver_ceiling, driver_gm, driver_shift, cgate;
+    real driver_up = 0.0, driver_ceiling = 0.0, driver_gm = 0.0, driver_shift = 0.0, cgate = 0.0;
     // controller
-    real arc_ratio, load_term, ctl_offset;
+    real arc_ratio = 0.0, load_term = 0.0, ctl_offset = 0.0;
     // divider, bias, output
     real divider_ratio [16];
-    real divider_res, bias_tau, cout, esr;
+    real divider_res = 0.0, bias_tau = 0.0, cout = 0.0, esr = -1.0;
     // pass device: drain current on a grid of source-gate voltage and output
-    real pass_gate_step, pass_output_step;
-    int  pass_points, pass_outputs;
+    real pass_gate_step = 0.0, pass_output_step = 0.0;
+    int  pass_points = 0, pass_outputs = 0;
     real pass_current [MaxGate][MaxOutput];
     // current limit: gate current that it adds, on a grid of pass current and output
-    real limit_current_step, limit_output_step;
-    int  limit_points, limit_outputs;
+    real limit_current_step = 0.0, limit_output_step = 0.0;
+    int  limit_points = 0, limit_outputs = 0;
     real limit_lift [MaxLimit][MaxOutput];
 
     // states
@@ -57,6 +58,8 @@ module paurex_model (
         if (fd == 0)
             $fatal(1, "paurex_model: cannot open %0s", path);
         loaded = 0;
+        for (row = 0; row < 16; row = row + 1)
+            divider_ratio[row] = 0.0;
         while ($fscanf(fd, "%s", name) == 1) begin
             if (name == "#") begin
                 count = $fgets(comment, fd);
@@ -108,9 +111,18 @@ module paurex_model (
             end
         end
         $fclose(fd);
-        if (loaded < 28 || pass_points < 2 || pass_points > MaxGate || pass_outputs < 2 || pass_outputs > MaxOutput
+        if (loaded != 28 || pass_points < 2 || pass_points > MaxGate || pass_outputs < 2 || pass_outputs > MaxOutput
                 || limit_points < 2 || limit_points > MaxLimit || limit_outputs < 2 || limit_outputs > MaxOutput)
-            $fatal(1, "paurex_model: %0s is incomplete", path);
+            $fatal(1, "paurex_model: %0s holds %0d values against 28, or a grid out of range", path, loaded);
+        if (gm <= 0.0 || ro <= 0.0 || cnode <= 0.0 || mirror_tau <= 0.0 || isink <= 0.0 || isource <= 0.0
+                || driver_up <= 0.0 || driver_ceiling <= driver_up || driver_gm <= 0.0 || cgate <= 0.0
+                || divider_res <= 0.0 || bias_tau <= 0.0 || cout <= 0.0 || esr < 0.0 || arc_ratio >= 1.0
+                || pass_gate_step <= 0.0 || pass_output_step <= 0.0 || limit_current_step <= 0.0
+                || limit_output_step <= 0.0 || pass_current[pass_points - 1][pass_outputs - 1] <= 0.0)
+            $fatal(1, "paurex_model: %0s holds a value of the wrong sign", path);
+        for (row = 0; row < 16; row = row + 1)
+            if (!(divider_ratio[row] > 0.0 && divider_ratio[row] < 1.0))
+                $fatal(1, "paurex_model: divider ratio %0d is missing", row);
     end
 
     // bilinear interpolation, held at the grid's edges
