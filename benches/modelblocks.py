@@ -5,6 +5,7 @@ bench, and loaded with its next stage: the amplifier drives the pass device, the
 held at the output voltage, and the controller sees the amplifier's feedback devices.
 """
 
+import cmath
 import math
 import re
 import subprocess
@@ -341,8 +342,9 @@ def amplifier_parameters(folder, log):
     pole = crossing(frequency, [abs(value) for value in response], gain / math.sqrt(2))
     ro = gain / gm
     cnode = 1 / (2 * math.pi * pole * ro)
-    phase = [math.degrees(math.atan2(value.imag, value.real)) for value in response]
-    excess = -interpolate(frequency, phase, 1e6) - math.degrees(math.atan(1e6 / pole))
+    # phase against the low-frequency response, which lies within half a turn up to 1 MHz
+    lag = [-math.degrees(cmath.phase(value / response[0])) for value in response]
+    excess = interpolate(frequency, lag, 1e6) - math.degrees(math.atan(1e6 / pole))
     if not 0 < excess < 80:
         raise BlockError(f"the node lags its pole by {excess:.1f} deg at 1 MHz")
     mirror_tau = math.tan(math.radians(excess)) / (2 * math.pi * 1e6)
