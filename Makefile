@@ -13,7 +13,12 @@ CROSSING_BENCHES := eaop fvf arc loadreg loop step onset limit startup nodvdd id
 CROSSINGS_OUT := build/signoff/crossings
 JOBS ?= 2
 
-.PHONY: all build layout layout-views main test crossings crossings-table spread clean
+# loop over the output capacitor's ESR at every corner, and the datasheet's curves, run by hand and never by CI
+ESR_VALUES := 0.1,0.15,0.2,0.21,0.22,0.23,0.24,0.25,0.3,0.4,0.5,0.55,0.6,0.65,0.7,1.0
+ESR_CORNERS := tt,ss_cold,ff_hot,ff_cold_slowrc
+ESR_OUT := build/signoff/esr
+
+.PHONY: all build layout layout-views main test crossings crossings-table esr datasheet spread clean
 
 all: main
 
@@ -52,6 +57,15 @@ crossings: build
 
 crossings-table:
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
+
+# signoff sim exits 1 because the points outside the range miss the loop's rows; esr.py fails on a point with no value
+esr: build
+	rm -rf $(ESR_OUT)
+	-$(SIGNOFF) sim $(CONFIG) loop --corner $(ESR_CORNERS) --at esr=$(ESR_VALUES) -j 3 --out $(ESR_OUT)
+	$(PYTHON) datasheet/esr.py $(CONFIG) $(ESR_OUT) $(ESR_VALUES) doc/esr.rst
+
+datasheet: build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) datasheet/curves.py
 
 spread:
 	$(PYTHON) benches/spread.py

@@ -194,15 +194,29 @@ def settling_time(time, vout, load, band=1e-3):
     return 1e6 * (settled - rise)
 
 
-def step(folder):
-    table = read_table(folder / "step.txt")
+def step_table(path):
+    """Time, output and load columns of a step run."""
+    table = read_table(path)
     for name in ("time", "v(vout)", "i(vload)"):
         if name not in table:
-            raise MeasureError(f"step.txt: no column {name}")
-    time, vout, load = table["time"], table["v(vout)"], table["i(vload)"]
+            raise MeasureError(f"{Path(path).name}: no column {name}")
+    return table["time"], table["v(vout)"], table["i(vload)"]
+
+
+def step(folder):
+    time, vout, load = step_table(folder / "step.txt")
     undershoot, overshoot, settle = step_response(time, vout, load)
     return {"undershoot_mv": undershoot, "overshoot_mv": overshoot, "settle_us": settle,
             "settle_1mv_us": settling_time(time, vout, load)}
+
+
+def stepctl(folder):
+    figures = {}
+    for state in ("on", "off"):
+        undershoot, overshoot, _ = step_response(*step_table(folder / f"step_{state}.txt"))
+        figures[f"undershoot_{state}_mv"] = undershoot
+        figures[f"overshoot_{state}_mv"] = overshoot
+    return figures
 
 
 def arc_ratio(vrefp, vref, fb, span=0.005):
@@ -409,7 +423,7 @@ def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
     return figures
 
 
-BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
+BENCHES = {"loop": loop, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
 
 
 def main(argv):

@@ -1,11 +1,12 @@
 * supplies, reference and output capacitor
+.param esr=0.3
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vref0 vref0 0 0.6
 rref vref0 vref 5k
 cref vref 0 10p
 cout vout esr 1u
-resr esr 0 0.3
+resr esr 0 {esr}
 
 * trim code 8
 vtrim3 trim3s 0 {dvdd}

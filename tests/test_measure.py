@@ -143,9 +143,9 @@ def test_step_response_refuses_a_flat_load():
         measure.step_response(time, vout, [1e-3] * len(time))
 
 
-def write_step_table(folder, time, vout, load):
+def write_step_table(folder, time, vout, load, name="step.txt"):
     lines = ["time v(vout) i(vload)"] + [f"{t:.9e} {v:.9e} {i:.9e}" for t, v, i in zip(time, vout, load)]
-    (folder / "step.txt").write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("tau", [1e-6, 2e-6])
@@ -204,6 +204,35 @@ def test_step_bench_with_a_garbled_table_fails(tmp_path, garble):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         measure.step(tmp_path)
+
+
+@pytest.mark.parametrize("on, off", [((0.01, 0.004), (0.025, 0.012)), ((0.025, 0.012), (0.01, 0.004))])
+def test_stepctl_keeps_the_controller_states_apart(tmp_path, on, off):
+    for name, (undershoot, overshoot) in (("step_on.txt", on), ("step_off.txt", off)):
+        write_step_table(tmp_path, *step_waveform(undershoot=undershoot, overshoot=overshoot), name=name)
+    figures = measure.stepctl(tmp_path)
+    assert figures["undershoot_on_mv"] == pytest.approx(1e3 * on[0], abs=0.05)
+    assert figures["overshoot_on_mv"] == pytest.approx(1e3 * on[1], abs=0.05)
+    assert figures["undershoot_off_mv"] == pytest.approx(1e3 * off[0], abs=0.05)
+    assert figures["overshoot_off_mv"] == pytest.approx(1e3 * off[1], abs=0.05)
+
+
+@pytest.mark.parametrize("missing", ["step_on.txt", "step_off.txt"])
+def test_stepctl_without_either_run_fails(tmp_path, missing):
+    for name in ("step_on.txt", "step_off.txt"):
+        if name != missing:
+            write_step_table(tmp_path, *step_waveform(), name=name)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.stepctl(tmp_path)
+
+
+def test_stepctl_with_a_garbled_table_fails(tmp_path):
+    for name in ("step_on.txt", "step_off.txt"):
+        write_step_table(tmp_path, *step_waveform(), name=name)
+    path = tmp_path / "step_off.txt"
+    path.write_text(path.read_text().replace("i(vload)", "i(vsupply)"))
+    with pytest.raises(MeasureError, match="no column"):
+        measure.stepctl(tmp_path)
 
 
 def arc_sweep(ratio, offset=0.001):
