@@ -14,7 +14,7 @@ CROSSINGS_OUT := build/signoff/crossings
 JOBS ?= 2
 
 # loop over the output capacitor's ESR at every corner, and the datasheet's curves, run by hand and never by CI
-ESR_VALUES := 0.1,0.15,0.2,0.21,0.22,0.23,0.24,0.25,0.3,0.4,0.5,0.55,0.6,0.65,0.7,1.0
+ESR_VALUES := 0.1,0.15,0.2,0.21,0.22,0.23,0.24,0.25,0.3,0.4,0.5,0.55,0.6,0.61,0.62,0.63,0.64,0.65,0.7,1.0
 ESR_CORNERS := tt,ss_cold,ff_hot,ff_cold_slowrc
 ESR_OUT := build/signoff/esr
 

@@ -128,7 +128,7 @@ def list_table(header, lines, widths):
 
 def where_text(least):
     margin, corner, load = least
-    return f"{margin:.1f} degrees ({corner}, {LOAD_TEXT[load]})"
+    return f"{margin:.2f} degrees ({corner}, {LOAD_TEXT[load]})"
 
 
 def edge_text(name, edge):
@@ -172,7 +172,7 @@ def render(config, folder, esrs, commit):
         cells = [f"{esr:g}"]
         for corner in corner_names:
             point = margins.get((corner, esr), {})
-            cells.append(f"{point['light']:.1f} / {point['heavy']:.1f}" if len(point) == len(LOADS) else "failed")
+            cells.append(f"{point['light']:.2f} / {point['heavy']:.2f}" if len(point) == len(LOADS) else "failed")
         least = worst(margins, corner_names, esr)
         cells.append("failed" if least is None else "yes" if least[0] >= LIMIT_DEG else "no")
         lines.append(cells)

@@ -103,7 +103,7 @@ def test_a_failed_point_ends_the_range_and_is_printed(tmp_path):
     assert failed == [("tt", 0.25)]
     assert "tt at 0.25 ohm" in page
     row = page[page.index("   * - 0.25\n"):].splitlines()[:4]
-    assert row[1:] == ["     - failed", "     - 73.0 / 49.0", "     - failed"]
+    assert row[1:] == ["     - failed", "     - 73.00 / 49.00", "     - failed"]
 
 
 def test_main_writes_the_page_and_fails_on_a_failed_point(tmp_path, monkeypatch):
