@@ -12,6 +12,9 @@ renamp enables en_amp 1k
 vctl ctls 0 {dvdd}
 renctl ctls en_ctl 1k
 
+* without it the operating point with the controller off fell to vout near -10 V at ss_cold, held by the junctions
+.nodeset v(vout)=1.2
+
 .control
 set wr_singlescale
 set wr_vecnames
