@@ -163,6 +163,9 @@ def step_response(time, vout, load, settle_band=0.01):
     """Undershoot and overshoot in mV and settling in us of a light-heavy-light load step."""
     rise, fall = _step_edges(time, load)
     light = _mean(time, vout, rise - 0.1 * (rise - time[0]), rise)
+    before = _window(time, vout, rise - 0.1 * (rise - time[0]), rise)
+    if max(before) - min(before) > 0.25 * settle_band * abs(light):
+        raise MeasureError("the output has not settled before the load rises")
     heavy = _mean(time, vout, fall - 0.1 * (fall - rise), fall)
     undershoot = light - min(_window(time, vout, rise, fall))
     overshoot = max(_window(time, vout, fall, time[-1])) - heavy

@@ -9,11 +9,11 @@ iload load 0 pwl(0 0.1m 100u 0.1m 100.1u 10m 200u 10m 200.1u 0.1m)
 venable enables 0 {dvdd}
 renbias enables en_bias 1k
 renamp enables en_amp 1k
-vctl ctls 0 {dvdd}
-renctl ctls en_ctl 1k
 
-* without it the operating point with the controller off fell to vout near -10 V at ss_cold, held by the junctions
-.nodeset v(vout)=1.2
+* the second run takes en_ctl low 1 us in, because its operating point with the controller off fell below ground at ss_cold
+.param ctl_kept=1
+vctl ctls 0 pwl(0 {dvdd} 1u {dvdd} 1.1u {dvdd*ctl_kept})
+renctl ctls en_ctl 1k
 
 .control
 set wr_singlescale
@@ -21,7 +21,9 @@ set wr_vecnames
 save v(vout) i(vload)
 tran 5n 300u 0 20n
 wrdata step_on.txt v(vout) i(vload)
-alter vctl dc 0
+alterparam ctl_kept=0
+reset
+save v(vout) i(vload)
 tran 5n 300u 0 20n
 wrdata step_off.txt v(vout) i(vload)
 .endc

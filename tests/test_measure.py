@@ -217,6 +217,23 @@ def test_stepctl_keeps_the_controller_states_apart(tmp_path, on, off):
     assert figures["overshoot_off_mv"] == pytest.approx(1e3 * off[1], abs=0.05)
 
 
+def test_step_response_refuses_an_output_still_rising_before_the_step():
+    time, vout, load = step_waveform()
+    # a run that started from a wrong operating point and is still recovering
+    vout = [value - 0.5 * math.exp(-moment / 30e-6) for moment, value in zip(time, vout)]
+    with pytest.raises(MeasureError, match="before the load rises"):
+        measure.step_response(time, vout, load)
+
+
+def test_stepctl_refuses_a_disabled_run_that_had_not_settled(tmp_path):
+    write_step_table(tmp_path, *step_waveform(), name="step_on.txt")
+    time, vout, load = step_waveform()
+    vout = [value - 5.8 * math.exp(-moment / 30e-6) for moment, value in zip(time, vout)]
+    write_step_table(tmp_path, time, vout, load, name="step_off.txt")
+    with pytest.raises(MeasureError, match="before the load rises"):
+        measure.stepctl(tmp_path)
+
+
 @pytest.mark.parametrize("missing", ["step_on.txt", "step_off.txt"])
 def test_stepctl_without_either_run_fails(tmp_path, missing):
     for name in ("step_on.txt", "step_off.txt"):
