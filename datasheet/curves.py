@@ -77,7 +77,7 @@ def draw_step(out, corner, figures, path, note):
     axes[0].set_ylabel("vout (mV)")
     axes[0].legend(fontsize=8)
     values = figures[corner]
-    figure.suptitle(f"Load step at {corner}, 100 ns edges, 1 uF with 0.3 ohm: undershoot "
+    figure.suptitle(f"Load step at {corner}, 100 ns edges, 1 uF with 0.3 ohm\nundershoot "
                     f"{values['undershoot_on_mv']:.2f} mV with the controller, {values['undershoot_off_mv']:.2f} mV "
                     "without", fontsize=9)
     finish(figure, path, note)
@@ -151,7 +151,7 @@ def finish(figure, path, note):
     import matplotlib.pyplot as plt
     import textwrap
 
-    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 150)), fontsize=5, color="dimgray", va="bottom")
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 140)), fontsize=5.5, color="dimgray", va="bottom")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(figure)
