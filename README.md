@@ -109,11 +109,11 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.6 dB | ff_hot | loadreg |
 | Settling to within 1 mV after the heavy step (reported) | no limit | 0.72 us | ff_hot | step |
 
-The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.24 to 0.61 ohm, and ff_cold_slowrc at 10 mA sets both edges (`doc/esr.rst`, `make esr` on commit 88e9037, extracted core). With the reference controller disabled the undershoot is 5.08 mV at tt, 4.96 mV at ss_cold and 5.17 mV at ff_hot, against 4.51, 4.42 and 4.54 mV with it enabled (stepctl, `make datasheet` on commit b134630, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pytest, KLayout with its Python module, Magic and Netgen, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pytest (and matplotlib for `make datasheet` alone), KLayout with its Python module, Magic and Netgen, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -122,8 +122,10 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 | `make test` | the tests of the measurement and layout code, then `signoff run` on signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml: DRC, LVS and the row of each drawn block, and the whole sign-off of the regulator at every corner |
 | `make layout-views` | redraws doc/layout_ea.png and doc/layout_refctl.png from the built GDS |
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
+| `make esr` | the loop bench at every corner over 20 values of the output capacitor's ESR, outside CI, and the range that keeps 45 degrees in `doc/esr.rst` |
+| `make datasheet` | the datasheet's curves into `doc/datasheet/`, outside CI: the load step with the controller enabled and disabled at tt, ss_cold and ff_hot, and the loop gain, supply rejection and wake-up at tt |
 | `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
 
 `.ci/run` installs make, Icarus Verilog, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
 
-The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. The decks of the datasheet alone (stepctl and psrrcurve) are added by `datasheet/paurex.toml`, which includes it and which CI never runs. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
