@@ -163,6 +163,9 @@ def step_response(time, vout, load, settle_band=0.01):
     """Undershoot and overshoot in mV and settling in us of a light-heavy-light load step."""
     rise, fall = _step_edges(time, load)
     light = _mean(time, vout, rise - 0.1 * (rise - time[0]), rise)
+    before = _window(time, vout, rise - 0.1 * (rise - time[0]), rise)
+    if max(before) - min(before) > 0.25 * settle_band * abs(light):
+        raise MeasureError("the output has not settled before the load rises")
     heavy = _mean(time, vout, fall - 0.1 * (fall - rise), fall)
     undershoot = light - min(_window(time, vout, rise, fall))
     overshoot = max(_window(time, vout, fall, time[-1])) - heavy
@@ -194,15 +197,29 @@ def settling_time(time, vout, load, band=1e-3):
     return 1e6 * (settled - rise)
 
 
-def step(folder):
-    table = read_table(folder / "step.txt")
+def step_table(path):
+    """Time, output and load columns of a step run."""
+    table = read_table(path)
     for name in ("time", "v(vout)", "i(vload)"):
         if name not in table:
-            raise MeasureError(f"step.txt: no column {name}")
-    time, vout, load = table["time"], table["v(vout)"], table["i(vload)"]
+            raise MeasureError(f"{Path(path).name}: no column {name}")
+    return table["time"], table["v(vout)"], table["i(vload)"]
+
+
+def step(folder):
+    time, vout, load = step_table(folder / "step.txt")
     undershoot, overshoot, settle = step_response(time, vout, load)
     return {"undershoot_mv": undershoot, "overshoot_mv": overshoot, "settle_us": settle,
             "settle_1mv_us": settling_time(time, vout, load)}
+
+
+def stepctl(folder):
+    figures = {}
+    for state in ("on", "off"):
+        undershoot, overshoot, _ = step_response(*step_table(folder / f"step_{state}.txt"))
+        figures[f"undershoot_{state}_mv"] = undershoot
+        figures[f"overshoot_{state}_mv"] = overshoot
+    return figures
 
 
 def arc_ratio(vrefp, vref, fb, span=0.005):
@@ -409,7 +426,7 @@ def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
     return figures
 
 
-BENCHES = {"loop": loop, "step": step, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
+BENCHES = {"loop": loop, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
 
 
 def main(argv):
