@@ -18,7 +18,7 @@ ESR_VALUES := 0.1,0.15,0.2,0.21,0.22,0.23,0.24,0.25,0.3,0.4,0.5,0.55,0.6,0.61,0.
 ESR_CORNERS := tt,ss_cold,ff_hot,ff_cold_slowrc
 ESR_OUT := build/signoff/esr
 
-.PHONY: all build layout layout-views main test crossings crossings-table esr datasheet spread flow clean
+.PHONY: all build layout layout-views main test crossings crossings-table esr datasheet datasheet-tables spread flow clean
 
 all: main
 
@@ -64,8 +64,16 @@ esr: build
 	-$(SIGNOFF) sim $(CONFIG) loop --corner $(ESR_CORNERS) --at esr=$(ESR_VALUES) -j 3 --out $(ESR_OUT)
 	$(PYTHON) datasheet/esr.py $(CONFIG) $(ESR_OUT) $(ESR_VALUES) doc/esr.rst
 
+# the tables read the last whole sign-off of the regulator, which make test leaves in build/signoff/paurex
+SIGNOFF_RUN ?= build/signoff/paurex
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+
 datasheet: build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) datasheet/curves.py
+	$(MAKE) --no-print-directory datasheet-tables
+
+datasheet-tables:
+	$(PYTHON) datasheet/characteristics.py $(SIGNOFF_RUN) $(RUN_COMMIT) doc/datasheet
 
 spread:
 	$(PYTHON) benches/spread.py
