@@ -1,0 +1,307 @@
+Paurex 1.2 V low-dropout regulator
+==================================
+
+Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready once the output has settled. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 4.5 mV, against the 40 mV that the front end allows.
+
+All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic or the extracted core. "Extracted core" means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias and level shifters from their schematics, which carry estimated wire loads. No figure comes from silicon.
+
+Design
+------
+
+The regulator has five analog blocks on vdd, built from the kit's 3.3 V devices, and a sequencer on dvdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - ea
+     - Transconductance amplifier. Each input drives a PMOS follower in a flipped-voltage-follower loop, and the resistor Rd (50 k) between the two follower outputs carries (vrefp - fb)/Rd. Mirrors of ratio K = 2 deliver gm = 2K/Rd, about 80 uS, into a high-impedance node, which a PMOS source follower copies onto the pass gate. A current limit fed by a sense finger of the pass device lifts the gate directly.
+   * - refctl
+     - Reference controller. It feeds Rf (5 k), which lies between the reference pin vref and the amplifier's reference input vrefp.
+   * - pass
+     - PMOS pass device of 1000 fingers (1.5 mm by 0.45 um) with two sense fingers of 1/1000 of its width, one for the controller and one for the current limit.
+   * - divider
+     - 240 k rppd string from vout with 16 taps around 0.6 V, selected by trim[3:0] through a tree of NMOS switches that carry no DC current.
+   * - bias
+     - Beta-multiplier bias of 2 uA at tt with a start-up that acts whenever the bias is enabled.
+   * - lvlshift
+     - Level shifter from dvdd to vdd swing, one for each enable and trim bit, which resolves to off when dvdd is absent.
+   * - sequencer
+     - Synthesisable SystemVerilog on clk, reset by rst_n. It enables the bias, then the amplifier and pass device, then the controller, and raises ready.
+
+Adaptive reference control
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A plain regulator's amplifier sees only the error at its input, so during a fast load step the pass gate moves no faster than that error builds. Paurex moves the amplifier's reference with the error. The controller takes copies of the currents in the amplifier's two feedback devices, whose difference is the amplifier's own signal current, and a copy of the load current from the sense finger, and passes their sum through Rf:
+
+   vrefp = vref + ((vrefp - fb) 2K/Rd + IL/N) Rf
+
+The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 in this design (0.398 to 0.403 over the corners, 0.438 at worst over 20 mismatch samples). It raises the amplifier's effective transconductance by 1/(1 - 0.4), about 1.7 times, while the divider's negative feedback keeps the whole loop stable, since 0.40 stays below the 0.5 that the design allows. The second term raises vrefp with the load and takes back part of the droop that the finite loop gain leaves at heavy load. It adds 39 mV to vrefp for each ampere of pass current at tt, 0.39 mV at 10 mA (model bench at tt, extracted core), because the controller's copy divides the sensed current by less than the plan's 200 at low currents. Both ends of Rf are driven with the same signed current, so the reference pin carries no standing current. Power-down opens the controller's own legs and never touches the gates that it shares with the amplifier.
+
+With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 4.5 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 5.08 to 4.51 mV at tt, from 4.96 to 4.42 mV at ss_cold and from 5.17 to 4.54 mV at ff_hot (figure below).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 62
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - vdd
+     - 2.7 to 3.6 V
+     - supply
+     - regulator supply and pass-device source
+   * - dvdd
+     - 1.2 V +-10%
+     - supply
+     - sequencer and level-shifter inputs
+   * - vss
+     - 0 V
+     - ground
+     - common ground
+   * - vref
+     - 0.6 V
+     - input
+     - reference from the chip, loaded only by the mismatch of the controller's two ends
+   * - vout
+     - 1.2 V
+     - output
+     - regulated output, 1 uF external
+   * - en
+     - dvdd
+     - input
+     - asynchronous enable, high to wake
+   * - rst_n
+     - dvdd
+     - input
+     - the chip's power-on reset, active low, held low until vdd and dvdd are valid
+   * - clk
+     - dvdd
+     - input
+     - 1 MHz clock
+   * - trim[3:0]
+     - dvdd
+     - input
+     - static trim code, 0 gives 1.1625 V and 15 gives 1.2375 V in 5 mV steps; 8 (1.2025 V) is the untrimmed default
+   * - ready
+     - dvdd
+     - output
+     - high once the output is within 1% of its final value
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Load current
+     - 0.1
+     -
+     - 10
+     - mA
+   * - Load edge, 0.1 to 10 mA
+     - 100
+     -
+     -
+     - ns
+   * - Output capacitor
+     -
+     - 1
+     -
+     - uF
+   * - Output capacitor ESR (45 degrees of phase margin at both loads and every corner)
+     - 0.24
+     - 0.3
+     - 0.61
+     - ohm
+   * - Reference vref, through 5 k with 10 pF
+     -
+     - 0.6
+     -
+     - V
+   * - Clock clk
+     -
+     - 1
+     -
+     - MHz
+
+The benches drive the reference from 0.6 V through 5 k and 10 pF, the clock and logic inputs through 1 k with 1 ns edges, and the load as a current source. The corners are tt (3.3 V, 27 C), ss_cold (slow devices, slow resistors and capacitors, 2.7 V, -40 C), ff_hot (fast devices, fast resistors and capacitors, 3.6 V, 85 C) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C). Mismatch runs draw 20 samples with fixed seeds at tt.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed, with the main rows of the project's own. Rows marked "aim" are printed and gate nothing.
+
+.. include:: datasheet/characteristics.rst
+
+The real-number model's rows compare the model's load step with the transistors' in the same run. The sequencer's rows come from its RTL, around the model, and the flow's rows from the routed sequencer at the slow and fast Liberty corners with a 5% derate.
+
+Typical performance curves
+--------------------------
+
+The curves come from ``make datasheet`` on commit b134630 (``datasheet/curves.py``), with the extracted core, and their index with the exact commands is ``doc/datasheet/index.rst``.
+
+.. figure:: datasheet/step_tt.png
+
+   Load step 0.1 to 10 mA and back at tt, controller enabled and disabled in the same run (stepctl, extracted core).
+
+.. figure:: datasheet/step_ss_cold.png
+
+   The same step at ss_cold.
+
+.. figure:: datasheet/step_ff_hot.png
+
+   The same step at ff_hot.
+
+.. figure:: datasheet/loop_tt.png
+
+   Loop gain and phase at 0.1 and 10 mA, broken at the pass gate with the controller active (loop at tt, extracted core).
+
+.. figure:: datasheet/psrr_tt.png
+
+   Supply rejection against frequency at 10 mA (psrrcurve at tt, extracted core).
+
+.. figure:: datasheet/wake_tt.png
+
+   Wake-up at 1 mA with the sequencer in co-simulation: en, ready, vout and the supply current (wake at tt, extracted core).
+
+Sequencing and power-down
+-------------------------
+
+The sequencer samples en through two flip-flops and counts clock cycles from the second. The outputs follow in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Output
+     - Raised
+     - Purpose
+   * - en_bias
+     - at once
+     - starts the bias, which settles within about 1 us
+   * - en_amp
+     - after 8 cycles
+     - releases the amplifier and pass gate; the output ramps at the current limit
+   * - en_ctl
+     - after 104 cycles
+     - enables the reference controller once the output has settled
+   * - ready
+     - after 128 cycles
+     - the output is within 1% of its final value
+
+With a 1 mA load at tt the output is within 1% of its final value 43.5 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit b134630). Over the corners the output reaches 1% within 59.2 us at worst (ff_cold_slowrc), and from ready onward it stays within 0.26 mV of its final value at 1 and 0.1 mA (wake, electrical characteristics).
+
+When en falls, ready drops at once, gated by the raw en, so no false ready is seen while the low value passes the synchroniser. The controller and the amplifier are disabled on the next clock and the bias one clock after them, so the amplifier never loses its bias while it still drives the pass gate. Any low pulse on en, however short, clears the synchroniser and restarts the whole sequence, and en that falls during the sequence restarts it too. rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone. While dvdd is absent the level shifters hold every enable off and the output stays below 50 mV.
+
+SEQUENCER-BENCH
+
+Trim
+----
+
+The divider's 16 codes span 1.1625 to 1.2375 V in 5 mV steps around the nominal 1.2 V. Every part is trimmed once, in production test, and the code is held in the chip's configuration and applied to trim[3:0] as a static input.
+
+Production trim procedure
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+#. Set vdd to 3.3 V, dvdd to 1.2 V and the part at 27 C, and apply the 0.6 V reference and a 1 mA load on vout with the 1 uF capacitor.
+#. Hold rst_n high, raise en and wait for ready.
+#. Measure vout at codes chosen by bisection: start at code 8 and halve the interval of codes toward 1.2 V until the first code whose output is at or above 1.2 V is found.
+#. Measure that code and the code below it, and the neighbours of the closer of the two, and choose the code whose output lies closest to 1.2 V (the lower code on a tie).
+#. Store the code. It is not changed over supply, temperature or load.
+
+The trim bench carries out this procedure on DC operating points of the whole regulator for each mismatch sample, and then holds the chosen code over 2.7 and 3.6 V, -40, 27 and 85 C, and 0.1 and 10 mA. The largest error after trim over the 20 samples is 4.80 mV (sample 12), against 10 mV, and before trim at code 8 it ranges from 2.1 to 16.9 mV (trim, in the run named below). The samples are listed below.
+
+.. include:: datasheet/trim.rst
+
+Application notes
+-----------------
+
+Output capacitor
+~~~~~~~~~~~~~~~~
+
+The loop at 10 mA crosses over near the zero that the output capacitor makes with its ESR, so the phase margin depends on the ESR. With 1 uF, both loads keep at least 45 degrees at every corner for an ESR from 0.24 to 0.61 ohm. At 0.23 ohm the margin at 10 mA falls to 44.96 degrees and at 0.62 ohm to 44.92 degrees, both at ff_cold_slowrc (``make esr`` on commit 88e9037, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor of lower ESR needs a series resistor that brings the total into this range. At 0.1 mA the margin is at least 67.9 degrees at every ESR from 0.1 to 1 ohm.
+
+After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling time to 1% reads 0. The output settles to within 1 mV of its final value in 0.66 to 0.72 us over the corners (step, electrical characteristics).
+
+Current limit and inrush
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The current limit senses the pass current through its own sense finger and lifts the pass gate once the current passes its threshold. It folds back with the output: at tt it holds about 33 mA while the output is low and rises to about 47 mA once the output is in regulation. With the output in regulation the output has fallen 1% at a load of 31.2 mA at worst (ff_cold_slowrc), above twice the maximum load. During wake-up the output ramps at the limit, and the supply current peaks once the foldback raises the limit near the end of the ramp (the wake-up curve above). The peak inrush is given in the electrical characteristics for every corner; no row of the specification limits it.
+
+Reference pin
+~~~~~~~~~~~~~
+
+The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt, and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in some samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
+
+Real-number model
+-----------------
+
+``rtl/paurex_model.sv`` is a real-number SystemVerilog model of the regulator for chip-level simulation. Its ports are the supply vdd, the reference vref and the load current iload as reals, the three enables and trim[3:0] as logic, and the output vout and the pass current ipass as reals. It steps its equations every 1 ns and reads its parameters at time 0 from the file given by ``+model_params=FILE``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Equation
+   * - Output
+     - C dvc/dt = ipass - iload - vout/Rdiv, vout = vc + ESR (ipass - iload - vout/Rdiv)
+   * - Divider
+     - fb = ratio(trim) vout, the ratio of each code from a DC run of the divider
+   * - Controller
+     - vrefp - vref = a (vrefp - fb) + k ipass + c while en_ctl is high, else vrefp = vref
+   * - Amplifier
+     - i = gm (vrefp - fb - vos), clipped at the sink and source currents and lagged by the mirrors' time constant; Cn dvn/dt = -i - (vn - (vdd - vn0))/Ro
+   * - Driver
+     - the pull-down device carries Iup + gd (vg - vn - vshift), between 0 and its ceiling; Cg dvg/dt = Iup - pull-down + limit
+   * - Pass device
+     - ipass from a table of drain current against source-gate voltage and output voltage, from a DC sweep
+   * - Current limit
+     - the current that lifts the gate, from a table against the pass current and output voltage
+   * - Bias
+     - first order towards full current while en_bias is high; every current of the amplifier scales with it
+   * - Power-down
+     - en_amp low parks the node and the gate at vdd
+
+The model bench takes every parameter from block runs at the corner, through the same models and netlists as the sign-off: the pass device's DC sweep at three output voltages, the amplifier with the pass device as its load (its transconductance with the node held, its open-loop gain and node pole from an AC run, the driver's currents, the gate capacitance at 10 MHz and the limit's gate current), the controller with fb forced, the divider at all 16 codes and the bias start-up into the amplifier's input. A linearised pass device would miss the undershoot by a factor of several, because the pass current grows exponentially in weak inversion at light load. The bench then simulates the model and the transistors on the same load steps, 0.1 to 10 mA and 1 to 10 mA. The model's undershoot and overshoot lie within the errors given in the electrical characteristics, and the model reads low by about 0.3 mV at every corner.
+
+Layout
+------
+
+The amplifier and the reference controller are drawn with their input pair, feedback devices, mirrors and taps in common centroid. The amplifier covers 9285 um2 and the controller 8024 um2. Both pass DRC with the kit's deck and LVS against their schematics (their own sign-off configurations). The pass device, divider, bias and level shifters are not drawn yet.
+
+.. figure:: layout_ea.png
+
+   Amplifier ea (``make layout-views``).
+
+.. figure:: layout_refctl.png
+
+   Reference controller refctl (``make layout-views``).
