@@ -75,8 +75,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R13
      - A linear model misses the transistor undershoot by a factor of several, because the pass current grows exponentially in weak inversion.
      - medium
-     - The model is to take the pass current against gate voltage from a DC sweep.
-     - Not built yet: the model bench is listed in signoff/pending.
+     - The model takes the pass device's drain current against source-gate and output voltage from a DC sweep at each corner, and the limit's gate current against the pass current and output. The amplifier enters by its transconductance with its slew limits, node resistance and capacitance, mirror lag and offset, and the output capacitor by its ESR. Its undershoot reads low by 5 to 8% at every corner.
+     - model at every corner (model_agreement at tt; model_agreement_1ma for the 1 to 10 mA case and model_overshoot_agreement), and the model's own tests in tests/test_model.py.
    * - R14
      - If en_bias falls before en_amp, the follower loses its bias while still pulling the gate low.
      - low
