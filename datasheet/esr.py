@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from project import ProjectError, corners, netlist_text, source_commit
+from crossings.table import list_table
 
 LIMIT_DEG = 45
 NOMINAL_OHM = 0.3
@@ -116,14 +117,6 @@ def find_range(margins, corner_names, esrs, nominal=NOMINAL_OHM, limit=LIMIT_DEG
         return edge
 
     return edge(low, -1), edge(high, 1)
-
-
-def list_table(header, lines, widths):
-    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for cells in [header] + lines:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}" for cell in cells[1:]]
-    return text + [""]
 
 
 def where_text(least):

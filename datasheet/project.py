@@ -1,33 +1,19 @@
 """What the datasheet's pages say about the configuration and the checkout that made a run."""
 
 import subprocess
-import tomllib
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from crossings.table import TableError, extracted_cells, read_configs  # noqa: E402
 
 # paths whose changes alter a simulated figure
 SOURCES = ["benches", "cells", "layout", "rtl", "signoff", "datasheet", "Makefile"]
 
 
-class ProjectError(Exception):
-    pass
-
-
-def read_configs(path, seen=()):
-    """A configuration and everything it includes, the included ones first."""
-    path = Path(path)
-    if path in seen:
-        raise ProjectError(f"{path}: included twice")
-    try:
-        data = tomllib.loads((ROOT / path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ProjectError(f"{path}: {error}") from None
-    included = data.get("include", [])
-    datas = []
-    for name in [included] if isinstance(included, str) else included:
-        datas += read_configs(name, seen + (path,))
-    return datas + [data]
+# a configuration that cannot be read raises the same error as in the crossings table
+ProjectError = TableError
 
 
 def corners(path):
@@ -35,12 +21,6 @@ def corners(path):
     if not names:
         raise ProjectError(f"{path}: no corners")
     return names
-
-
-def extracted_cells(path):
-    """Cells that the configuration simulates from their extraction, with the netlist of each."""
-    return {cell["name"]: cell["extracted"] for data in read_configs(path) for cell in data.get("cell", [])
-            if cell.get("extracted")}
 
 
 def netlist_text(path):
