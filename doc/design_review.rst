@@ -81,12 +81,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - If en_bias falls before en_amp, the follower loses its bias while still pulling the gate low.
      - low
      - Power-down order ready, then en_ctl and en_amp, then en_bias.
-     - The sequencer's own self-checking bench is not built yet (listed); the power-down order was seen in a co-simulation run at tt, ss_cold and ff_hot.
+     - Row sequencer_bench: the sequencer bench checks the order at every fall of en, with en_ctl and en_amp on the next clock edge and en_bias one edge later, and the planted fault sequencer_bias_with_amp, which drops en_bias with en_amp, gives 10 failures. The regulator model's output rose by 0.000 mV at most after en fell, against 12 mV, but the model parks the gate as soon as en_amp falls, so it cannot show this hazard and the order check is what covers it (``signoff sim`` at tt).
    * - R15
      - Two synchroniser flops leave no cycle for registered outputs to clear.
      - low
      - ready drops at once with en; the enables follow on the clock.
-     - As R14.
+     - Row sequencer_bench checks that ready falls at the same instant as en, before the next clock edge. Row sequencer_reset finds no unknown output after reset in Icarus, with en low, high, and rising after the release.
    * - R16
      - Sixteen codes have no centre: code 8 gives 1.2025 V.
      - low
@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - A short low pulse on en while ready gives a false ready for about two cycles, because the low value is still in the synchroniser.
      - medium
      - en low clears both synchroniser flops and the ready flag at once, so every low pulse restarts the sequence.
-     - Checked in a standalone Icarus run with pulses shorter and longer than one clock; the project's sequencer bench is not built yet (listed).
+     - Row sequencer_bench: low pulses on en of 300 ns between clock edges, 400 ns across an edge, 2.5 us and 20 us while ready, and falls of en 4, 60 and 120 clocks into a sequence. ready falls with en and rises again only after a new sequence with its full counts.
    * - R19
      - A trim bench that searches at the corner's own supply and temperature trims out the drift that the trimmed row must show.
      - medium

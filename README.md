@@ -81,7 +81,8 @@ The figures below come from `signoff run signoff/paurex.toml` on a clone of comm
 | Quiescent current, no load | at most 60 uA at tt | 48.9 uA (63.4 uA at ff_hot) | tt | idle |
 | Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
 | Model undershoot against the transistors | at most 15% | not built yet | | model |
-| Sequencer bench, reset test and flow | no failure, no unknown, no violation, no negative slack | not built yet | | sequencer, flow |
+| Sequencer bench and reset test (bench added after that run; `signoff sim` at tt) | no failure, no unknown output | 0 failures, 0 unknowns | tt | sequencer |
+| Sequencer flow | no violation, no negative slack | not built yet | | flow |
 
 The project adds rows of its own for faults found in the reviews and while drawing the core (`doc/design_review.rst`), from the same run:
 
@@ -113,7 +114,7 @@ The current limit holds 33 mA at tt while the output is low and folds up to 46.7
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Python 3 with pytest, KLayout with its Python module, Magic and Netgen, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI models and its Icarus bridge (ivlng), Icarus Verilog, Verilator 5 with a C++ compiler, Python 3 with pytest, KLayout with its Python module, Magic and Netgen, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -124,6 +125,6 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
 | `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
 
-`.ci/run` installs make, Icarus Verilog, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
+`.ci/run` installs make, Icarus Verilog, Verilator, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
 
-The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The sequencer bench, `benches/sequencer.py`, runs a Verilator testbench of the sequencer around the regulator model, whose parameters it takes from block runs at the corner, and the sequencer's reset test in Icarus (design note "Sequencer bench"). Its planted fault, sequencer_bias_with_amp, lets en_bias fall on the same clock edge as en_amp. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
