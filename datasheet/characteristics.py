@@ -18,6 +18,9 @@ OWN_ROWS = ["ready_error", "ready_error_light", "load_regulation_supply", "quies
 
 # what each bench's figures are computed from
 SOURCES = {"model": "model and extracted core", "sequencer": "RTL with the model", "flow": "routed sequencer"}
+
+# the sign-off files these rows under tt, but no process corner of the regulator bears on them
+WHERE = {"sequencer": "model at tt", "flow": "slow and fast Liberty"}
 TRANSISTORS = "extracted core"
 
 SAMPLE = re.compile(r"^tt sample (\d+)$")
@@ -52,7 +55,9 @@ def number(value):
 
 def limit_text(row):
     parts = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
-    text = ", ".join(part for part in parts if part) or "reported"
+    text = ", ".join(part for part in parts if part)
+    if not text:
+        return "reported"
     return text + " (aim)" if row.get("stretch") else text
 
 
@@ -68,7 +73,7 @@ def characteristics(config, values, locked):
         bench = row["figure"].split(".")[0]
         least, typical, greatest, worst = spread(found, row)
         lines.append([row.get("about", name), number(least), number(typical), number(greatest), row.get("unit", ""),
-                      limit_text(row), worst, SOURCES.get(bench, TRANSISTORS)])
+                      limit_text(row), WHERE.get(bench, worst), SOURCES.get(bench, TRANSISTORS)])
     return lines
 
 
@@ -110,7 +115,8 @@ def main(argv):
     try:
         values = read_values(folder / "spec" / "values.csv")
         locked = rows_of(LIMITS)
-        note = f"from the run in {folder} of signoff run {CONFIG} at commit {commit}"
+        shown = Path(*folder.resolve().parts[-3:])
+        note = f"from the run in {shown} of signoff run {CONFIG} at commit {commit}"
         source = f"The figures come from ``signoff run {CONFIG}`` at commit {commit}, with {netlist_text(CONFIG)}."
         table = list_table(["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Worst at", "From"],
                            characteristics(CONFIG, values, locked), [34, 8, 8, 8, 6, 14, 12, 10])

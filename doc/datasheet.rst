@@ -221,7 +221,7 @@ With a 1 mA load at tt the output is within 1% of its final value 43.5 us after 
 
 When en falls, ready drops at once, gated by the raw en, so no false ready is seen while the low value passes the synchroniser. The controller and the amplifier are disabled on the next clock and the bias one clock after them, so the amplifier never loses its bias while it still drives the pass gate. Any low pulse on en, however short, clears the synchroniser and restarts the whole sequence, and en that falls during the sequence restarts it too. rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone. While dvdd is absent the level shifters hold every enable off and the output stays below 50 mV.
 
-The sequencer's self-checking testbench runs its RTL in Verilator around the real-number model, whose parameters come from block runs at tt. It checks every transition of the four outputs against its expected clock edge, the model's output when ready rises against its final value, the power-down order, low pulses on en of 300 ns, 400 ns across a clock edge, 2.5 us and 20 us while ready, en falling 4, 60 and 120 clocks into a sequence, and a ramp of vdd with rst_n low. The reset test drives rst_n from unknown to low after time 0 in Icarus, with en low, high and rising after the release, and counts the outputs left unknown. Both figures are in the electrical characteristics. The sequencer is also placed and routed with the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, into 63 cells on a die 94.5 um square (flow, ``signoff sim`` on commit 36be4d3).
+The sequencer's self-checking testbench runs its RTL in Verilator around the real-number model, whose parameters come from block runs at tt. It checks every transition of the four outputs against its expected clock edge, the model's output when ready rises against its final value, the power-down order, low pulses on en of 300 ns, 400 ns across a clock edge, 2.5 us and 20 us while ready, en falling 4, 60 and 120 clocks into a sequence, and a ramp of vdd with rst_n low. The reset test drives rst_n from unknown to low after time 0 in Icarus, with en low, high and rising after the release, and counts the outputs left unknown. Both figures are in the electrical characteristics. The sequencer is also placed and routed with the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, into 63 cells on a die 94.5 um square, with the figures in the electrical characteristics.
 
 Trim
 ----

@@ -61,7 +61,7 @@ The planted fault ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`)
 
 ## Results
 
-The figures below come from `signoff run signoff/paurex.toml` on a clone of commit 1af99a3, which ended in SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open; `.ci/run` on clean clones of commits cbc944c and 399e915 gave the same figures in 6.6 and 7.1 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
+The figures below come from `.ci/run` on a clean clone of commit 4e2c38a, which ended in SIGNOFF PASS for signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml in 12.1 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -80,9 +80,9 @@ The figures below come from `signoff run signoff/paurex.toml` on a clone of comm
 | Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | startup |
 | Quiescent current, no load | at most 60 uA at tt | 48.9 uA (63.4 uA at ff_hot) | tt | idle |
 | Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
-| Model undershoot against the transistors | at most 15% | not built yet | | model |
-| Sequencer bench and reset test (bench added after that run; `signoff sim` at tt) | no failure, no unknown output | 0 failures, 0 unknowns | tt | sequencer |
-| Sequencer flow | no violation, no negative slack | not in that run (section "Sequencer flow") | | flow |
+| Model undershoot against the transistors | at most 15% at tt | 6.9% (4.19 against 4.51 mV) | tt | model |
+| Sequencer bench and reset test | no failure, no unknown output | 0 failures, 0 unknowns | RTL, model at tt | sequencer |
+| Sequencer flow: route violations, setup and hold slack, 5% derate | none, at least 0 ns | 0, 4.10 ns, 0.134 ns | slow and fast | flow |
 
 The project adds rows of its own for faults found in the reviews and while drawing the core (`doc/design_review.rst`), from the same run:
 
@@ -94,7 +94,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.13 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
 | Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | restart |
-| Bias current while the restart bench holds its core (row added after that run; `.ci/run` on a clean clone of commit 399e915) | at most 0.5 uA | 0.155 uA | tt | restart |
+| Bias current while the restart bench holds its core | at most 0.5 uA | 0.157 uA | tt | restart |
 | Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.006 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
 | Supply current while vdd is up without dvdd | at most 1 uA | 0.045 uA | ff_hot | nodvdd |
@@ -106,11 +106,26 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Follower-loop swings across the final value | none | none | every corner | fvf |
 | Error before trim, every one of 20 mismatch samples | at most 30 mV | 16.9 mV | tt, sample 6 | trim |
 | Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.438 | tt, sample 17 | arc |
+| Model undershoot against the transistors, 1 to 10 mA | at most 15% | 6.5% | ff_hot | model |
+| Model overshoot against the transistors, 10 to 0.1 mA | at most 15% | 7.6% | ss_cold | model |
+| Model undershoot against the transistors at every corner (stretch) | at most 15% | 7.5% | ff_hot | model |
 | Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -182 to 533 nA, 11 outside | tt | refpin |
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.6 dB | ff_hot | loadreg |
 | Settling to within 1 mV after the heavy step (reported) | no limit | 0.72 us | ff_hot | step |
 
 The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.24 to 0.61 ohm, and ff_cold_slowrc at 10 mA sets both edges (`doc/esr.rst`, `make esr` on commit 88e9037, extracted core). With the reference controller disabled the undershoot is 5.08 mV at tt, 4.96 mV at ss_cold and 5.17 mV at ff_hot, against 4.51, 4.42 and 4.54 mV with it enabled (stepctl, `make datasheet` on commit b134630, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+
+## Model
+
+`rtl/paurex_model.sv` is a real-number SystemVerilog model of the regulator for chip-level simulation. It steps the equations of the output capacitor with its ESR, the divider, the reference controller (vrefp - vref = a (vrefp - fb) + k ipass + c), the amplifier (gm clipped at its slew currents and lagged by its mirrors, into a node of resistance Ro and capacitance Cn), the source-follower driver with its pull-up and pull-down ceiling, and the bias, every 1 ns. The pass device and the current limit enter as tables from DC sweeps, because the pass current grows exponentially at light load (design review, finding R13). It reads its parameters at time 0 from `+model_params=FILE`.
+
+The model bench (`benches/model.py`, with the block runs in `benches/modelblocks.py`) makes those parameters at each corner from block runs through the sign-off's models and netlists, each block loaded with its next stage, writes them to model_params.txt in its run folder, runs the model in Icarus (`benches/model_step.sv`) and the transistors in ngspice on the same load steps, 0.1 to 10 mA and 1 to 10 mA, and prints the errors and the parameters. The model's undershoot reads 0.25 to 0.34 mV low at every corner, 5.7 to 7.5% (design note "Block runs of the model at the cold corner"). The datasheet gives its equations and parameters.
+
+The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws the bias resistor at half its length. The beta multiplier then carries about four times its current, the model's slew current rises from 10.4 to 30.2 uA and its driver ceiling from 10.6 to 32.6 uA, and the quiescent row catches it at 136 uA (`signoff sim` of idle and model at tt on a patched copy).
+
+## Datasheet
+
+`doc/datasheet.rst` describes the macro as a reference manual: design, pins, operating conditions, electrical characteristics, curves, sequencing, the production trim procedure and application notes on the output capacitor. Its tables of characteristics and trim samples are generated from a sign-off run by `datasheet/characteristics.py` (`make datasheet-tables`), its curves in `doc/datasheet/` by `datasheet/curves.py` (`make datasheet`), and the ESR range in `doc/esr.rst` by `datasheet/esr.py` (`make esr`), each page naming the run and commit that made it.
 
 ## Sequencer flow
 
@@ -124,7 +139,7 @@ The sequencer (module `sequencer`, without its co-simulation wrapper) goes throu
 | Setup slack, slow and fast, 5% derate | at least 0 | 4.10 ns | slow, rst_n to the counter's reset pins against the 5 ns bound |
 | Hold slack, slow and fast, 5% derate | at least 0 | 0.134 ns | fast, en_sync to en_amp |
 
-The figures come from `signoff sim signoff/paurex.toml flow` on commit 36be4d3, which took 66 s of wall time on 2 cores. The routed block has 63 cells, 14 of them registers, on a die 94.5 um square, and its clocked paths keep 799 ns of setup slack, most of the period after the 200 ns output delay.
+The figures come from the CI run named under Results (bench flow); `signoff sim signoff/paurex.toml flow` alone took 66 s of wall time on 2 cores on commit 36be4d3. The routed block has 63 cells, 14 of them registers, on a die 94.5 um square, and its clocked paths keep 799 ns of setup slack, most of the period after the 200 ns output delay.
 
 ## Use
 
@@ -138,8 +153,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 | `make layout-views` | redraws doc/layout_ea.png and doc/layout_refctl.png from the built GDS |
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
 | `make esr` | the loop bench at every corner over 20 values of the output capacitor's ESR, outside CI, and the range that keeps 45 degrees in `doc/esr.rst` |
-| `make datasheet` | the datasheet's curves into `doc/datasheet/`, outside CI: the load step with the controller enabled and disabled at tt, ss_cold and ff_hot, and the loop gain, supply rejection and wake-up at tt |
+| `make datasheet` | the datasheet's curves into `doc/datasheet/`, outside CI: the load step with the controller enabled and disabled at tt, ss_cold and ff_hot, and the loop gain, supply rejection and wake-up at tt; then its tables as `make datasheet-tables` |
 | `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
+| `make datasheet-tables` | the datasheet's tables from the last whole sign-off in build/signoff/paurex (`SIGNOFF_RUN` and `RUN_COMMIT` name another) |
 | `make flow` | the sequencer through the OpenROAD flow and its timing at the slow and fast corners, into build/flow, outside CI |
 
 `.ci/run` installs make, Icarus Verilog, Verilator, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, OpenROAD, Yosys, OpenROAD-flow-scripts, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
