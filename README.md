@@ -25,7 +25,7 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 | refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end through taps and copies of the same 8 um finger, each tap behind a PMOS cascode, so the reference pin carries only the difference of the two ends. 2K Rf/Rd = 0.4. |
 | pass | sg13_hv PMOS pass device, 1000 fingers of 1.5 um by 0.45 um, with two single-finger sense devices. |
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
-| bias | Beta-multiplier bias of 2 uA at tt. Its start-up acts whenever the bias is enabled, so a core with no current starts again at any time, and draws 0.11 to 0.36 uA once the core runs; powered down it draws nothing but leakage. |
+| bias | Beta-multiplier bias of 1.92 uA at tt. Its resistor is rppd in series with rsil, whose temperature coefficient offsets the devices' mobility, so the current holds within 2% from -40 to 85 C at tt (design note "Quiescent current at 85 C"). Its start-up acts whenever the bias is enabled, so a core with no current starts again at any time, and draws 0.11 to 0.36 uA once the core runs; powered down it draws nothing but leakage. |
 | lvlshift | Level shifter from dvdd logic to vdd swing that resolves to off when dvdd is absent. |
 | sequencer | Enables the bias at once, the amplifier and pass device after 8 clocks, the controller after 104, and raises ready after 128. en low drops ready at once, then the controller and amplifier, then the bias. |
 
@@ -110,7 +110,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.6 dB | ff_hot | loadreg |
 | Settling to within 1 mV after the heavy step (reported) | no limit | 0.72 us | ff_hot | step |
 
-The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.24 to 0.61 ohm, and ff_cold_slowrc at 10 mA sets both edges (`doc/esr.rst`, `make esr` on commit 88e9037, extracted core). With the reference controller disabled the undershoot is 5.08 mV at tt, 4.96 mV at ss_cold and 5.17 mV at ff_hot, against 4.51, 4.42 and 4.54 mV with it enabled (stepctl, `make datasheet` on commit b134630, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.24 to 0.61 ohm, and ff_cold_slowrc at 10 mA sets both edges (`doc/esr.rst`, `make esr` on commit 88e9037, extracted core). With the reference controller disabled the undershoot is 5.08 mV at tt, 4.96 mV at ss_cold and 5.17 mV at ff_hot, against 4.51, 4.42 and 4.54 mV with it enabled (stepctl, `make datasheet` on commit b134630, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. The bias resistor was changed after these runs (design note "Quiescent current at 85 C"). With it the quiescent current is 47.2 uA at tt, 57.1 uA at ff_hot and 58.7 uA at ss_hot_fastrc, the highest of the corners and crossings, and every row of the benches that the bias current bears on holds at the four corners and the three other crossings (`signoff sim`, extracted core). The other figures above predate the change. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Sequencer flow
 
