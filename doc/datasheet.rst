@@ -25,7 +25,7 @@ The regulator has five analog blocks and the level shifters on vdd, built from t
    * - divider
      - 240 k rppd string from vout with 16 taps around 0.6 V, selected by trim[3:0] through a tree of NMOS switches that carry no DC current.
    * - bias
-     - Beta-multiplier bias of 2 uA at tt with a start-up that acts whenever the bias is enabled.
+     - Beta-multiplier bias of 1.92 uA at tt with a start-up that acts whenever the bias is enabled. Its resistor is rppd in series with rsil, whose temperature coefficient offsets the fall of mobility, so the current holds within 2% from -40 to 85 C and the quiescent current peaks at the fast resistor corner rather than at 85 C.
    * - lvlshift
      - Level shifter from dvdd to vdd swing, one for each enable and trim bit, which resolves to off when dvdd is absent.
    * - sequencer
@@ -40,7 +40,7 @@ A plain regulator's amplifier sees only the error at its input, so during a fast
 
 The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 in this design (0.398 to 0.403 over the corners, 0.438 at worst over 20 mismatch samples). It raises the amplifier's effective transconductance by 1/(1 - 0.4), about 1.7 times, while the divider's negative feedback keeps the whole loop stable, since 0.40 stays below the 0.5 that the design allows. The second term raises vrefp with the load and takes back part of the droop that the finite loop gain leaves at heavy load. It adds 39 mV to vrefp for each ampere of pass current at tt, 0.39 mV at 10 mA (model bench at tt, extracted core), because the controller's copy divides the sensed current by less than the plan's 200 at low currents. Both ends of Rf are driven with the same signed current, so the reference pin carries no standing current. Power-down opens the controller's own legs and never touches the gates that it shares with the amplifier.
 
-With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 4.5 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 5.08 to 4.51 mV at tt, from 4.96 to 4.42 mV at ss_cold and from 5.17 to 4.54 mV at ff_hot (figure below).
+With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 4.5 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 5.09 to 4.52 mV at tt, from 4.94 to 4.39 mV at ss_cold and from 5.19 to 4.59 mV at ff_hot (stepctl, ``make datasheet`` on commit 73d459e, extracted core; figure below).
 
 Pins
 ----
@@ -137,9 +137,9 @@ Operating conditions
      -
      - uF
    * - Output capacitor ESR (45 degrees of phase margin at both loads and every corner)
-     - 0.24
+     - 0.22
      - 0.3
-     - 0.61
+     - 0.63
      - ohm
    * - Reference vref, through 5 k with 10 pF
      -
@@ -166,7 +166,7 @@ The real-number model's rows compare the model's load step with the transistors'
 Typical performance curves
 --------------------------
 
-The curves come from ``make datasheet`` on commit b134630 (``datasheet/curves.py``), with the extracted core, and their index with the exact commands is ``doc/datasheet/index.rst``.
+The curves come from ``make datasheet`` on commit 73d459e (``datasheet/curves.py``), with the extracted core, and their index with the exact commands is ``doc/datasheet/index.rst``.
 
 .. figure:: datasheet/step_tt.png
 
@@ -217,7 +217,7 @@ The sequencer samples en through two flip-flops and counts clock cycles from the
      - after 128 cycles
      - the output is within 1% of its final value
 
-With a 1 mA load at tt the output is within 1% of its final value 43.5 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit b134630). Over the corners the output reaches 1% within 59.2 us at worst (ff_cold_slowrc), and from ready onward it stays within 0.26 mV of its final value at 1 and 0.1 mA (wake, electrical characteristics).
+With a 1 mA load at tt the output is within 1% of its final value 45.0 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit 73d459e). Over the corners the time to 1% and the output's distance from its final value once ready is high, at 1 and 0.1 mA, are in the electrical characteristics (wake).
 
 When en falls, ready drops at once, gated by the raw en, so no false ready is seen while the low value passes the synchroniser. The controller and the amplifier are disabled on the next clock and the bias one clock after them, so the amplifier never loses its bias while it still drives the pass gate. Any low pulse on en, however short, clears the synchroniser and restarts the whole sequence, and en that falls during the sequence restarts it too. rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone. While dvdd is absent the level shifters hold every enable off and the output stays below 50 mV.
 
@@ -247,7 +247,7 @@ Application notes
 Output capacitor
 ~~~~~~~~~~~~~~~~
 
-The loop at 10 mA crosses over near the zero that the output capacitor makes with its ESR, so the phase margin depends on the ESR. With 1 uF, both loads keep at least 45 degrees at every corner for an ESR from 0.24 to 0.61 ohm. At 0.23 ohm the margin at 10 mA falls to 44.96 degrees and at 0.62 ohm to 44.92 degrees, both at ff_cold_slowrc (``make esr`` on commit 88e9037, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor of lower ESR needs a series resistor that brings the total into this range. At 0.1 mA the margin is at least 67.9 degrees at every ESR from 0.1 to 1 ohm.
+The loop at 10 mA crosses over near the zero that the output capacitor makes with its ESR, so the phase margin depends on the ESR. With 1 uF, both loads keep at least 45 degrees at every corner for an ESR from 0.22 to 0.63 ohm. At 0.21 ohm the margin at 10 mA falls to 43.35 degrees at tt, and at 0.64 ohm to 44.81 degrees at ff_cold_slowrc (``make esr`` on commit 73d459e, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor of lower ESR needs a series resistor that brings the total into this range. At 0.1 mA the margin is at least 70.0 degrees at every ESR from 0.1 to 1 ohm.
 
 After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling time to 1% reads 0. The output settles to within 1 mV of its final value in 0.66 to 0.72 us over the corners (step, electrical characteristics).
 
