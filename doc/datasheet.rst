@@ -38,7 +38,7 @@ A plain regulator's amplifier sees only the error at its input, so during a fast
 
    vrefp = vref + ((vrefp - fb) 2K/Rd + IL/N) Rf
 
-The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 in this design (0.398 to 0.403 over the corners, 0.438 at worst over 20 mismatch samples). It raises the amplifier's effective transconductance by 1/(1 - 0.4), about 1.7 times, while the divider's negative feedback keeps the whole loop stable, since 0.40 stays below the 0.5 that the design allows. The second term raises vrefp with the load and takes back part of the droop that the finite loop gain leaves at heavy load. It adds 39 mV to vrefp for each ampere of pass current at tt, 0.39 mV at 10 mA (model bench at tt, extracted core), because the controller's copy divides the sensed current by less than the plan's 200 at low currents. Both ends of Rf are driven with the same signed current, so the reference pin carries no standing current. Power-down opens the controller's own legs and never touches the gates that it shares with the amplifier.
+The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 in this design (0.398 to 0.403 over the corners, 0.432 at worst over 20 mismatch samples). It raises the amplifier's effective transconductance by 1/(1 - 0.4), about 1.7 times, while the divider's negative feedback keeps the whole loop stable, since 0.40 stays below the 0.5 that the design allows. The second term raises vrefp with the load and takes back part of the droop that the finite loop gain leaves at heavy load. It adds 39 mV to vrefp for each ampere of pass current at tt, 0.39 mV at 10 mA (model bench at tt, extracted core), because the controller's copy divides the sensed current by less than the plan's 200 at low currents. Both ends of Rf are driven with the same signed current, so the reference pin carries no standing current. Power-down opens the controller's own legs and never touches the gates that it shares with the amplifier.
 
 With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 4.5 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 5.09 to 4.52 mV at tt, from 4.94 to 4.39 mV at ss_cold and from 5.19 to 4.59 mV at ff_hot (stepctl, ``make datasheet`` on commit 73d459e, extracted core; figure below).
 
@@ -237,7 +237,7 @@ Production trim procedure
 #. Measure that code and the code below it, and the neighbours of the closer of the two, and choose the code whose output lies closest to 1.2 V (the lower code on a tie).
 #. Store the code. It is not changed over supply, temperature or load.
 
-The trim bench carries out this procedure on DC operating points of the whole regulator for each mismatch sample, and then holds the chosen code over 2.7 and 3.6 V, -40, 27 and 85 C, and 0.1 and 10 mA. The largest error after trim over the 20 samples is 4.80 mV (sample 12), against 10 mV, and before trim at code 8 it ranges from 2.1 to 16.9 mV (trim, in the run named below). The samples are listed below.
+The trim bench carries out this procedure on DC operating points of the whole regulator for each mismatch sample, and then holds the chosen code over 2.7 and 3.6 V, -40, 27 and 85 C, and 0.1 and 10 mA. The largest error after trim over the 20 samples is 7.60 mV (sample 1), against 10 mV, and before trim at code 8 it ranges from 3.0 to 22.4 mV (trim, in the run named below). Sample 1 has the largest error before trim, and after trim its output still moves by 7.3 mV from -40 to 85 C, because the trim corrects its error at 27 C only. The samples are listed below.
 
 .. include:: datasheet/trim.rst
 
@@ -254,12 +254,12 @@ After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling
 Current limit and inrush
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The current limit senses the pass current through its own sense finger and lifts the pass gate once the current passes its threshold. It folds back with the output: at tt it holds about 33 mA while the output is low and rises to about 47 mA once the output is in regulation. With the output in regulation the output has fallen 1% at a load of 31.2 mA at worst (ff_cold_slowrc), above twice the maximum load. During wake-up the output ramps at the limit, and the supply current peaks once the foldback raises the limit near the end of the ramp (the wake-up curve above). The peak inrush is given in the electrical characteristics for every corner; no row of the specification limits it.
+The current limit senses the pass current through its own sense finger and lifts the pass gate once the current passes its threshold. It folds back with the output: at tt it holds about 32 mA while the output is low and rises to about 45 mA once the output is in regulation (wake at tt, supply current with the output at 0.3 V and its peak). With the output in regulation the output has fallen 1% at a load of 34.0 mA at worst (ff_cold_slowrc), above twice the maximum load. During wake-up the output ramps at the limit, and the supply current peaks once the foldback raises the limit near the end of the ramp (the wake-up curve above). The peak inrush is given in the electrical characteristics for every corner; no row of the specification limits it.
 
 Reference pin
 ~~~~~~~~~~~~~
 
-The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt, and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in some samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
+The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt, and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 14 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
 
 Real-number model
 -----------------

@@ -23,7 +23,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - arc prints d(vrefp - vref)/d(vrefp - fb) with the pass gate held at its 1 mA value. The measurement refuses a negative ratio and a sweep that misses the balance point.
      - tests/test_measure.py (a known 0.4 reads 0.40, a swapped sign fails, a missing or garbled table fails); arc at every corner.
    * - R3
-     - A plain PMOS follower holds its drain at vdd - |Vgs|, so a 0.6 V input cannot bias it at 2.7 to 3.6 V.
+     - A plain PMOS follower holds its drain at vdd - \|Vgs\|, so a 0.6 V input cannot bias it at 2.7 to 3.6 V.
      - high
      - Follower drains held near 0.5 V by NMOS common-gate devices (xm5a, xm5b).
      - eaop at 2.7 and 3.6 V at every corner (project row ea_headroom, Vds - Vdsat of at least 150 mV).
@@ -130,7 +130,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R24
      - The loop keeps 45 degrees only near the specified 0.3 ohm ESR, since the 10 mA crossover relies on the ESR zero. The schematic left about 8 degrees above the limit at 10 mA for the extracted core's parasitics.
      - medium
-     - No change of the specified load. On the extracted core the 10 mA margin is 58.2 degrees at tt, 55.8 at ss_cold, 62.9 at ff_hot and 55.0 at ff_cold_slowrc, against 54.6 worst on the schematic. Both loads keep 45 degrees at every corner for an ESR from 0.22 to 0.63 ohm. The 10 mA margin sets both edges, at tt below (43.35 degrees at 0.21 ohm) and at ff_cold_slowrc above (44.81 degrees at 0.64 ohm; ``make esr`` on commit 73d459e, extracted core, with the bias of flat temperature coefficient).
+     - No change of the specified load. On the extracted core the 10 mA margin is 57.1 degrees at tt, 58.0 at ss_cold, 59.4 at ff_hot and 57.2 at ff_cold_slowrc (CI run of commit edb486f), against 54.6 worst on the schematic. Both loads keep 45 degrees at every corner for an ESR from 0.22 to 0.63 ohm. The 10 mA margin sets both edges, at tt below (43.35 degrees at 0.21 ohm) and at ff_cold_slowrc above (44.81 degrees at 0.64 ohm; ``make esr`` on commit 73d459e, extracted core, with the bias of flat temperature coefficient).
      - loop at every corner on the extracted core (phase_margin_heavy). ``make esr`` runs loop over 20 ESR values from 0.1 to 1 ohm at every corner into the generated page "Output capacitor ESR", whose range-finding has tests in tests/test_esr.py.
    * - R25
      - settle_us reads 0 because the output never leaves the 1% band, so it says nothing about the recovery.

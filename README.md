@@ -21,7 +21,7 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 
 | Block | Function |
 |---|---|
-| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), about 47 dB of gain, and a PMOS source-follower driver onto the pass gate. Its input pair, mirrors and feedback devices are built from equal fingers (mirrors 8 by 0.55 um), and Rd is five rppd units of 1 by 37.8 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 33 mA with the output low and 47 mA in regulation at tt. en_amp low parks the node and the gate at vdd. |
+| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), 48 to 49 dB of gain over the corners, and a PMOS source-follower driver onto the pass gate. Its input pair, mirrors and feedback devices are built from equal fingers (mirrors 8 by 0.55 um), and Rd is five rppd units of 1 by 37.8 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 32 mA with the output low and 45 mA in regulation at tt. en_amp low parks the node and the gate at vdd. |
 | refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end through taps and copies of the same 8 um finger, each tap behind a PMOS cascode, so the reference pin carries only the difference of the two ends. 2K Rf/Rd = 0.4. |
 | pass | sg13_hv PMOS pass device, 1000 fingers of 1.5 um by 0.45 um, with two single-finger sense devices. |
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
@@ -61,26 +61,26 @@ The planted fault ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`)
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 4e2c38a, which ended in SIGNOFF PASS for signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml in 12.1 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
+The figures below come from `.ci/run` on a clean clone of commit edb486f, which ended in SIGNOFF PASS for signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml in 9.0 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.54 mV | ff_hot | step |
-| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.41 mV | ff_cold_slowrc | step |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.59 mV | ff_hot | step |
+| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.40 mV | tt | step |
 | Settling to 1% after the heavy step (stretch) | at most 5 us | 0 us, the output never leaves the 1% band | every corner | step |
-| Phase margin at 0.1 mA | at least 45 deg | 74.7 deg | ss_cold | loop |
-| Phase margin at 10 mA | at least 45 deg | 55.0 deg | ff_cold_slowrc | loop |
+| Phase margin at 0.1 mA | at least 45 deg | 76.5 deg | ss_cold | loop |
+| Phase margin at 10 mA | at least 45 deg | 57.1 deg | tt | loop |
 | Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.403 | ss_cold | arc |
-| Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.142 mV/mA | ff_hot | loadreg |
-| Error after trim, 20 mismatch samples | at most 10 mV | 4.80 mV | tt, sample 12 | trim |
-| Error before trim, 20 mismatch samples (stretch) | reported | 2.1 to 16.9 mV | tt | trim |
-| Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 79.5 dB | ff_hot | psrr |
-| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | -0.28 mV at tt, -1.56 mV at ss_cold | tt, ss_cold | wake |
-| Enable to within 1% of the final output, 1 mA | at most 150 us | 59.2 us | ff_cold_slowrc | wake |
-| Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | startup |
-| Quiescent current, no load | at most 60 uA at tt | 48.9 uA (63.4 uA at ff_hot) | tt | idle |
+| Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.122 mV/mA | ff_hot | loadreg |
+| Error after trim, 20 mismatch samples | at most 10 mV | 7.60 mV | tt, sample 1 | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | 3.0 to 22.4 mV | tt | trim |
+| Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 80.9 dB | ff_hot | psrr |
+| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | -0.23 mV at tt, -1.76 mV at ss_cold | tt, ss_cold | wake |
+| Enable to within 1% of the final output, 1 mA | at most 150 us | 55.1 us | ff_cold_slowrc | wake |
+| Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.61 uA | ff_cold_slowrc | startup |
+| Quiescent current, no load | at most 60 uA at tt | 47.2 uA (57.1 uA at ff_hot) | tt | idle |
 | Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
-| Model undershoot against the transistors | at most 15% at tt | 6.9% (4.19 against 4.51 mV) | tt | model |
+| Model undershoot against the transistors | at most 15% at tt | 7.1% (4.20 against 4.52 mV) | tt | model |
 | Sequencer bench and reset test | no failure, no unknown output | 0 failures, 0 unknowns | RTL, model at tt | sequencer |
 | Sequencer flow: route violations, setup and hold slack, 5% derate | none, at least 0 ns | 0, 4.10 ns, 0.134 ns | slow and fast | flow |
 
@@ -88,40 +88,40 @@ The project adds rows of its own for faults found in the reviews and while drawi
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Least Vds - Vdsat in the amplifier, at 2.7 and 3.6 V | at least 150 mV | 163 mV | ff_hot, 3.6 V | eaop |
-| Load regulation at both supply ends | within 0.5 mV/mA | 0.142 mV/mA | ff_hot, 3.6 V | loadreg |
-| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 0.26 mV | ff_cold_slowrc, 0.1 mA | wake |
-| Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.13 mA | ff_hot | wake |
+| Least Vds - Vdsat in the amplifier, at 2.7 and 3.6 V | at least 150 mV | 173 mV | ff_hot, 3.6 V | eaop |
+| Load regulation at both supply ends | within 0.5 mV/mA | 0.122 mV/mA | ff_hot, 3.6 V | loadreg |
+| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 0.04 mV | ff_cold_slowrc, 0.1 mA | wake |
+| Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.10 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
-| Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.48 uA | ff_cold_slowrc | restart |
-| Bias current while the restart bench holds its core | at most 0.5 uA | 0.157 uA | tt | restart |
+| Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.61 uA | ff_cold_slowrc | restart |
+| Bias current while the restart bench holds its core | at most 0.5 uA | 0.106 uA | ff_cold_slowrc | restart |
 | Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.006 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
 | Supply current while vdd is up without dvdd | at most 1 uA | 0.045 uA | ff_hot | nodvdd |
-| Load at which the output has fallen 1% | at least 20 mA | 31.2 mA | ff_cold_slowrc | onset |
+| Load at which the output has fallen 1% | at least 20 mA | 34.0 mA | ff_cold_slowrc | onset |
 | Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | under 0.001 mA | ff_hot | limit |
 | Supply current peak-to-peak with a 4 ohm overload on the limit | at most 0.5 mA | under 0.001 mA | ff_cold_slowrc | limit |
-| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 86.6 deg | ff_cold_slowrc | limit |
-| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.11% | ss_cold | fvf |
+| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 86.7 deg | ff_cold_slowrc | limit |
+| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.11% | tt | fvf |
 | Follower-loop swings across the final value | none | none | every corner | fvf |
-| Error before trim, every one of 20 mismatch samples | at most 30 mV | 16.9 mV | tt, sample 6 | trim |
-| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.438 | tt, sample 17 | arc |
-| Model undershoot against the transistors, 1 to 10 mA | at most 15% | 6.5% | ff_hot | model |
-| Model overshoot against the transistors, 10 to 0.1 mA | at most 15% | 7.6% | ss_cold | model |
-| Model undershoot against the transistors at every corner (stretch) | at most 15% | 7.5% | ff_hot | model |
-| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -182 to 533 nA, 11 outside | tt | refpin |
-| Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.6 dB | ff_hot | loadreg |
-| Settling to within 1 mV after the heavy step (reported) | no limit | 0.72 us | ff_hot | step |
+| Error before trim, every one of 20 mismatch samples | at most 30 mV | 22.4 mV | tt, sample 1 | trim |
+| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.432 | tt, sample 19 | arc |
+| Model undershoot against the transistors, 1 to 10 mA | at most 15% | 6.6% | ff_hot | model |
+| Model overshoot against the transistors, 10 to 0.1 mA | at most 15% | 7.6% | tt | model |
+| Model undershoot against the transistors at every corner (stretch) | at most 15% | 7.3% | ff_hot | model |
+| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -394 to 440 nA, 14 outside | tt | refpin |
+| Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.1 dB | ff_cold_slowrc | loadreg |
+| Settling to within 1 mV after the heavy step (reported) | no limit | 0.73 us | ff_hot | step |
 
-The current limit holds 33 mA at tt while the output is low and folds up to 46.7 mA in regulation (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 46.7 mA at tt, 36.3 mA at ss_cold, 62.3 mA at ff_hot and 31.2 mA at ff_cold_slowrc (wake). The line regulation at 10 mA is under 0.1 mV/V (loadreg). These come from the same run on the extracted core. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.24 to 0.61 ohm, and ff_cold_slowrc at 10 mA sets both edges (`doc/esr.rst`, `make esr` on commit 88e9037, extracted core). With the reference controller disabled the undershoot is 5.08 mV at tt, 4.96 mV at ss_cold and 5.17 mV at ff_hot, against 4.51, 4.42 and 4.54 mV with it enabled (stepctl, `make datasheet` on commit b134630, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit f0d7b42, extracted core); every row holds there but the quiescent current at 85 C, which the specification sets at tt. The bias resistor was changed after these runs (design note "Quiescent current at 85 C"). With it the quiescent current is 47.2 uA at tt, 57.1 uA at ff_hot and 58.7 uA at ss_hot_fastrc, the highest of the corners and crossings, and every row of the benches that the bias current bears on holds at the four corners and the three other crossings (`signoff sim`, extracted core). The other figures above predate the change. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.7 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.0 mA at ff_cold_slowrc (wake_inrush). The line regulation at 10 mA is under 0.09 mV/V (loadreg). These come from the same run on the extracted core. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. Adding that resistor changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.22 to 0.63 ohm; the 10 mA margin sets both edges, at tt below and at ff_cold_slowrc above (`doc/esr.rst`, `make esr` on commit 73d459e, extracted core). With the reference controller disabled the undershoot is 5.09 mV at tt, 4.94 mV at ss_cold and 5.19 mV at ff_hot, against 4.52, 4.39 and 4.59 mV with it enabled (stepctl, `make datasheet` on commit 73d459e, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 73d459e, extracted core), and every row holds there. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Model
 
 `rtl/paurex_model.sv` is a real-number SystemVerilog model of the regulator for chip-level simulation. It steps the equations of the output capacitor with its ESR, the divider, the reference controller (vrefp - vref = a (vrefp - fb) + k ipass + c), the amplifier (gm clipped at its slew currents and lagged by its mirrors, into a node of resistance Ro and capacitance Cn), the source-follower driver with its pull-up and pull-down ceiling, and the bias, every 1 ns. The pass device and the current limit enter as tables from DC sweeps, because the pass current grows exponentially at light load (design review, finding R13). It reads its parameters at time 0 from `+model_params=FILE`.
 
-The model bench (`benches/model.py`, with the block runs in `benches/modelblocks.py`) makes those parameters at each corner from block runs through the sign-off's models and netlists, each block loaded with its next stage, writes them to model_params.txt in its run folder, runs the model in Icarus (`benches/model_step.sv`) and the transistors in ngspice on the same load steps, 0.1 to 10 mA and 1 to 10 mA, and prints the errors and the parameters. The model's undershoot reads 0.25 to 0.34 mV low at every corner, 5.7 to 7.5% (design note "Block runs of the model at the cold corner"). The datasheet gives its equations and parameters.
+The model bench (`benches/model.py`, with the block runs in `benches/modelblocks.py`) makes those parameters at each corner from block runs through the sign-off's models and netlists, each block loaded with its next stage, writes them to model_params.txt in its run folder, runs the model in Icarus (`benches/model_step.sv`) and the transistors in ngspice on the same load steps, 0.1 to 10 mA and 1 to 10 mA, and prints the errors and the parameters. The model's undershoot reads about 0.3 mV low at every corner, 6.1 to 7.3% in the CI run above (design note "Block runs of the model at the cold corner"). The datasheet gives its equations and parameters.
 
-The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws the bias resistor at half its length. The beta multiplier then carries about four times its current, the model's slew current rises from 10.4 to 30.2 uA and its driver ceiling from 10.6 to 32.6 uA, and the quiescent row catches it at 136 uA (`signoff sim` of idle and model at tt on a patched copy).
+The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about four times its current, the model's slew current rises from 10.0 to 29.5 uA and its driver ceiling from 10.2 to 31.2 uA, and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e).
 
 ## Datasheet
 
