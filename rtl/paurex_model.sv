@@ -125,47 +125,35 @@ module paurex_model (
                 $fatal(1, "paurex_model: divider ratio %0d is missing", row);
     end
 
-    // bilinear interpolation, held at the grid's edges
-    function automatic real lookup_pass(input real source_gate, input real output_voltage);
-        real x, y, fx, fy;
-        int  i, j;
-        x = source_gate / pass_gate_step;
-        y = output_voltage / pass_output_step;
-        if (x < 0.0) x = 0.0;
-        if (y < 0.0) y = 0.0;
-        if (x > pass_points - 1.001) x = pass_points - 1.001;
-        if (y > pass_outputs - 1.001) y = pass_outputs - 1.001;
-        i = int'($floor(x));
-        j = int'($floor(y));
-        fx = x - i;
-        fy = y - j;
-        return (1.0 - fy) * ((1.0 - fx) * pass_current[i][j] + fx * pass_current[i + 1][j])
-             + fy * ((1.0 - fx) * pass_current[i][j + 1] + fx * pass_current[i + 1][j + 1]);
+    function automatic real blend(input real low_low, input real high_low, input real low_high,
+                                  input real high_high, input real fx, input real fy);
+        return (1.0 - fy) * ((1.0 - fx) * low_low + fx * high_low) + fy * ((1.0 - fx) * low_high + fx * high_high);
     endfunction
 
-    function automatic real lookup_limit(input real current, input real output_voltage);
-        real x, y, fx, fy;
+    // pass current, held at the grid's edges
+    function automatic real lookup_pass(input real source_gate, input real output_voltage);
+        real x, y;
         int  i, j;
-        x = current / limit_current_step;
-        y = output_voltage / limit_output_step;
-        if (x < 0.0) x = 0.0;
-        if (y < 0.0) y = 0.0;
-        if (y > limit_outputs - 1.001) y = limit_outputs - 1.001;
-        // above the grid the lift grows along its last slope
-        if (x > limit_points - 1.0) begin
-            j = int'($floor(y));
-            fy = y - j;
-            return (1.0 - fy) * (limit_lift[limit_points - 1][j]
-                        + (x - limit_points + 1) * (limit_lift[limit_points - 1][j] - limit_lift[limit_points - 2][j]))
-                 + fy * (limit_lift[limit_points - 1][j + 1]
-                        + (x - limit_points + 1) * (limit_lift[limit_points - 1][j + 1] - limit_lift[limit_points - 2][j + 1]));
-        end
+        x = clip(source_gate / pass_gate_step, 0.0, pass_points - 1.001);
+        y = clip(output_voltage / pass_output_step, 0.0, pass_outputs - 1.001);
         i = int'($floor(x));
         j = int'($floor(y));
-        fx = x - i;
-        fy = y - j;
-        return (1.0 - fy) * ((1.0 - fx) * limit_lift[i][j] + fx * limit_lift[i + 1][j])
-             + fy * ((1.0 - fx) * limit_lift[i][j + 1] + fx * limit_lift[i + 1][j + 1]);
+        return blend(pass_current[i][j], pass_current[i + 1][j], pass_current[i][j + 1], pass_current[i + 1][j + 1],
+                     x - i, y - j);
+    endfunction
+
+    // limit's lift; above the grid it grows along its last slope
+    function automatic real lookup_limit(input real current, input real output_voltage);
+        real x, y;
+        int  i, j;
+        x = current / limit_current_step;
+        if (x < 0.0) x = 0.0;
+        y = clip(output_voltage / limit_output_step, 0.0, limit_outputs - 1.001);
+        i = int'($floor(x));
+        if (i > limit_points - 2) i = limit_points - 2;
+        j = int'($floor(y));
+        return blend(limit_lift[i][j], limit_lift[i + 1][j], limit_lift[i][j + 1], limit_lift[i + 1][j + 1],
+                     x - i, y - j);
     endfunction
 
     function automatic real clip(input real x, input real low, input real high);
