@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_table, step_response  # noqa: E402
+from measure import MeasureError, step_response, step_table  # noqa: E402
 from modelblocks import BlockError, parameters, run_blocks, write_parameters  # noqa: E402
 from trim import TrimError, check_cells, signoff_paths, top_subcircuit  # noqa: E402
 
@@ -68,21 +68,19 @@ def run_model(folder, vdd):
         raise ModelError(f"the model's run failed; see {folder / 'model.log'}")
 
 
-def window(table, start, stop):
-    keep = [index for index, moment in enumerate(table["time"]) if start <= moment <= stop]
+def window(columns, start, stop):
+    time = columns[0]
+    keep = [index for index, moment in enumerate(time) if start <= moment <= stop]
     if len(keep) < 100:
         raise ModelError(f"too few samples between {start:g} and {stop:g} s")
-    return [[table[name][index] for index in keep] for name in ("time", "v(vout)", "i(vload)")]
+    return [[column[index] for index in keep] for column in columns]
 
 
 def responses(path):
-    table = read_table(path)
-    for name in ("time", "v(vout)", "i(vload)"):
-        if name not in table:
-            raise ModelError(f"{path.name}: no column {name}")
+    columns = step_table(path)
     figures = {}
     for case, (start, stop) in CASES.items():
-        undershoot, overshoot, _ = step_response(*window(table, start, stop))
+        undershoot, overshoot, _ = step_response(*window(columns, start, stop))
         figures[f"undershoot{case}_mv"], figures[f"overshoot{case}_mv"] = undershoot, overshoot
     return figures
 

@@ -11,11 +11,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure import MeasureError, read_table
-from trim import FAILURE, top_subcircuit
-
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "cells" / "paurex.spice"
+from measure import read_table
+from trim import TrimError, check_log
 
 OUTPUT = 1.2
 REFERENCE = 0.6
@@ -36,7 +33,7 @@ LIMIT_TOP = 80e-3
 GM_SPAN = 2e-3
 SATURATION_ERROR = 0.6
 
-# unity-gain search of the amplifier's node, from the error input to the node
+# span of the node's AC response to the error input, about its pole and the mirrors' lag
 NODE_FREQUENCIES = (1e3, 1e9)
 
 # the gate's capacitance is read where the driver's conductance is small against it
@@ -90,7 +87,7 @@ def amplifier_body():
             f"vrefp vrefp 0 {REFERENCE}",
             f"vfb fb 0 {REFERENCE}",
             f"vout vout 0 {OUTPUT}",
-            "* the node and the gate can each be held through a switch of 1 mohm, open at 1 tohm",
+            "* the node and the gate can each be held by a source, through 1 mohm, or left free at 1 tohm",
             "vnode nodeheld 0 {vdd}",
             "rnode xea.eo nodeheld 1e12",
             "vgate gateheld 0 {vdd}",
@@ -101,7 +98,6 @@ def amplifier_deck(header, netlist):
     control = [
         "* open loop: node and gate free",
         f"dc vfb {REFERENCE - 0.03} {REFERENCE + 0.03} 0.1m",
-        "wrdata amp_open.txt v(xea.eo) v(gate) i(vout)",
         f"meas dc fb_nominal find v(fb) when i(vout)={NOMINAL_LOAD:g}",
         f"meas dc node_nominal find v(xea.eo) when i(vout)={NOMINAL_LOAD:g}",
         f"meas dc gate_nominal find v(gate) when i(vout)={NOMINAL_LOAD:g}",
@@ -221,19 +217,16 @@ DECKS = {"pass": pass_deck, "amp": amplifier_deck, "bias": bias_deck, "ctl": con
 
 # runs
 
-def check_log(name, text):
-    if found := FAILURE.search(text):
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n")[0].strip()
-        raise BlockError(f"{name}: ngspice failed: {line}")
-
-
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BlockError(f"{name}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
-    check_log(name, done.stdout + "\n" + done.stderr)
+    try:
+        check_log(done.stdout + "\n" + done.stderr)
+    except TrimError as error:
+        raise BlockError(f"{name}: {error}") from None
     return done.stdout
 
 

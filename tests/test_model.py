@@ -1,4 +1,3 @@
-import cmath
 import importlib.util
 import math
 import shutil
@@ -102,7 +101,7 @@ def test_amplifier_sign_is_checked(tmp_path):
 def test_amplifier_missing_table_fails(tmp_path):
     log = amplifier_folder(tmp_path)
     (tmp_path / "amp_node.txt").unlink()
-    with pytest.raises(modelblocks.MeasureError, match="missing"):
+    with pytest.raises(model.MeasureError, match="missing"):
         modelblocks.amplifier_parameters(tmp_path, log)
 
 
@@ -266,7 +265,7 @@ def test_cases_are_not_swapped(tmp_path):
 
 def test_trace_without_load_fails(tmp_path):
     write_table(tmp_path / "trace.txt", {"time": [0.0, 1e-6], "v(vout)": [1.2, 1.2]})
-    with pytest.raises(model.ModelError, match="no column"):
+    with pytest.raises(model.MeasureError, match="no column"):
         model.responses(tmp_path / "trace.txt")
 
 
