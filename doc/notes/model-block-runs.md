@@ -7,3 +7,5 @@ The bias start-up run loaded the bias with the whole amplifier and its pass devi
 The pass device's sweep is checked to rise as the gate opens. At ff_cold_slowrc the drain current near the off state wanders by tens of pA with the gate voltage, so the check now ignores steps under 1 nA.
 
 At every corner the model's undershoot reads 0.25 to 0.34 mV below the transistors' (5.7 to 7.5% of about 4.5 mV, `signoff sim` of the model bench at the four corners with the first bias; 6.1 to 7.3% in the CI run of commit edb486f, with the bias of flat temperature coefficient), and its overshoot about 0.24 mV below. The model has one lag in the amplifier's mirrors, fitted to the node's excess phase at 1 MHz, while the node's AC response shows further poles above 3 MHz. A second lag would narrow the gap but is not needed for the rows.
+
+The first model runs never wrote their table: the bench passed the settling time before the load list in ns while the model's bench read it in seconds, so the list never started and the run went on for minutes. The bench now passes seconds, and a model run that writes no table fails the bench.
