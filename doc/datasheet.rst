@@ -25,7 +25,7 @@ The regulator has five analog blocks and the level shifters on vdd, built from t
    * - divider
      - 240 k rppd string from vout with 16 taps around 0.6 V, selected by trim[3:0] through a tree of NMOS switches that carry no DC current.
    * - bias
-     - Beta-multiplier bias of 1.92 uA at tt with a start-up that acts whenever the bias is enabled. Its resistor is rppd in series with rsil, whose temperature coefficient offsets the fall of mobility, so the current holds within 2% from -40 to 85 C and the quiescent current peaks at the fast resistor corner rather than at 85 C.
+     - Beta-multiplier bias of 1.92 uA at tt with a start-up that acts whenever the bias is enabled. Its resistor is rppd in series with rsil, whose temperature coefficient offsets the fall of mobility, so the current holds within 2% from -40 to 85 C at tt (design note "Quiescent current at 85 C") and the quiescent current peaks at the fast resistor corner rather than at 85 C.
    * - lvlshift
      - Level shifter from dvdd to vdd swing, one for each enable and trim bit, which resolves to off when dvdd is absent.
    * - sequencer
@@ -206,7 +206,7 @@ The sequencer samples en through two flip-flops and counts clock cycles from the
      - Purpose
    * - en_bias
      - at once
-     - starts the bias, which settles within about 1 us
+     - starts the bias, which settles within about 1 us (the model bench's bias run at tt)
    * - en_amp
      - after 8 cycles
      - releases the amplifier and pass gate; the output ramps at the current limit
@@ -259,7 +259,7 @@ The current limit senses the pass current through its own sense finger and lifts
 Reference pin
 ~~~~~~~~~~~~~
 
-The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt, and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 14 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
+The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt (refctl alone, its own sign-off, extracted layout), and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 14 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
 
 Real-number model
 -----------------
