@@ -1,11 +1,11 @@
 * supplies, reference and output capacitor
-.param esr=0.3
+.param esr=0.3 cout=1u
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vref0 vref0 0 0.6
 rref vref0 vref 5k
 cref vref 0 10p
-cout vout esr 1u
+cout vout esr {cout}
 resr esr 0 {esr}
 
 * trim code 8
