@@ -66,6 +66,24 @@ xm6 eo ncas m6s vss sg13_hv_nmos w=16u l=1u ng=2
 * node capacitance on top of the wide xm3 drain: 10 mA crossover near 1 MHz, 0.1 mA near 80 kHz
 xcc eo vdd cap_cmim w=3u l=3u
 
+* load-tracking zero
+* xmz carries no dc current and sits in triode at the pass device's vsg, so its
+* conductance follows the pass transconductance: about 700 k at 10 mA, open at 0.1 mA
+* 7.35 pF keeps the zero three times below the crossover with 2.2 uF and no esr, while
+* with 1 ohm of esr the loop gain above the esr zero stays near 1
+xmz zc gate zs vdd sg13_hv_pmos w=0.5u l=4u
+xcz eo zc cap_cmim w=70u l=70u
+
+* zero off above the load range
+* at wake-up the limit drives the gate far past its 10 mA level, where xmz would tie
+* xcz to vdd and the amplifier node could not lift the gate in time at the end of
+* the ramp; xmw opens the zero once the pass current passes 18 to 31 mA, and it closes
+* again near the same node voltage, so xcz keeps its charge across the ramp
+* the pass current over about 75000 against 0.25 uA from the bias
+xmt zw gate vdd vdd sg13_hv_pmos w=0.5u l=10u
+xmts zw ndio vss vss sg13_hv_nmos w=0.5u l=4u
+xmw zs zw vdd vdd sg13_hv_pmos w=2u l=0.5u
+
 * gate driver, source follower
 * wide for a small vgs: the node stays above 0.6 V at 10 mA, slow and cold
 xmd dsink eo gate gate sg13_hv_pmos w=40u l=0.5u ng=4
