@@ -102,20 +102,24 @@ def margins(frequency, gain):
     return 180 + phase_at, crossover, margin_db
 
 
+def loop_margins(folder, name):
+    """Margins of one load's loop from the two Tian runs written as NAME_v.txt and NAME_i.txt."""
+    voltage = read_table(folder / f"{name}_v.txt")
+    current = read_table(folder / f"{name}_i.txt")
+    if voltage["frequency"] != current["frequency"]:
+        raise MeasureError(f"{name}: the two runs have different frequencies")
+    gain = tian_loop_gain(voltage["v(driver)"], voltage["v(load)"], current["i(vprobe)"])
+    pm, crossover, gm = margins(voltage["frequency"], gain)
+    return {f"pm_{name}_deg": pm, f"crossover_{name}_khz": crossover / 1e3, f"gain_margin_{name}_db": gm,
+            f"dc_gain_{name}_db": 20 * math.log10(abs(gain[0]))}
+
+
 def loop(folder):
-    figures = {}
-    for name in ("light", "heavy"):
-        voltage = read_table(folder / f"{name}_v.txt")
-        current = read_table(folder / f"{name}_i.txt")
-        if voltage["frequency"] != current["frequency"]:
-            raise MeasureError(f"{name}: the two runs have different frequencies")
-        gain = tian_loop_gain(voltage["v(driver)"], voltage["v(load)"], current["i(vprobe)"])
-        pm, crossover, gm = margins(voltage["frequency"], gain)
-        figures[f"pm_{name}_deg"] = pm
-        figures[f"crossover_{name}_khz"] = crossover / 1e3
-        figures[f"gain_margin_{name}_db"] = gm
-        figures[f"dc_gain_{name}_db"] = 20 * math.log10(abs(gain[0]))
-    return figures
+    return {**loop_margins(folder, "light"), **loop_margins(folder, "heavy")}
+
+
+def loopterm(folder):
+    return loop_margins(folder, "heavy")
 
 
 def _crossing(time, values, level, rising=True, start=0.0):
@@ -426,7 +430,7 @@ def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
     return figures
 
 
-BENCHES = {"loop": loop, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
+BENCHES = {"loop": loop, "loopterm": loopterm, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
 
 
 def main(argv):

@@ -63,12 +63,12 @@ xm4a m6s m4d vss vss sg13_hv_nmos w=8u l=4u ng=2
 * cascode on the nmos side, so the node follows vdd
 * two fingers: a smaller vgs leaves xm4a its headroom at 2.7 V with fast devices and slow passives
 xm6 eo ncas m6s vss sg13_hv_nmos w=16u l=1u ng=2
-* node capacitance on top of the wide xm3 drain: 10 mA crossover near 1 MHz, 0.1 mA near 80 kHz
+* node capacitance on top of the wide xm3 drain, which sets the 0.1 mA crossover near 80 kHz
 xcc eo vdd cap_cmim w=3u l=3u
 
 * load-tracking zero
 * xmz carries no dc current and sits in triode at the pass device's vsg, so its
-* conductance follows the pass transconductance: about 700 k at 10 mA, open at 0.1 mA
+* conductance follows the pass transconductance: 380 to 570 k at 10 mA, 17 to 50 M at 0.1 mA
 * 7.35 pF keeps the zero three times below the crossover with 2.2 uF and no esr, while
 * with 1 ohm of esr the loop gain above the esr zero stays near 1
 xmz zc gate zs vdd sg13_hv_pmos w=0.5u l=4u
@@ -77,12 +77,15 @@ xcz eo zc cap_cmim w=70u l=70u
 * zero off above the load range
 * at wake-up the limit drives the gate far past its 10 mA level, where xmz would tie
 * xcz to vdd and the amplifier node could not lift the gate in time at the end of
-* the ramp; xmw opens the zero once the pass current passes 18 to 31 mA, and it closes
+* the ramp; xmw opens the zero once the pass current passes 18 to over 30 mA, and it closes
 * again near the same node voltage, so xcz keeps its charge across the ramp
 * the pass current over about 75000 against 0.25 uA from the bias
 xmt zw gate vdd vdd sg13_hv_pmos w=0.5u l=10u
 xmts zw ndio vss vss sg13_hv_nmos w=0.5u l=4u
 xmw zs zw vdd vdd sg13_hv_pmos w=2u l=0.5u
+* about 10 M, so zs and zc keep a dc path while xmw is open; without it the onset
+* sweep lost its operating point where xmw opened, at ff_cold_slowrc
+xmk zs ibias vdd vdd sg13_hv_pmos w=0.5u l=50u
 
 * gate driver, source follower
 * wide for a small vgs: the node stays above 0.6 V at 10 mA, slow and cold

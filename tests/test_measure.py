@@ -597,3 +597,40 @@ def test_follower_window_outside_fails():
 def test_fvf_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.fvf(tmp_path)
+
+
+def write_tian_runs(folder, name, loop_gain, frequency):
+    rows_v, rows_i = [], []
+    for f in frequency:
+        driver, load, current = injections(loop_gain(f))
+        rows_v.append(f"{f:.12g} {driver.real:.12g} {driver.imag:.12g} {load.real:.12g} {load.imag:.12g}")
+        rows_i.append(f"{f:.12g} {current.real:.12g} {current.imag:.12g}")
+    (folder / f"{name}_v.txt").write_text("frequency v(driver) v(driver) v(load) v(load)\n" + "\n".join(rows_v) + "\n")
+    (folder / f"{name}_i.txt").write_text("frequency i(vprobe) i(vprobe)\n" + "\n".join(rows_i) + "\n")
+
+
+def test_loop_reads_each_load_from_its_own_runs(tmp_path):
+    frequency = grid(10, 1e8, 40)
+    write_tian_runs(tmp_path, "light", lambda f: two_pole(f, 1000, 10, 1e5), frequency)
+    write_tian_runs(tmp_path, "heavy", lambda f: two_pole(f, 1000, 10, 2e4), frequency)
+    figures = measure.loop(tmp_path)
+    light, _ = exact_margin(1000, 10, 1e5)
+    heavy, _ = exact_margin(1000, 10, 2e4)
+    assert figures["pm_light_deg"] == pytest.approx(light, abs=0.5)
+    assert figures["pm_heavy_deg"] == pytest.approx(heavy, abs=0.5)
+    assert figures["dc_gain_heavy_db"] == pytest.approx(20 * math.log10(abs(two_pole(10, 1000, 10, 2e4))), abs=0.01)
+
+
+def test_loopterm_reads_the_heavy_runs_alone(tmp_path):
+    frequency = grid(10, 1e8, 40)
+    write_tian_runs(tmp_path, "heavy", lambda f: two_pole(f, 1000, 10, 2e4), frequency)
+    figures = measure.loopterm(tmp_path)
+    assert set(figures) == {"pm_heavy_deg", "crossover_heavy_khz", "gain_margin_heavy_db", "dc_gain_heavy_db"}
+    assert figures["pm_heavy_deg"] == pytest.approx(exact_margin(1000, 10, 2e4)[0], abs=0.5)
+
+
+def test_loopterm_fails_without_its_current_run(tmp_path):
+    write_tian_runs(tmp_path, "heavy", lambda f: two_pole(f), grid(10, 1e8, 40))
+    (tmp_path / "heavy_i.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.loopterm(tmp_path)

@@ -121,7 +121,7 @@ The current limit folds back with the output and, in regulation, lets the output
 
 The model bench (`benches/model.py`, with the block runs in `benches/modelblocks.py`) makes those parameters at each corner from block runs through the sign-off's models and netlists, each block loaded with its next stage, writes them to model_params.txt in its run folder, runs the model in Icarus (`benches/model_step.sv`) and the transistors in ngspice on the same load steps, 0.1 to 10 mA and 1 to 10 mA, and prints the errors and the parameters. The model's undershoot reads about 0.3 mV low at every corner, 6.1 to 7.3% in the CI run above (design note "Block runs of the model at the cold corner"). The datasheet gives its equations and parameters.
 
-The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about four times its current, the model's slew current rises from 10.0 to 29.5 uA and its driver ceiling from 10.2 to 31.2 uA, and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e).
+The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about three times its current: the model's slew current rises from 10.0 to 29.5 uA (2.95 times) and its driver ceiling from 10.2 to 31.2 uA (3.05 times), and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e).
 
 ## Datasheet
 
