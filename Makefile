@@ -14,7 +14,8 @@ CROSSINGS_OUT := build/signoff/crossings
 JOBS ?= 2
 
 # loop over the output capacitor's ESR at every corner, and the datasheet's curves, run by hand and never by CI
-ESR_VALUES := 0.1,0.15,0.2,0.21,0.22,0.23,0.24,0.25,0.3,0.4,0.5,0.55,0.6,0.61,0.62,0.63,0.64,0.65,0.7,1.0
+ESR_VALUES := 0.01,0.02,0.05,0.1,0.2,0.3,0.5,0.7,1.0
+ESR_CAPACITORS := 1u,2.2u
 ESR_CORNERS := tt,ss_cold,ff_hot,ff_cold_slowrc
 ESR_OUT := build/signoff/esr
 
@@ -58,11 +59,11 @@ crossings: build
 crossings-table:
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
 
-# signoff sim exits 1 because the points outside the range miss the loop's rows; esr.py fails on a point with no value
+# signoff sim exits 1 where a point misses a loop row; esr.py fails on a point with no value
 esr: build
 	rm -rf $(ESR_OUT)
-	-$(SIGNOFF) sim $(CONFIG) loop --corner $(ESR_CORNERS) --at esr=$(ESR_VALUES) -j 3 --out $(ESR_OUT)
-	$(PYTHON) datasheet/esr.py $(CONFIG) $(ESR_OUT) $(ESR_VALUES) doc/esr.rst
+	-$(SIGNOFF) sim $(CONFIG) loop --corner $(ESR_CORNERS) --at esr=$(ESR_VALUES) --at cout=$(ESR_CAPACITORS) -j 3 --out $(ESR_OUT)
+	$(PYTHON) datasheet/esr.py $(CONFIG) $(ESR_OUT) $(ESR_VALUES) $(ESR_CAPACITORS) doc/esr.rst
 
 # the tables read the last whole sign-off of the regulator, which make test leaves in build/signoff/paurex
 SIGNOFF_RUN ?= build/signoff/paurex
