@@ -21,9 +21,14 @@ RUNS = {
     "step": (DATASHEET_CONFIG, ["stepctl"], STEP_CORNERS),
     "psrr": (DATASHEET_CONFIG, ["psrrcurve"], ["tt"]),
     "tt": (MAIN_CONFIG, ["loop", "wake"], ["tt"]),
+    "noise": (DATASHEET_CONFIG, ["noisecurve"], ["tt"]),
 }
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
+
+# table of the noisecurve deck, load label, and the band that the curve must span in Hz
+NOISE_LOADS = {"noise_light.txt": "0.1 mA", "noise_heavy.txt": "10 mA"}
+NOISE_BAND = (10.0, 1e6)
 
 # matplotlib is imported inside the drawing functions, because CI runs the tests of this file without it
 
@@ -125,6 +130,41 @@ def draw_psrr(out, path, note):
     finish(figure, path, note)
 
 
+def noise_curves(out, corner="tt"):
+    """Output noise density in nV/sqrt(Hz) against frequency, by load."""
+    folder = run_folder(out, "noise", "noisecurve", corner)
+    curves = {}
+    for name, load in NOISE_LOADS.items():
+        try:
+            table = measure.read_table(folder / name)
+        except MeasureError as error:
+            raise CurveError(f"noisecurve at {corner}: {error}") from None
+        if "onoise_spectrum" not in table or "frequency" not in table:
+            raise CurveError(f"noisecurve at {corner}: {name} has no frequency and onoise_spectrum columns")
+        frequency, density = table["frequency"], table["onoise_spectrum"]
+        if frequency[0] > NOISE_BAND[0] or frequency[-1] < NOISE_BAND[1]:
+            raise CurveError(f"noisecurve at {corner}: {name} spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                             f"not {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz")
+        if min(density) <= 0:
+            raise CurveError(f"noisecurve at {corner}: {name} has a density of zero or below")
+        curves[load] = (frequency, [1e9 * value for value in density])
+    return curves
+
+
+def draw_noise(out, path, note):
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    for load, (frequency, density) in noise_curves(out).items():
+        axis.loglog(frequency, density, label=load)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/sqrt(Hz))")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.suptitle("Output noise density at tt, 1 uF with 0.3 ohm", fontsize=9)
+    finish(figure, path, note)
+
+
 def draw_wake(out, path, note):
     import matplotlib.pyplot as plt
 
@@ -180,17 +220,42 @@ def index_page(out, figures, commit, notes):
     return "\n".join(text).rstrip() + "\n"
 
 
+def draw_run(name, out, doc, commit):
+    """Draws the curves of one run and returns their captions by file name."""
+    notes = {}
+    if name == "step":
+        figures = step_figures(out)
+        for corner in STEP_CORNERS:
+            notes[f"step_{corner}.png"] = caption("step", corner, commit)
+            draw_step(out, corner, figures, doc / f"step_{corner}.png", notes[f"step_{corner}.png"])
+    elif name == "tt":
+        notes["loop_tt.png"] = caption("tt", "tt", commit)
+        draw_loop(out, doc / "loop_tt.png", notes["loop_tt.png"])
+        notes["wake_tt.png"] = caption("tt", "tt", commit)
+        draw_wake(out, doc / "wake_tt.png", notes["wake_tt.png"])
+    elif name == "psrr":
+        notes["psrr_tt.png"] = caption("psrr", "tt", commit)
+        draw_psrr(out, doc / "psrr_tt.png", notes["psrr_tt.png"])
+    elif name == "noise":
+        notes["noise_tt.png"] = caption("noise", "tt", commit)
+        draw_noise(out, doc / "noise_tt.png", notes["noise_tt.png"])
+    return notes
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/datasheet")
     parser.add_argument("--doc", default="doc/datasheet")
     parser.add_argument("--draw-only", action="store_true", help="draw from the runs already in --out")
+    parser.add_argument("--only", action="append", choices=list(RUNS),
+                        help="run and draw these runs alone and leave the index page as it is")
     args = parser.parse_args(argv[1:])
     os.chdir(ROOT)
+    names = args.only or list(RUNS)
     try:
         commit = source_commit()
         if not args.draw_only:
-            for name in RUNS:
+            for name in names:
                 words = command(name, args.out)
                 words[0] = os.environ.get("SIGNOFF", "signoff")
                 print(" ".join(words), flush=True)
@@ -199,18 +264,11 @@ def main(argv):
 
         doc = Path(args.doc)
         doc.mkdir(parents=True, exist_ok=True)
-        figures = step_figures(args.out)
         notes = {}
-        for corner in STEP_CORNERS:
-            notes[f"step_{corner}.png"] = caption("step", corner, commit)
-            draw_step(args.out, corner, figures, doc / f"step_{corner}.png", notes[f"step_{corner}.png"])
-        notes["loop_tt.png"] = caption("tt", "tt", commit)
-        draw_loop(args.out, doc / "loop_tt.png", notes["loop_tt.png"])
-        notes["psrr_tt.png"] = caption("psrr", "tt", commit)
-        draw_psrr(args.out, doc / "psrr_tt.png", notes["psrr_tt.png"])
-        notes["wake_tt.png"] = caption("tt", "tt", commit)
-        draw_wake(args.out, doc / "wake_tt.png", notes["wake_tt.png"])
-        (doc / "index.rst").write_text(index_page(args.out, figures, commit, notes))
+        for name in names:
+            notes.update(draw_run(name, args.out, doc, commit))
+        if not args.only:
+            (doc / "index.rst").write_text(index_page(args.out, step_figures(args.out), commit, notes))
     except (CurveError, MeasureError, ProjectError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1

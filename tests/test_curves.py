@@ -81,3 +81,68 @@ def test_missing_or_garbled_run_fails(tmp_path, garble):
         path.write_text(path.read_text().replace("v(vout)", "v(out)", 1))
     with pytest.raises(CurveError, match="stepctl at tt"):
         curves.step_figures(tmp_path, ["tt"])
+
+
+def noise_table(level, corner=1e3, start=10.0, stop=1e6, per_decade=20):
+    """A density that falls as 1/sqrt(f) down to a white floor of level."""
+    lines = ["frequency onoise_spectrum"]
+    count = round(per_decade * math.log10(stop / start))
+    for index in range(count + 1):
+        frequency = start * 10 ** (index / per_decade)
+        lines.append(f"{frequency:.9e} {level * math.sqrt(1 + corner / frequency):.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def write_noise_run(out, light, heavy, corner="tt"):
+    folder = Path(out) / "noise" / "spec" / "noisecurve" / corner
+    folder.mkdir(parents=True)
+    (folder / "noise_light.txt").write_text(light)
+    (folder / "noise_heavy.txt").write_text(heavy)
+    return folder
+
+
+@pytest.mark.parametrize("light, heavy", [(100e-9, 300e-9), (300e-9, 100e-9)])
+def test_noise_curves_keep_the_loads_apart_in_nv(tmp_path, light, heavy):
+    write_noise_run(tmp_path, noise_table(light), noise_table(heavy))
+    densities = curves.noise_curves(tmp_path)
+    assert list(densities) == ["0.1 mA", "10 mA"]
+    for load, level in (("0.1 mA", light), ("10 mA", heavy)):
+        frequency, density = densities[load]
+        assert frequency[0] == pytest.approx(10) and frequency[-1] == pytest.approx(1e6)
+        at_1k = density[frequency.index(min(frequency, key=lambda value: abs(value - 1e3)))]
+        assert at_1k == pytest.approx(1e9 * level * math.sqrt(2), rel=1e-6)
+        assert density[-1] == pytest.approx(1e9 * level, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(100.0, 1e6), (10.0, 1e5)])
+def test_noise_curves_refuse_a_short_band(tmp_path, start, stop):
+    write_noise_run(tmp_path, noise_table(1e-7, start=start, stop=stop), noise_table(1e-7))
+    with pytest.raises(CurveError, match="spans"):
+        curves.noise_curves(tmp_path)
+
+
+@pytest.mark.parametrize("garble", ["missing", "word", "column", "negative", "nan"])
+def test_missing_or_garbled_noise_run_fails(tmp_path, garble):
+    folder = write_noise_run(tmp_path, noise_table(1e-7), noise_table(2e-7))
+    path = folder / "noise_heavy.txt"
+    lines = path.read_text().splitlines()
+    if garble == "missing":
+        path.unlink()
+    else:
+        if garble == "word":
+            lines[30] = lines[30].replace("e-", "x-", 1)
+        elif garble == "column":
+            lines[0] = "frequency inoise_spectrum"
+        elif garble == "negative":
+            lines[30] = lines[30].split()[0] + " -1.0e-07"
+        else:
+            lines[30] = lines[30].split()[0] + " nan"
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CurveError, match="noisecurve at tt"):
+        curves.noise_curves(tmp_path)
+
+
+def test_missing_noise_corner_fails(tmp_path):
+    write_noise_run(tmp_path, noise_table(1e-7), noise_table(2e-7), corner="ss_cold")
+    with pytest.raises(CurveError, match="noisecurve did not run at tt"):
+        curves.noise_curves(tmp_path)
