@@ -192,6 +192,39 @@ The curves come from ``make datasheet`` on commit 73d459e (``datasheet/curves.py
 
    Wake-up at 1 mA with the sequencer in co-simulation: en, ready, vout and the supply current (wake at tt, extracted core).
 
+Output noise
+------------
+
+The output noise is taken from ngspice's small-signal noise analysis of the whole regulator at trim code 8, with the 1 uF output capacitor and its 0.3 ohm ESR and the load as a current sink. It includes the thermal noise of the 5 k source through which the benches drive vref, but no noise of the reference itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 18 14
+
+   * - Figure
+     - 0.1 mA, tt
+     - 10 mA, tt
+     - Four corners
+     - Unit
+   * - Noise density at 1 kHz
+     - 574
+     - 574
+     - 541 to 596
+     - nV/sqrt(Hz)
+   * - Noise from 10 Hz to 100 kHz, rms
+     - 72.8
+     - 75.6
+     - 67.9 to 79.0
+     - uV
+
+The figures come from ``signoff sim signoff/paurex.toml rnoise noise --corner tt,ss_cold,ff_hot,ff_cold_slowrc -j 2`` on commit cdf03a0 with the extracted core (noise bench, rows noise_density_light, noise_density_heavy, noise_rms_light and noise_rms_heavy). The rms figures are ngspice's own totals over a sweep from 10 Hz to 100 kHz. In the same run a deck with one rppd and one rsil resistor alone gives a noise density squared of 1.000 times 4kTR for each at every corner (rnoise), so the kit's poly resistors make their thermal noise in this simulator.
+
+In the curve below, the density falls as 1/sqrt(f) up to about 10 kHz, which is flicker noise, and it is the same at both loads. At 0.1 mA it falls away above 50 kHz. At 10 mA it rises to a broad peak of 235 nV/sqrt(Hz) near 560 kHz.
+
+.. figure:: datasheet/noise_tt.png
+
+   Output noise density from 10 Hz to 1 MHz at 0.1 and 10 mA (noisecurve at tt, ``python3 datasheet/curves.py --only noise`` on commit cdf03a0, extracted core).
+
 Sequencing and power-down
 -------------------------
 

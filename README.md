@@ -113,7 +113,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.1 dB | ff_cold_slowrc | loadreg |
 | Settling to within 1 mV after the heavy step (reported) | no limit | 0.73 us | ff_hot | step |
 
-The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.7 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.0 mA at ff_cold_slowrc (wake_inrush). The line regulation at 10 mA is under 0.09 mV/V (loadreg). These come from the same run on the extracted core. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. Adding that resistor changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.22 to 0.63 ohm; the 10 mA margin sets both edges, at tt below and at ff_cold_slowrc above (`doc/esr.rst`, `make esr` on commit 73d459e, extracted core). With the reference controller disabled the undershoot is 5.09 mV at tt, 4.94 mV at ss_cold and 5.19 mV at ff_hot, against 4.52, 4.39 and 4.59 mV with it enabled (stepctl, `make datasheet` on commit 73d459e, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 73d459e, extracted core), and every row holds there. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.7 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.0 mA at ff_cold_slowrc (wake_inrush). The line regulation at 10 mA is under 0.09 mV/V (loadreg). These come from the same run on the extracted core. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. Adding that resistor changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.22 to 0.63 ohm; the 10 mA margin sets both edges, at tt below and at ff_cold_slowrc above (`doc/esr.rst`, `make esr` on commit 73d459e, extracted core). With the reference controller disabled the undershoot is 5.09 mV at tt, 4.94 mV at ss_cold and 5.19 mV at ff_hot, against 4.52, 4.39 and 4.59 mV with it enabled (stepctl, `make datasheet` on commit 73d459e, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 73d459e, extracted core), and every row holds there. The stretch rows noise_density_light, noise_density_heavy, noise_rms_light and noise_rms_heavy (noise) print the output noise density at 1 kHz and the rms noise from 10 Hz to 100 kHz at 0.1 and 10 mA, and rppd_thermal_noise and rsil_thermal_noise (rnoise) hold the noise of one rppd and one rsil resistor within 10% of 4kTR. These rows came after the CI run above. At tt they read 574 nV/sqrt(Hz) at both loads, and 72.8 and 75.6 uV at 0.1 and 10 mA (`signoff sim signoff/paurex.toml rnoise noise` at the four corners on commit cdf03a0, extracted core; datasheet section "Output noise"). Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Model
 
@@ -153,11 +153,11 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 | `make layout-views` | redraws doc/layout_ea.png and doc/layout_refctl.png from the built GDS |
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
 | `make esr` | the loop bench at every corner over 20 values of the output capacitor's ESR, outside CI, and the range that keeps 45 degrees in `doc/esr.rst` |
-| `make datasheet` | the datasheet's curves into `doc/datasheet/`, outside CI: the load step with the controller enabled and disabled at tt, ss_cold and ff_hot, and the loop gain, supply rejection and wake-up at tt; then its tables as `make datasheet-tables` |
+| `make datasheet` | the datasheet's curves into `doc/datasheet/`, outside CI: the load step with the controller enabled and disabled at tt, ss_cold and ff_hot, and the loop gain, supply rejection, wake-up and output noise at tt; then its tables as `make datasheet-tables` (`python3 datasheet/curves.py --only noise` runs and draws one curve alone) |
 | `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
 | `make datasheet-tables` | the datasheet's tables from the last whole sign-off in build/signoff/paurex (`SIGNOFF_RUN` and `RUN_COMMIT` name another) |
 | `make flow` | the sequencer through the OpenROAD flow and its timing at the slow and fast corners, into build/flow, outside CI |
 
 `.ci/run` installs make, Icarus Verilog, Verilator, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, OpenROAD, Yosys, OpenROAD-flow-scripts, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
 
-The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The sequencer bench, `benches/sequencer.py`, runs a Verilator testbench of the sequencer around the regulator model, whose parameters it takes from block runs at the corner, and the sequencer's reset test in Icarus (design note "Sequencer bench"). Its planted fault, sequencer_bias_with_amp, lets en_bias fall on the same clock edge as en_amp. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. The decks of the datasheet alone (stepctl and psrrcurve) are added by `datasheet/paurex.toml`, which includes it and which CI never runs. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The sequencer bench, `benches/sequencer.py`, runs a Verilator testbench of the sequencer around the regulator model, whose parameters it takes from block runs at the corner, and the sequencer's reset test in Icarus (design note "Sequencer bench"). Its planted fault, sequencer_bias_with_amp, lets en_bias fall on the same clock edge as en_amp. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. The decks of the datasheet alone (stepctl, psrrcurve and noisecurve) are added by `datasheet/paurex.toml`, which includes it and which CI never runs. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
