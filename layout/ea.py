@@ -188,6 +188,9 @@ def main(gds):
     drawing = Drawing()
 
     band = [
+        Array("p", 0.5, 4.0, ["zc", "zs"], ["gate"]),  # xmz
+        Array("p", 2.0, 0.5, ["zs", "vdd"], ["zw"]),  # xmw
+        Array("p", 0.5, 10.0, ["vdd", "zw"], ["gate"]),  # xmt
         Array("p", 2.0, 2.0, ["ncas", "vdd", "cp1"], ["ibias", "cp1"]),  # xmbc, xmcp1
         Array("p", 4.0, 2.0, ["ibias", "vdd", "ndio"], ["ibias", "ibias"]),  # xmb0, xmbn
         Array("p", 4.0, 2.0, ["vdd", "lim"], ["ibias"]),  # xmlr
@@ -214,6 +217,7 @@ def main(gds):
         Array("n", 2.0, 4.0, ["vss", "vcp"], ["ndio"]),  # xmcs
         Array("n", 1.0, 16.0, ["vss", "ncas"], ["ncas"]),  # xmnc
         Array("n", 4.0, 4.0, ["vss", "ndio"], ["ndio"]),  # xmnd
+        Array("n", 0.5, 4.0, ["vss", "zw"], ["ndio"]),  # xmts
         Array("n", 1.0, 0.5, ["ndio", "vss", "ncas"], ["enb", "enb"]),  # xpk6, xpk7
         Array("n", 4.0, 1.0, ["vss", "lim"], ["ilim"]),  # xmls
         Array("n", 10.0, 1.0, ["vss", "ilim", "vss", "ilim", "vss", "ilim"], ["ilim"] * 5),  # xmld
@@ -230,8 +234,9 @@ def main(gds):
     # rows about a channel; y of the rows is fixed once the track count is known
     # tracks from the nmos side up; the quiet bias nets part the high-impedance ones, and the nets
     # mostly on the pmos row sit at the top, so that their stubs stay short
-    order = ["m6s", "fold", "vout", "ilim", "enb", "ndio", "m4d", "ncas", "dsink", "lim", "vcp", "da", "cp1", "db",
-             "vrefp", "na", "fb", "nb", "fbgp", "ibias", "fbgn", "en", "eo", "m3c", "gate"]
+    # zc lies between eo and zs, which xcz and xmz tie it to anyway
+    order = ["m6s", "fold", "vout", "ilim", "enb", "ndio", "zw", "m4d", "ncas", "dsink", "lim", "vcp", "da", "cp1",
+             "db", "vrefp", "na", "fb", "nb", "fbgp", "ibias", "fbgn", "en", "zs", "zc", "eo", "m3c", "gate"]
     nets = set(order)
     channel_bottom = 1.0
     edge_n = 0.0
@@ -319,12 +324,33 @@ def main(gds):
     drawing.via(4, tv_x, tv_y)
     drawing.stubs.append(("eo", tv_x, tv_y, "cap"))
 
+    # xcz beside the block, so that no wire under its plate couples into zc
+    plate_right = -3.5
+    zero_x = plate_right + 0.6
+    node_x = plate_right + 2.1
+    drawing.stubs.append(("zc", zero_x, None, "cap"))
+    drawing.stubs.append(("eo", node_x, None, "cap"))
+
     top = drawing.route(order, channel_bottom)
     assert top <= edge_p - 0.9, (top, edge_p)
 
     # the capacitor's stub comes down in metal4, where no nmos stub runs
     y = drawing.track_y["eo"]
     drawing.box(METAL[4], tv_x - 0.1, y - PAD, tv_x + 0.1, tv_y + PAD)
+
+    # bottom plate on zc, which xmz holds at heavy load, because on eo its substrate
+    # capacitance would load the high-impedance node at every load
+    drawing.block.place("cmim", plate_right - 70.6, rail_n - 1.3, w="70u", l="70u")
+    y = drawing.track_y["zc"]
+    drawing.box(METAL[5], plate_right - 0.5, y - 0.3, zero_x + 0.3, y + 0.3)
+    drawing.square(VIA[4], zero_x, y, 0.095)
+    drawing.box(METAL[4], zero_x - 0.1, y - 0.4, zero_x + 0.1, y + 0.4)
+    y = drawing.track_y["eo"]
+    drawing.box(TOPMETAL1, plate_right - 1.5, y - 1.0, node_x + 1.0, y + 1.0)
+    drawing.square(TOPVIA1, node_x, y, 0.21)
+    drawing.square(METAL[5], node_x, y, 0.31)
+    drawing.square(VIA[4], node_x, y, 0.095)
+    drawing.box(METAL[4], node_x - 0.1, y - 0.4, node_x + 0.1, y + 0.4)
 
     # one thick-oxide region over every device and tap
     left = min(box[0] for box in drawing.active) - 0.9
