@@ -48,13 +48,13 @@ rst_n must be held low while vdd and dvdd ramp, because the sequencer counts fro
 
 ## Layout
 
-The amplifier and the reference controller are drawn by two short klayout scripts, `layout/ea.py` and `layout/refctl.py`, which place the kit's PCells and route them by hand-written paths; `layout/common.py` holds what both use. Each block lies in one row of PMOS and one of NMOS about a channel of Metal3 tracks. The amplifier's input pair (ABBA), its two follower feedback devices with the output mirrors that copy them (C D A B C D D C B A D C, with dummies at both ends), and the controller's taps onto both ends of Rf and its NMOS copies are in common centroid. The amplifier covers 9285 um2 and the controller 8024 um2. `make layout` writes build/gds/ea.gds and build/gds/refctl.gds and their netlists for simulation, build/pex/ea.spice and build/pex/refctl.spice: Magic's flat extraction with wiring capacitance, in which the parallel fingers of a device are merged into one device of ng fingers as the schematic writes them (`layout/extract.py`; with the fingers apart ngspice lost the operating point, design note "Operating point with the fingers of the drawn blocks apart"). GDS and netlists are built, never committed. `doc/layout_ea.png` and `doc/layout_refctl.png` show both layouts (`make layout-views`).
+The amplifier and the reference controller are drawn by two short klayout scripts, `layout/ea.py` and `layout/refctl.py`, which place the kit's PCells and route them by hand-written paths; `layout/common.py` holds what both use. Each block lies in one row of PMOS and one of NMOS about a channel of Metal3 tracks. The amplifier's input pair (ABBA), its two follower feedback devices with the output mirrors that copy them (C D A B C D D C B A D C, with dummies at both ends), and the controller's taps onto both ends of Rf and its NMOS copies are in common centroid. The amplifier's load-tracking zero capacitor (xcz, 7.35 pF) is drawn as one 70 by 70 um MIM beside the block, with its bottom plate on zc, so that the plate's capacitance to the substrate stays off the amplifier's node whenever xmz holds zc. The amplifier covers 19763 um2, about twice its area before the zero because of that capacitor, and the controller 8024 um2. `make layout` writes build/gds/ea.gds and build/gds/refctl.gds and their netlists for simulation, build/pex/ea.spice and build/pex/refctl.spice: Magic's flat extraction with wiring capacitance, in which the parallel fingers of a device are merged into one device of ng fingers as the schematic writes them (`layout/extract.py`; with the fingers apart ngspice lost the operating point, design note "Operating point with the fingers of the drawn blocks apart"). GDS and netlists are built, never committed. `doc/layout_ea.png` and `doc/layout_refctl.png` show both layouts (`make layout-views`).
 
-Each drawn block has its own sign-off, `signoff/ea.toml` and `signoff/refctl.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction. Both end in SIGNOFF PASS (`signoff run` on each in `.ci/run` on a clean clone of commit cbc944c, which also gave the areas above):
+Each drawn block has its own sign-off, `signoff/ea.toml` and `signoff/refctl.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction. Both end in SIGNOFF PASS. The amplifier's row and area come from `signoff run signoff/ea.toml` on commit 51fcd85, and the controller's from `signoff run` in `.ci/run` on a clean clone of commit cbc944c, each from the extracted layout:
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ea | transconductance of the mirrors, the plan's 2K/Rd | 68 to 92 uS | 84.5 uS | 78.7 uS | 91.9 uS |
+| ea | transconductance of the mirrors, the plan's 2K/Rd | 68 to 92 uS | 84.5 uS | 78.6 uS | 91.9 uS |
 | refctl | standing current in the reference pin, no mismatch | within 100 nA | 48 nA | 43 nA | 58 nA |
 
 The planted fault ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`) draws one unit of the input pair onto the other side's drain, and LVS catches it.
