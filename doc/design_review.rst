@@ -1,7 +1,7 @@
 Design review of the Paurex plan
 ================================
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Cases R20 to R26 came from a review of the first whole regulator, which read every cell, bench and waveform at the three corners and ran further load, line, ESR and wake cases at four crossings of the ranges. Cases R27 and R28 were met while the amplifier and the controller were drawn. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``). Figures of the regulator are from ``signoff run`` on a clone of commit 1af99a3, with the amplifier and the controller simulated from their extracted layout and the other blocks from the schematic, unless a figure says otherwise.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Cases R20 to R26 came from a review of the first whole regulator, which read every cell, bench and waveform at the three corners and ran further load, line, ESR and wake cases at four crossings of the ranges. Cases R27 and R28 were met while the amplifier and the controller were drawn. Cases R29 to R33 came from a review of the signed-off regulator, and R34 to R38 from a review of the plan for the next stage by hand calculation; R34 and R37 belong to the push-pull driver and the capless variant, which are not built yet. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``). Figures of the regulator are from ``signoff run`` on a clone of commit 1af99a3, with the amplifier and the controller simulated from their extracted layout and the other blocks from the schematic, unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,43 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - high
      - The simulated netlist of each drawn block merges the fingers that share model, sizes and all four nets into one device, with their junction areas summed, as the schematic writes them; the sign-off matches it to the schematic. Design note "Operating point with the fingers of the drawn blocks apart".
      - tests/test_extract.py; every bench of the regulator on the extracted core.
+   * - R29
+     - The loop still rested on the ESR zero. With 0.1 ohm the 10 mA margin was 20 to 24 degrees at every corner and crossing, and with 10 mohm, a ceramic capacitor's ESR, -1.5 degrees at tt (loop on commit 82a510e, extracted core), so the product needed a series resistor on the board.
+     - high
+     - A zero at the amplifier node that tracks the load: 7.35 pF of MIM in series with xmz, a PMOS in triode on the pass gate with no dc current, whose conductance follows the pass device's transconductance. xmw opens the zero above 18 mA so that the wake-up ramp lands fast, and xmk keeps a dc path while it is open. Design note "Compensation for any output capacitor".
+     - loop at every corner with 0.01 and 1 ohm and 1 and 2.2 uF (project rows phase_margin_light_any_capacitor and phase_margin_heavy_any_capacitor); step with 10 mohm (undershoot_ceramic, overshoot_ceramic); ``make esr`` over 0.01 to 1 ohm with both capacitors into the page "Output capacitor ESR".
+   * - R30
+     - The output noise was not known, while the supply noise sets the resolution of the sensor readout.
+     - medium
+     - A .noise bench of the whole regulator at 0.1 and 10 mA, after a one-resistor run showed that rppd and rsil give 4kTR in this ngspice (KLU off). Design note "Noise benches".
+     - rnoise at every corner (rppd_thermal_noise, rsil_thermal_noise, 0.9 to 1.1); noise at every corner (stretch rows noise_density_light, noise_density_heavy, noise_rms_light, noise_rms_heavy); the density curve at tt in the datasheet.
+   * - R31
+     - The lowest supply at which the output holds at 10 mA was not known.
+     - low
+     - A dropout bench sweeps the supply down at 10 mA.
+     - dropout at every corner (stretch rows), and the datasheet's operating conditions.
+   * - R32
+     - An integrator's plain dc sweep of the load did not converge at two corners, and a transient with an ideal sink started from vout at -5.1 V.
+     - low
+     - The datasheet's section on simulating the macro states the nodeset, the options and a load that cannot pull vout below ground, and a plain load sweep with only those aids runs at every corner.
+     - dcsweep at every corner (project row on the output at 10 mA).
+   * - R33
+     - The open items held two entries that were no unmet figure (the sequencer bench's corner and the controller's load-sense division), and the README gave the halved bias resistor four times the current where the model's slew current moves by under three times.
+     - low
+     - Both entries left the open items; the README gives 10.0 to 29.5 uA (2.95 times) and 10.2 to 31.2 uA (3.05 times).
+     - the open items that CI prints.
+   * - R35
+     - A fixed series resistor with the node capacitance cannot cover 1 to 2.2 uF and 0.01 to 1 ohm over the load range: it needs about a nanofarad on the node.
+     - medium
+     - The zero tracks the load (R29). The hand calculation over both loads, both capacitors, both ESR ends and the slow and fast ends of gm and the resistors, and every sizing attempt that failed, are in the design note "Compensation for any output capacitor".
+     - the design note; the loop rows of R29.
+   * - R36
+     - The controller's load term, 0.13 ohm of negative output resistance, was bounded against the 0.3 ohm ESR, which at 10 mohm would allow 3 mohm.
+     - medium
+     - Bound derived again: the term is positive feedback through the capacitor's admittance and costs about atan(Rn wc Cout) of phase, so it must stay well below the capacitor's reactance at the crossover (0.76 to 0.80 ohm), which no longer depends on the ESR. The term is kept. Design note "Compensation for any output capacitor", section on the load term.
+     - loopterm at every corner with 10 mohm and 1 and 2.2 uF, the load term removed and doubled (stretch rows phase_margin_without_load_term, phase_margin_double_load_term); arc and its rows.
+   * - R38
+     - Redrawing ea can leave the planted layout fault's patch unable to apply.
+     - low
+     - The patch was regenerated with the redraw and is caught by LVS.
+     - the sign-off's fault check in signoff/ea.toml (ea_pair_cross_drain).

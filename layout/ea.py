@@ -190,6 +190,7 @@ def main(gds):
     band = [
         Array("p", 0.5, 4.0, ["zc", "zs"], ["gate"]),  # xmz
         Array("p", 2.0, 0.5, ["zs", "vdd"], ["zw"]),  # xmw
+        Array("p", 0.5, 50.0, ["vdd", "zs"], ["ibias"]),  # xmk
         Array("p", 0.5, 10.0, ["vdd", "zw"], ["gate"]),  # xmt
         Array("p", 2.0, 2.0, ["ncas", "vdd", "cp1"], ["ibias", "cp1"]),  # xmbc, xmcp1
         Array("p", 4.0, 2.0, ["ibias", "vdd", "ndio"], ["ibias", "ibias"]),  # xmb0, xmbn
