@@ -28,8 +28,14 @@ LOAD = [(0.0, 0.1e-3), (50e-6, 0.1e-3), (50e-6 + EDGE, 10e-3), (100e-6, 10e-3), 
         (250e-6 + EDGE, 1e-3), (300e-6, 1e-3)]
 CASES = {"": (0.0, 150e-6), "_1ma": (160e-6, 300e-6)}
 
-# the model wakes with 0.1 mA and settles this long before the list starts
-SETTLE = 300e-6
+# the model has no operating point of its own, so it wakes and settles before the list starts; at 0.1 mA
+# xmz charges xcz from below at no more than its saturation current, about 1 nA, and would take
+# milliseconds, so the model wakes at 10 mA and ramps down to the first load slowly enough that the
+# node does not overshoot, which leaves the far plate a few mV above vdd, from where it settles fast
+SETTLE = 600e-6
+WAKE_LOAD = 10e-3
+WAKE_TIME = 150e-6
+WAKE_RAMP = 100e-6
 
 
 class ModelError(Exception):
@@ -55,7 +61,8 @@ def transistor_deck(header, netlist, top, vdd):
 
 
 def run_model(folder, vdd):
-    (folder / "load.txt").write_text("".join(f"{moment:.9g} {current:.9g}\n" for moment, current in LOAD))
+    wake = [(-SETTLE, WAKE_LOAD), (WAKE_TIME - SETTLE, WAKE_LOAD), (WAKE_TIME + WAKE_RAMP - SETTLE, LOAD[0][1])]
+    (folder / "load.txt").write_text("".join(f"{moment:.9g} {current:.9g}\n" for moment, current in wake + LOAD))
     build = subprocess.run(["iverilog", "-g2012", "-o", "model_step.vvp", str(MODEL), str(STEP_BENCH)],
                            cwd=folder, capture_output=True, text=True)
     if build.returncode:
@@ -105,7 +112,11 @@ PRINTED = {"gm_us": ("gm", 1e6), "ro_mohm": ("ro", 1e-6), "cnode_ff": ("cnode", 
            "mirror_tau_ns": ("mirror_tau", 1e9), "offset_mv": ("offset", 1e3), "isink_ua": ("isink", 1e6),
            "isource_ua": ("isource", 1e6), "driver_up_ua": ("driver_up", 1e6),
            "driver_ceiling_ua": ("driver_ceiling", 1e6), "cgate_pf": ("cgate", 1e12), "arc_ratio": ("arc_ratio", 1),
-           "load_term_mohm": ("load_term", 1e3), "bias_tau_us": ("bias_tau", 1e6)}
+           "load_term_mohm": ("load_term", 1e3), "bias_tau_us": ("bias_tau", 1e6),
+           "zero_capacitance_pf": ("zero_capacitance", 1e12), "zero_conductance_100ua_us": ("zero_conductance_100ua", 1e6),
+           "zero_conductance_1ma_us": ("zero_conductance_1ma", 1e6),
+           "zero_conductance_10ma_us": ("zero_conductance_10ma", 1e6), "zero_slope": ("zero_slope", 1),
+           "zero_threshold_ma": ("zero_threshold", 1e3)}
 
 
 def measure_parameters(header, netlist, folder, vdd):

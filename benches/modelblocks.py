@@ -2,7 +2,9 @@
 
 Each block is simulated through the corner header and the netlist that the sign-off gives a command
 bench, and loaded with its next stage: the amplifier drives the pass device, the pass device's drain is
-held at the output voltage, and the controller sees the amplifier's feedback devices.
+held at the output voltage, and the controller sees the amplifier's feedback devices. The amplifier's
+load-tracking zero (xcz, xmz and the switch xmw) has runs of its own, and while the node's response is
+read its far plate follows the node, so the branch carries no current.
 """
 
 import cmath
@@ -38,6 +40,19 @@ NODE_FREQUENCIES = (1e3, 1e9)
 
 # the gate's capacitance is read where the driver's conductance is small against it
 GATE_FREQUENCY = 10e6
+
+# xmz's conductance is read from two sweeps with its far plate this far either side of vdd; in weak
+# inversion 5 mV reads 0.6% high
+ZERO_SPAN = 5e-3
+# its capacitor, and its conductance at each load, by AC
+ZERO_FREQUENCY = 1e3
+ZERO_LOADS = {"100ua": LIGHT_LOAD, "1ma": NOMINAL_LOAD, "10ma": HEAVY_LOAD}
+# the model's conductance must match the AC one this closely at each load
+ZERO_TOLERANCE = 0.05
+# floor of xmz's current, whose logarithm the model interpolates
+ZERO_FLOOR = 1e-15
+# the switch counts as open once the branch carries half of xmz's current alone
+SWITCH_LEVEL = 0.5
 
 
 class BlockError(Exception):
@@ -94,6 +109,13 @@ def amplifier_body():
             "rgate gate gateheld 1e12"]
 
 
+def amplifier_deck_body():
+    return [*amplifier_body(),
+            "* the zero's far plate can follow the node through 1 mohm, or be left free at 1 tohm",
+            "ezero zerofollow 0 xea.eo 0 1",
+            "rzero xea.zc zerofollow 1e12"]
+
+
 def amplifier_deck(header, netlist):
     control = [
         "* open loop: node and gate free",
@@ -129,14 +151,17 @@ def amplifier_deck(header, netlist):
         "destroy all",
 
         "* node response to the error input, node and gate free at the 1 mA point",
+        "* the zero's far plate follows the node, so xcz carries no current and only the node is read",
         "alter vgate ac=0",
         "alter rgate = 1e12",
         "alter rnode = 1e12",
+        "alter rzero = 1e-3",
         "alter vfb ac=1",
         f"ac dec 20 {NODE_FREQUENCIES[0]:g} {NODE_FREQUENCIES[1]:g}",
         "wrdata amp_node.txt v(xea.eo)",
         "destroy all",
         "alter vfb ac=0",
+        "alter rzero = 1e12",
 
         "* the limit: driver off with the node at vdd, gate swept, output held at each value",
         "alter rnode = 1e-3",
@@ -146,7 +171,61 @@ def amplifier_deck(header, netlist):
     for output in LIMIT_OUTPUTS:
         control += [f"alter vout dc={output}", "dc vgate $vdd_value 0 -5m",
                     f"wrdata amp_limit_{_label(output)}.txt i(vgate) i(vout)", "destroy all"]
-    return deck("amplifier with the pass device as its load", header, netlist, amplifier_body(),
+    return deck("amplifier with the pass device as its load", header, netlist, amplifier_deck_body(),
+                ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
+
+
+def zero_deck(header, netlist):
+    body = [*amplifier_body(),
+            "* the zero's far plate is held; the switch's drain can be held at vdd through 1 mohm, or left free",
+            "vzero zeroheld 0 0",
+            "rzero xea.zc zeroheld 1e-3",
+            "vswitch switchheld 0 {vdd}",
+            "rswitch xea.zs switchheld 1e-3"]
+    sweep = f"dc vgate 0 $vdd_value {GATE_STEP}"
+    control = [
+        f"let below = supply - {ZERO_SPAN:g}",
+        f"let above = supply + {ZERO_SPAN:g}",
+        'set below_value = "$&below"',
+        'set above_value = "$&above"',
+        "* node at vdd, so the driver is off; gate swept with the output in regulation",
+        "alter rnode = 1e-3",
+        "alter vnode dc=$vdd_value",
+        "alter rgate = 1e-3",
+
+        "* xmz alone, saturated with its far plate at 0 V",
+        sweep,
+        "wrdata zero_saturated.txt i(vzero) i(vout)",
+        *(f"meas dc gate_{name} find v(gate) when i(vout)={load:g}" for name, load in ZERO_LOADS.items()),
+        *(f'set gate_{name}_value = "$&gate_{name}"' for name in ZERO_LOADS),
+        "destroy all",
+
+        "* xmz alone, its far plate either side of vdd",
+        "alter vzero dc=$below_value",
+        sweep,
+        "wrdata zero_below.txt i(vzero)",
+        "destroy all",
+        "alter vzero dc=$above_value",
+        sweep,
+        "wrdata zero_above.txt i(vzero)",
+        "destroy all",
+
+        "* the branch through the switch, far plate at 0 V",
+        "alter rswitch = 1e12",
+        "alter vzero dc=0",
+        sweep,
+        "wrdata zero_switched.txt i(vzero) i(vout)",
+        "destroy all",
+
+        "* conductance of xmz and the capacitor, by AC at each load",
+        "alter rswitch = 1e-3",
+        "alter vzero dc=$vdd_value",
+        "alter vzero ac=1",
+    ]
+    for name in ZERO_LOADS:
+        control += [f"alter vgate dc=$gate_{name}_value", f"ac lin 1 {ZERO_FREQUENCY:g} {ZERO_FREQUENCY:g}",
+                    f"wrdata zero_ac_{name}.txt i(vzero) i(vnode)", "destroy all"]
+    return deck("amplifier's load-tracking zero, gate held", header, netlist, body,
                 ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
 
 
@@ -211,8 +290,8 @@ def _label(volts):
     return f"{volts:.1f}".replace(".", "v")
 
 
-DECKS = {"pass": pass_deck, "amp": amplifier_deck, "bias": bias_deck, "ctl": controller_deck,
-         "divider": divider_deck}
+DECKS = {"pass": pass_deck, "amp": amplifier_deck, "zero": zero_deck, "bias": bias_deck,
+         "ctl": controller_deck, "divider": divider_deck}
 
 
 # runs
@@ -383,6 +462,102 @@ def limit_parameters(folder, driver_up):
             "limit_points": len(table), "limit_outputs": len(LIMIT_OUTPUTS)}, table
 
 
+def _gate_sweep(folder, name, supply, columns):
+    """Columns of a gate sweep by row of source-gate voltage, rows 0 to the supply."""
+    table = read_table(folder / f"{name}.txt")
+    gate = _column(table, "v-sweep", name)
+    found = [_column(table, column, name) for column in columns]
+    rows = {round((supply - g) / GATE_STEP): index for index, g in enumerate(gate)}
+    points = sorted(row for row in rows if row >= 0)
+    if points != list(range(len(points))) or len(points) < 100:
+        raise BlockError(f"{name}: the sweep does not cover the supply in whole steps")
+    return [[column[rows[row]] for row in points] for column in found]
+
+
+def zero_forward(table, source_gate):
+    """xmz's saturation current at a source-gate voltage, interpolated in its logarithm as the model does."""
+    x = min(max(source_gate / GATE_STEP, 0.0), len(table) - 1.001)
+    index = int(x)
+    low, high = math.log(table[index]), math.log(table[index + 1])
+    return math.exp(low + (x - index) * (high - low))
+
+
+def zero_conductance(table, slope, source_gate):
+    """The model's conductance of xmz with its far plate at vdd."""
+    x = min(max(source_gate / GATE_STEP, 1e-9), len(table) - 1.001)
+    index = int(math.ceil(x)) - 1
+    rise = math.log(table[index + 1]) - math.log(table[index])
+    return slope * zero_forward(table, source_gate) * rise / GATE_STEP
+
+
+def zero_parameters(folder, log, supply):
+    """The zero's capacitor, xmz's saturation current by row of source-gate voltage, its slope factor, and
+    the pass current above which the switch opens.
+
+    xmz is a long device whose source sits at its bulk, so its current from vdd into the far plate is the
+    saturation current at its source-gate voltage less that at the same voltage reduced by the slope
+    factor times the far plate's fall below vdd. Near vdd this gives the triode conductance, well below
+    the saturation current, and with the far plate above vdd the source and drain swap."""
+    saturated, current = _gate_sweep(folder, "zero_saturated", supply, ("i(vzero)", "i(vout)"))
+    if max(saturated) <= 0:
+        raise BlockError("xmz conducts nothing")
+    # tenths of a pA of leakage near the off state
+    if any(b < a - 1e-12 for a, b in zip(saturated, saturated[1:])):
+        raise BlockError("xmz's current falls as the gate opens")
+    table = [max(value, ZERO_FLOOR) for value in saturated]
+
+    # slope factor: the conductance at vdd over the slope of the saturation current, over the load range
+    below, = _gate_sweep(folder, "zero_below", supply, ("i(vzero)",))
+    above, = _gate_sweep(folder, "zero_above", supply, ("i(vzero)",))
+    if not len(below) == len(above) == len(table):
+        raise BlockError("the zero's sweeps differ in length")
+    ratios = []
+    for row in range(1, len(table) - 1):
+        if LIGHT_LOAD <= current[row] <= HEAVY_LOAD:
+            conductance = (below[row] - above[row]) / (2 * ZERO_SPAN)
+            rise = table[row] * (math.log(table[row + 1]) - math.log(table[row - 1])) / (2 * GATE_STEP)
+            if rise <= 0:
+                raise BlockError("xmz's current is flat within the load range")
+            ratios.append(conductance / rise)
+    if len(ratios) < 5:
+        raise BlockError("the zero's sweep has too few rows in the load range")
+    slope = sorted(ratios)[len(ratios) // 2]
+    if not 1 < slope < 2.5:
+        raise BlockError(f"xmz's slope factor reads {slope:.3f}")
+
+    # the switch: the branch against xmz alone, from the top of the load range up
+    switched, = _gate_sweep(folder, "zero_switched", supply, ("i(vzero)",))
+    if len(switched) != len(table):
+        raise BlockError("the zero's sweeps differ in length")
+    start = next((row for row, value in enumerate(current) if value >= HEAVY_LOAD), None)
+    if start is None:
+        raise BlockError("the zero's sweep never reaches the heavy load")
+    passed = [b / a for b, a in zip(switched, table)]
+    if passed[start] < 0.9:
+        raise BlockError(f"the switch passes {100 * passed[start]:.0f}% of xmz's current at the heavy load")
+    try:
+        threshold = crossing(current[start:], passed[start:], SWITCH_LEVEL)
+    except BlockError:
+        raise BlockError("the switch never opens") from None
+
+    # capacitor, and the model's conductance against AC at each load
+    figures, capacitance = {}, []
+    for name in ZERO_LOADS:
+        response = read_table(folder / f"zero_ac_{name}.txt")
+        frequency = _column(response, "frequency", "zero_ac")[0]
+        measured = -_column(response, "i(vzero)", "zero_ac")[0].real
+        capacitance.append(abs(_column(response, "i(vnode)", "zero_ac")[0].imag) / (2 * math.pi * frequency))
+        modelled = zero_conductance(table, slope, supply - printed(log, f"gate_{name}"))
+        if measured <= 0 or abs(modelled - measured) > ZERO_TOLERANCE * measured:
+            raise BlockError(f"xmz's conductance at {name} is {modelled:g} S in the model, {measured:g} S by AC")
+        figures[f"zero_conductance_{name}"] = modelled
+    if max(capacitance) > 1.01 * min(capacitance):
+        raise BlockError("the zero's capacitor changes with the load")
+
+    return {"zero_capacitance": sum(capacitance) / len(capacitance), "zero_slope": slope,
+            "zero_gate_step": GATE_STEP, "zero_points": len(table), "zero_threshold": threshold, **figures}, table
+
+
 def bias_parameters(folder, start=1e-6):
     table = read_table(folder / "bias.txt")
     time, current = _column(table, "time", "bias"), [-value for value in _column(table, "i(vbias)", "bias")]
@@ -427,16 +602,23 @@ def parameters(folder, logs, supply, bench):
     values.update(amplifier)
     grid, limit_table = limit_parameters(folder, amplifier["driver_up"])
     values.update(grid)
+    zero, zero_table = zero_parameters(folder, logs["zero"], supply)
+    values.update(zero)
     values.update(bias_parameters(folder))
     values.update(controller_parameters(folder))
     ratios, resistance = divider_parameters(logs["divider"])
     values["divider_res"] = resistance
-    return values, {"pass_current": pass_table, "limit_lift": limit_table, "divider_ratio": [[r] for r in ratios]}
+    return values, {"pass_current": pass_table, "limit_lift": limit_table, "zero_current": [[i] for i in zero_table],
+                    "divider_ratio": [[r] for r in ratios]}
+
+
+# figures of the block runs that the model does not read
+REPORTED = {"bias_current", *(f"zero_conductance_{name}" for name in ZERO_LOADS)}
 
 
 def write_parameters(path, values, tables, title):
     lines = [f"# {title}"]
-    lines += [f"{name} {value:.9g}" for name, value in values.items() if name != "bias_current"]
+    lines += [f"{name} {value:.9g}" for name, value in values.items() if name not in REPORTED]
     for name, rows in tables.items():
         lines += [f"{name} {row} {column} {value:.9g}" for row, values_of_row in enumerate(rows)
                   for column, value in enumerate(values_of_row)]

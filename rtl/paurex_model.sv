@@ -14,13 +14,15 @@ module paurex_model (
     output real        ipass
 );
 
-    // explicit euler at 1 ns; the fastest pole, the driver's on the gate, is near 5 ns
+    // explicit euler at 1 ns; the fastest poles, the driver's on the gate and the node's with xmz fully
+    // on, are near 5 ns
     localparam real StepNs = 1.0;
     localparam real Step   = 1e-9;
 
-    localparam int MaxGate   = 512;
-    localparam int MaxOutput = 8;
-    localparam int MaxLimit  = 256;
+    localparam int MaxGate    = 512;
+    localparam int MaxOutput  = 8;
+    localparam int MaxLimit   = 256;
+    localparam int Parameters = 33;
 
     // amplifier
     real gm = 0.0, ro = 0.0, cnode = 0.0, mirror_tau = 0.0, offset = 0.0, node_zero = 0.0;
@@ -29,6 +31,10 @@ module paurex_model (
     real driver_up = 0.0, driver_ceiling = 0.0, driver_gm = 0.0, driver_shift = 0.0, cgate = 0.0;
     // controller
     real arc_ratio = 0.0, load_term = 0.0, ctl_offset = 0.0;
+    // load-tracking zero: xcz, xmz's saturation current as its logarithm, its slope factor, the switch
+    real zero_capacitance = 0.0, zero_slope = 0.0, zero_gate_step = 0.0, zero_threshold = 0.0;
+    int  zero_points = 0;
+    real zero_log [MaxGate];
     // divider, bias, output
     real divider_ratio [16];
     real divider_res = 0.0, bias_tau = 0.0, cout = 0.0, esr = -1.0;
@@ -41,12 +47,12 @@ module paurex_model (
     int  limit_points = 0, limit_outputs = 0;
     real limit_lift [MaxLimit][MaxOutput];
 
-    // states
-    real vcap, node, gate, bias, itrans;
+    // states; vzero is the far plate less the node
+    real vcap, node, gate, bias, itrans, vzero;
 
     // parameter file
     string path;
-    integer fd, count, row, column, loaded;
+    integer fd, count, row, column, loaded, zero_rows;
     reg [8*32-1:0] name;
     reg [8*256-1:0] comment;
     real value;
@@ -58,18 +64,26 @@ module paurex_model (
         if (fd == 0)
             $fatal(1, "paurex_model: cannot open %0s", path);
         loaded = 0;
+        zero_rows = 0;
         for (row = 0; row < 16; row = row + 1)
             divider_ratio[row] = 0.0;
         while ($fscanf(fd, "%s", name) == 1) begin
             if (name == "#") begin
                 count = $fgets(comment, fd);
-            end else if (name == "pass_current" || name == "limit_lift" || name == "divider_ratio") begin
+            end else if (name == "pass_current" || name == "limit_lift" || name == "zero_current"
+                         || name == "divider_ratio") begin
                 count = $fscanf(fd, "%d %d %f", row, column, value);
                 if (count != 3)
                     $fatal(1, "paurex_model: garbled table entry %0s", name);
                 case (name)
                     "pass_current":  pass_current[row][column] = value;
                     "limit_lift":    limit_lift[row][column] = value;
+                    "zero_current": begin
+                        if (!(value > 0.0))
+                            $fatal(1, "paurex_model: zero_current %0d is not positive", row);
+                        zero_log[row] = $ln(value);
+                        zero_rows = zero_rows + 1;
+                    end
                     default:         divider_ratio[row] = value;
                 endcase
             end else begin
@@ -105,20 +119,28 @@ module paurex_model (
                     "limit_output_step":  limit_output_step = value;
                     "limit_points":       limit_points = int'(value);
                     "limit_outputs":      limit_outputs = int'(value);
+                    "zero_capacitance":   zero_capacitance = value;
+                    "zero_slope":         zero_slope = value;
+                    "zero_gate_step":     zero_gate_step = value;
+                    "zero_points":        zero_points = int'(value);
+                    "zero_threshold":     zero_threshold = value;
                     default:              $fatal(1, "paurex_model: unknown parameter %0s", name);
                 endcase
                 loaded = loaded + 1;
             end
         end
         $fclose(fd);
-        if (loaded != 28 || pass_points < 2 || pass_points > MaxGate || pass_outputs < 2 || pass_outputs > MaxOutput
-                || limit_points < 2 || limit_points > MaxLimit || limit_outputs < 2 || limit_outputs > MaxOutput)
-            $fatal(1, "paurex_model: %0s holds %0d values against 28, or a grid out of range", path, loaded);
+        if (loaded != Parameters || pass_points < 2 || pass_points > MaxGate || pass_outputs < 2
+                || pass_outputs > MaxOutput || limit_points < 2 || limit_points > MaxLimit || limit_outputs < 2
+                || limit_outputs > MaxOutput || zero_points < 2 || zero_points > MaxGate || zero_rows != zero_points)
+            $fatal(1, "paurex_model: %0s holds %0d values against %0d, or a grid out of range", path, loaded,
+                   Parameters);
         if (gm <= 0.0 || ro <= 0.0 || cnode <= 0.0 || mirror_tau <= 0.0 || isink <= 0.0 || isource <= 0.0
                 || driver_up <= 0.0 || driver_ceiling <= driver_up || driver_gm <= 0.0 || cgate <= 0.0
                 || divider_res <= 0.0 || bias_tau <= 0.0 || cout <= 0.0 || esr < 0.0 || arc_ratio >= 1.0
                 || pass_gate_step <= 0.0 || pass_output_step <= 0.0 || limit_current_step <= 0.0
-                || limit_output_step <= 0.0 || pass_current[pass_points - 1][pass_outputs - 1] <= 0.0)
+                || limit_output_step <= 0.0 || pass_current[pass_points - 1][pass_outputs - 1] <= 0.0
+                || zero_capacitance <= 0.0 || zero_slope <= 0.0 || zero_gate_step <= 0.0 || zero_threshold <= 0.0)
             $fatal(1, "paurex_model: %0s holds a value of the wrong sign", path);
         for (row = 0; row < 16; row = row + 1)
             if (!(divider_ratio[row] > 0.0 && divider_ratio[row] < 1.0))
@@ -156,12 +178,21 @@ module paurex_model (
                      x - i, y - j);
     endfunction
 
+    // xmz's saturation current, exponential between the grid's points and held at its edges
+    function automatic real lookup_zero(input real source_gate);
+        real x;
+        int  i;
+        x = clip(source_gate / zero_gate_step, 0.0, zero_points - 1.001);
+        i = int'($floor(x));
+        return $exp(zero_log[i] + (x - i) * (zero_log[i + 1] - zero_log[i]));
+    endfunction
+
     function automatic real clip(input real x, input real low, input real high);
         return x < low ? low : (x > high ? high : x);
     endfunction
 
     // one step
-    real output_voltage, feedback, reference, error, current, lift, driver, supply;
+    real output_voltage, feedback, reference, error, current, lift, driver, supply, zero_current;
 
     initial begin
         vcap = 0.0;
@@ -169,6 +200,7 @@ module paurex_model (
         gate = 0.0;
         bias = 0.0;
         itrans = 0.0;
+        vzero = 0.0;
         vout = 0.0;
         ipass = 0.0;
     end
@@ -204,12 +236,21 @@ module paurex_model (
         else
             reference = vref;
 
+        // load-tracking zero: xmz's forward less its reverse current, so it is in triode near vdd and its
+        // source and drain swap when the far plate rises above vdd; the switch opens it
+        if (ipass < zero_threshold)
+            zero_current = lookup_zero(supply - gate)
+                           - lookup_zero(supply - gate - zero_slope * (supply - node - vzero));
+        else
+            zero_current = 0.0;
+        vzero = vzero + Step / zero_capacitance * zero_current;
+
         if (en_amp) begin
             // transconductor: gm with its mirror lag, clipped at its slew limits, into the node
             error = reference - feedback - offset;
             current = clip(gm * error, -bias * isource, bias * isink);
             itrans = itrans + Step / mirror_tau * (current - itrans);
-            node = node + Step / cnode * (-itrans - (node - (supply - node_zero)) / ro);
+            node = node + Step / cnode * (-itrans - (node - (supply - node_zero)) / ro + zero_current);
             node = clip(node, 0.0, supply);
 
             // source-follower driver: pull-up current source, pull-down device with its ceiling

@@ -230,6 +230,132 @@ def test_limit_short_sweep_fails(tmp_path):
         modelblocks.limit_parameters(tmp_path, 4e-6)
 
 
+# load-tracking zero
+
+ZERO = {"slope": 1.5, "threshold": 24e-3, "capacitance": 7.35e-12, "supply": 3.3}
+
+
+def zero_forward(source_gate, slope=ZERO["slope"]):
+    """Forward current of a long PMOS with its source at its bulk, EKV form."""
+    return 2e-7 * math.log(1 + math.exp((source_gate - 0.7) / (2 * slope * 0.026))) ** 2
+
+
+def zero_forward_slope(source_gate, slope=ZERO["slope"]):
+    u = (source_gate - 0.7) / (2 * slope * 0.026)
+    return 2e-7 * 2 * math.log(1 + math.exp(u)) / (1 + math.exp(-u)) / (2 * slope * 0.026)
+
+
+def zero_pass_current(source_gate):
+    return 0.02 * max(source_gate - 0.4, 0.0) ** 2
+
+
+def zero_folder(folder, conductance_scale=1.0, switch_threshold=ZERO["threshold"], slope=ZERO["slope"]):
+    supply = ZERO["supply"]
+    gate = [index * modelblocks.GATE_STEP for index in range(round(supply / modelblocks.GATE_STEP) + 1)]
+    source_gate = [supply - g for g in gate]
+    current = [zero_pass_current(x) for x in source_gate]
+
+    def branch(x, plate):
+        return zero_forward(x, slope) - zero_forward(x - slope * (supply - plate), slope)
+
+    sweeps = {"zero_saturated": 0.0, "zero_below": supply - modelblocks.ZERO_SPAN,
+              "zero_above": supply + modelblocks.ZERO_SPAN}
+    for name, plate in sweeps.items():
+        write_table(folder / f"{name}.txt", {"v-sweep": gate, "i(vzero)": [branch(x, plate) for x in source_gate],
+                                            "i(vout)": current})
+    passed = [1 / (1 + (i / switch_threshold) ** 20) for i in current]
+    write_table(folder / "zero_switched.txt", {"v-sweep": gate, "i(vzero)": [branch(x, 0.0) * p for x, p in
+                                                                             zip(source_gate, passed)],
+                                               "i(vout)": current})
+
+    log = ""
+    omega = 2 * math.pi * modelblocks.ZERO_FREQUENCY
+    for name, load in modelblocks.ZERO_LOADS.items():
+        x = 0.4 + math.sqrt(load / 0.02)
+        log += f"gate_{name} = {supply - x:.9e}\n"
+        conductance = conductance_scale * slope * zero_forward_slope(x, slope)
+        write_table(folder / f"zero_ac_{name}.txt", {
+            "frequency": [modelblocks.ZERO_FREQUENCY],
+            "i(vzero)": [-complex(conductance, omega * (ZERO["capacitance"] + 2e-15))],
+            "i(vnode)": [complex(0.0, omega * ZERO["capacitance"])]})
+    return log
+
+
+def test_zero_known_answer(tmp_path):
+    log = zero_folder(tmp_path)
+    found, table = modelblocks.zero_parameters(tmp_path, log, ZERO["supply"])
+    assert found["zero_slope"] == pytest.approx(1.5, rel=0.01)
+    assert found["zero_threshold"] == pytest.approx(24e-3, rel=0.02)
+    assert found["zero_capacitance"] == pytest.approx(7.35e-12, rel=1e-6)
+    assert found["zero_points"] == 331 and found["zero_gate_step"] == modelblocks.GATE_STEP
+    # row: source-gate voltage in steps
+    assert table[100] == pytest.approx(zero_forward(1.0), rel=1e-6)
+    assert table[0] == pytest.approx(zero_forward(0.0), rel=1e-6)
+    for name, load in modelblocks.ZERO_LOADS.items():
+        x = 0.4 + math.sqrt(load / 0.02)
+        assert found[f"zero_conductance_{name}"] == pytest.approx(1.5 * zero_forward_slope(x), rel=0.02)
+
+
+def test_zero_slope_follows_the_device(tmp_path):
+    found, _ = modelblocks.zero_parameters(tmp_path, zero_folder(tmp_path, slope=1.25), ZERO["supply"])
+    assert found["zero_slope"] == pytest.approx(1.25, rel=0.01)
+
+
+def test_zero_table_read_back():
+    # an exponential is read back exactly between the points, and so is its conductance
+    table = [1e-12 * math.exp(index * modelblocks.GATE_STEP / 0.039) for index in range(200)]
+    for source_gate in (0.123, 0.5, 1.0049):
+        forward = 1e-12 * math.exp(source_gate / 0.039)
+        assert modelblocks.zero_forward(table, source_gate) == pytest.approx(forward, rel=1e-9)
+        assert modelblocks.zero_conductance(table, 1.5, source_gate) == pytest.approx(1.5 * forward / 0.039, rel=1e-9)
+
+
+def test_zero_conductance_against_ac(tmp_path):
+    log = zero_folder(tmp_path, conductance_scale=2.0)
+    with pytest.raises(modelblocks.BlockError, match="by AC"):
+        modelblocks.zero_parameters(tmp_path, log, ZERO["supply"])
+
+
+def test_zero_swapped_sweeps_fail(tmp_path):
+    log = zero_folder(tmp_path)
+    below, above = (tmp_path / "zero_below.txt").read_text(), (tmp_path / "zero_above.txt").read_text()
+    (tmp_path / "zero_below.txt").write_text(above)
+    (tmp_path / "zero_above.txt").write_text(below)
+    with pytest.raises(modelblocks.BlockError, match="slope factor"):
+        modelblocks.zero_parameters(tmp_path, log, ZERO["supply"])
+
+
+@pytest.mark.parametrize("threshold, message", [(1.0, "never opens"), (5e-3, "at the heavy load")])
+def test_zero_switch_must_open_above_the_load_range(tmp_path, threshold, message):
+    log = zero_folder(tmp_path, switch_threshold=threshold)
+    with pytest.raises(modelblocks.BlockError, match=message):
+        modelblocks.zero_parameters(tmp_path, log, ZERO["supply"])
+
+
+def test_zero_missing_sweep_fails(tmp_path):
+    log = zero_folder(tmp_path)
+    (tmp_path / "zero_switched.txt").unlink()
+    with pytest.raises(model.MeasureError, match="missing"):
+        modelblocks.zero_parameters(tmp_path, log, ZERO["supply"])
+
+
+def test_zero_garbled_log_fails(tmp_path):
+    log = zero_folder(tmp_path).replace("gate_1ma", "gate_1mA")
+    with pytest.raises(modelblocks.BlockError, match="gate_1ma"):
+        modelblocks.zero_parameters(tmp_path, log, ZERO["supply"])
+
+
+def test_node_is_read_with_the_far_plate_following():
+    text = modelblocks.amplifier_deck("* tt", "cells.spice")
+    lines = text.splitlines()
+    node = lines.index("wrdata amp_node.txt v(xea.eo)")
+    follows = max(index for index, line in enumerate(lines[:node]) if line.startswith("alter rzero"))
+    assert lines[follows] == "alter rzero = 1e-3"
+    assert "ezero zerofollow 0 xea.eo 0 1" in lines
+    assert lines.index("alter rzero = 1e12", node) > node
+    assert not any(line.startswith("wrdata amp_") for line in lines[node + 1:lines.index("alter rzero = 1e12", node)])
+
+
 # comparison
 
 @pytest.mark.parametrize("model_value, transistor_value", [(4.2, 4.5), (4.8, 4.5)])
@@ -278,9 +404,13 @@ def params_text(tmp_path):
               "node_zero": 1.3, "isink": 10e-6, "isource": 11e-6, "driver_up": 4e-6, "driver_ceiling": 10.5e-6,
               "driver_gm": 75e-6, "driver_shift": 0.6, "cgate": 2.5e-12, "limit_current_step": 1e-3,
               "limit_output_step": 1.2, "limit_points": 81, "limit_outputs": 2, "bias_tau": 0.5e-6,
-              "arc_ratio": 0.4, "load_term": 0.04, "ctl_offset": 0.3e-3, "divider_res": 240e3}
+              "arc_ratio": 0.4, "load_term": 0.04, "ctl_offset": 0.3e-3, "divider_res": 240e3,
+              "zero_capacitance": 7.35e-12, "zero_slope": 1.5, "zero_gate_step": 0.01, "zero_points": 331,
+              "zero_threshold": 25e-3}
     tables = {"pass_current": [[0.02 * max(0.1 * row - 0.6, 0.0) ** 2] * 2 for row in range(34)],
-              "limit_lift": [[0.0, 0.0] for _ in range(81)], "divider_ratio": [[0.5] for _ in range(16)]}
+              "limit_lift": [[0.0, 0.0] for _ in range(81)],
+              "zero_current": [[1e-15 + 1e-6 * max(0.01 * row - 0.6, 0.0) ** 2] for row in range(331)],
+              "divider_ratio": [[0.5] for _ in range(16)]}
     return values, tables
 
 
@@ -339,18 +469,29 @@ def test_model_steady_state_and_step(model_build):
     assert min(vout) < heavy
 
 
-@pytest.mark.parametrize("edit", ["drop", "garble", "unknown"])
+@pytest.mark.parametrize("edit", ["drop", "garble", "unknown", "drop_zero", "garble_zero", "drop_row",
+                                  "negative_row"])
 def test_model_refuses_bad_parameters(model_build, edit):
     values, tables = params_text(model_build)
     modelblocks.write_parameters(model_build / "good.txt", values, tables, "test parameters")
     lines = (model_build / "good.txt").read_text().splitlines()
     index = next(i for i, line in enumerate(lines) if line.startswith("gm "))
+    zero = next(i for i, line in enumerate(lines) if line.startswith("zero_slope "))
+    row = next(i for i, line in enumerate(lines) if line.startswith("zero_current 200 "))
     if edit == "drop":
         del lines[index]
     elif edit == "garble":
         lines[index] = "gm eighty"
-    else:
+    elif edit == "unknown":
         lines[index] = "gain 80e-6"
+    elif edit == "drop_zero":
+        del lines[zero]
+    elif edit == "garble_zero":
+        lines[zero] = "zero_slope 1.5x"
+    elif edit == "drop_row":
+        del lines[row]
+    else:
+        lines[row] = "zero_current 200 0 -1e-9"
     (model_build / "bad.txt").write_text("\n".join(lines) + "\n")
     done = run_model(model_build, "bad.txt", [(0.0, 1e-3), (10e-6, 1e-3)])
     assert done.returncode != 0
@@ -360,3 +501,88 @@ def test_model_refuses_bad_parameters(model_build, edit):
 def test_model_missing_file_fails(model_build):
     done = run_model(model_build, "absent.txt", [(0.0, 1e-3), (10e-6, 1e-3)])
     assert done.returncode != 0
+
+
+# the model's zero against its closed form
+
+ZERO_NODE_BENCH = """`timescale 1ns / 1ps
+module zero_node;
+    real vdd, vref, iload, vout, ipass;
+    logic en_bias, en_amp, en_ctl;
+    logic [3:0] trim;
+    paurex_model dut (.vdd(vdd), .vref(vref), .iload(iload), .en_bias(en_bias), .en_amp(en_amp),
+                      .en_ctl(en_ctl), .trim(trim), .vout(vout), .ipass(ipass));
+    initial begin
+        vdd = 3.3;
+        vref = 0.6;
+        iload = 1e-3;
+        trim = 4'd8;
+        en_bias = 1'b1;
+        en_amp = 1'b1;
+        en_ctl = 1'b0;
+        #(SETTLE);
+        $display("%.6e %.12e %.12e", 0.0, dut.node, dut.gate);
+        vref = 0.6 + STEP;
+        repeat (POINTS) begin
+            #(INTERVAL);
+            $display("%.6e %.12e %.12e", ($realtime - SETTLE) * 1e-9, dut.node, dut.gate);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+CLOSED = {"ro": 4e6, "cnode": 100e-15, "capacitance": 1e-12, "conductance": 2e-6, "gm": 80e-6, "step": 0.1e-3}
+
+
+def closed_form_node(time):
+    """Node deviation after a current step gm*step out of the node, which carries ro and cnode and, to vdd,
+    the zero's capacitor in series with a fixed conductance."""
+    ro, cnode, cz, g = CLOSED["ro"], CLOSED["cnode"], CLOSED["capacitance"], CLOSED["conductance"]
+    current = CLOSED["gm"] * CLOSED["step"]
+    # states: node deviation n and capacitor deviation z; the branch carries -g (n + z)
+    a, b = -(1 / ro + g) / cnode, -g / cnode
+    c, d = -g / cz, -g / cz
+    final = (-current * ro, current * ro)
+    trace, determinant = a + d, a * d - b * c
+    roots = [(trace + sign * math.sqrt(trace ** 2 - 4 * determinant)) / 2 for sign in (1, -1)]
+    # n(t) = final_n + k1 e^(r1 t) + k2 e^(r2 t), with n(0) = 0 and n'(0) = -current / cnode
+    k2 = (-current / cnode + roots[0] * final[0]) / (roots[1] - roots[0])
+    k1 = -final[0] - k2
+    return final[0] + k1 * math.exp(roots[0] * time) + k2 * math.exp(roots[1] * time)
+
+
+def test_model_zero_against_closed_form(model_build, tmp_path):
+    values, tables = params_text(tmp_path)
+    # the pass current does not follow the gate, so the loop is open, and xmz's forward current is linear
+    # in its source-gate voltage, so its conductance is the slope factor times that slope at any gate
+    values.update({"ro": CLOSED["ro"], "cnode": CLOSED["cnode"], "mirror_tau": 1e-9, "offset": 0.6,
+                   "node_zero": 1.6, "gm": CLOSED["gm"], "zero_capacitance": CLOSED["capacitance"]})
+    slope = values["zero_slope"]
+    tables["pass_current"] = [[1e-3, 1e-3] for _ in range(34)]
+    tables["zero_current"] = [[CLOSED["conductance"] / slope * (10 + 0.01 * row)] for row in range(331)]
+    modelblocks.write_parameters(tmp_path / "params.txt", values, tables, "test parameters")
+
+    settle, interval, points = 80e3, 10.0, 2000
+    bench = ZERO_NODE_BENCH.replace("SETTLE", f"{settle:.1f}").replace("STEP", f"{CLOSED['step']:g}")
+    bench = bench.replace("POINTS", str(points)).replace("INTERVAL", f"{interval:.1f}")
+    (tmp_path / "zero_node.sv").write_text(bench)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "zero_node.vvp"), str(model.MODEL),
+                    str(tmp_path / "zero_node.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", "zero_node.vvp", "+model_params=params.txt"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [[float(word) for word in line.split()] for line in done.stdout.splitlines()
+            if line[:1].isdigit() or line.startswith("-")]
+    assert len(rows) == points + 1
+
+    # at rest the branch carries nothing and the node sits at vdd - node_zero
+    assert rows[0][1] == pytest.approx(3.3 - 1.6, abs=1e-5)
+    # gate within the table, so the law is the same everywhere
+    assert all(0.5 < 3.3 - gate < 3.0 for _, _, gate in rows)
+    final = -CLOSED["gm"] * CLOSED["step"] * CLOSED["ro"]
+    for time, node, _ in rows[5::50]:
+        assert node - rows[0][1] == pytest.approx(closed_form_node(time), abs=0.01 * abs(final))
+    # without the branch the node would be far further down after 1 us
+    bare = final * (1 - math.exp(-1e-6 / (CLOSED["ro"] * CLOSED["cnode"])))
+    assert abs(closed_form_node(1e-6) - bare) > 0.1 * abs(final)
