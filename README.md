@@ -117,11 +117,24 @@ The current limit folds back with the output and, in regulation, lets the output
 
 ## Model
 
-`rtl/paurex_model.sv` is a real-number SystemVerilog model of the regulator for chip-level simulation. It steps the equations of the output capacitor with its ESR, the divider, the reference controller (vrefp - vref = a (vrefp - fb) + k ipass + c), the amplifier (gm clipped at its slew currents and lagged by its mirrors, into a node of resistance Ro and capacitance Cn), the source-follower driver with its pull-up and pull-down ceiling, and the bias, every 1 ns. The pass device and the current limit enter as tables from DC sweeps, because the pass current grows exponentially at light load (design review, finding R13). It reads its parameters at time 0 from `+model_params=FILE`.
+`rtl/paurex_model.sv` is a real-number SystemVerilog model of the regulator for chip-level simulation. It steps the equations of the output capacitor with its ESR, the divider, the reference controller (vrefp - vref = a (vrefp - fb) + k ipass + c), the amplifier (gm clipped at its slew currents and lagged by its mirrors, into a node of resistance Ro and capacitance Cn), the amplifier's load-tracking zero, the source-follower driver with its pull-up and pull-down ceiling, and the bias, every 1 ns. The pass device, the current limit and the saturation current of the zero's device xmz enter as tables from DC sweeps, because the pass current grows exponentially at light load (design review, finding R13). The zero adds the voltage across xcz as a state. xmz's current into its far plate is its saturation current at the pass gate's source-gate voltage less that at the voltage lowered by its slope factor times the far plate's fall below vdd, so it is in triode near vdd, saturates on the load step and reverses when the far plate rises above vdd. The switch opens the branch while the pass current is above its threshold (design note "The model's load-tracking zero"). The model reads its parameters at time 0 from `+model_params=FILE`.
 
-The model bench (`benches/model.py`, with the block runs in `benches/modelblocks.py`) makes those parameters at each corner from block runs through the sign-off's models and netlists, each block loaded with its next stage, writes them to model_params.txt in its run folder, runs the model in Icarus (`benches/model_step.sv`) and the transistors in ngspice on the same load steps, 0.1 to 10 mA and 1 to 10 mA, and prints the errors and the parameters. The model's undershoot reads about 0.3 mV low at every corner, 6.1 to 7.3% in the CI run above (design note "Block runs of the model at the cold corner"). The datasheet gives its equations and parameters.
+The model bench (`benches/model.py`, with the block runs in `benches/modelblocks.py`) makes those parameters at each corner from block runs through the sign-off's models and netlists, each block loaded with its next stage, writes them to model_params.txt in its run folder, runs the model in Icarus (`benches/model_step.sv`) and the transistors in ngspice on the same load steps, 0.1 to 10 mA and 1 to 10 mA, and prints the errors and the parameters. The node's Ro, Cn and mirror lag are read with the zero's far plate following the node, so that xcz carries no current in that run, and the zero has runs of its own (design note "Block runs of the model at the cold corner"). The model has no operating point of its own, so it wakes at 10 mA and ramps down to 0.1 mA before the load steps, which leaves the far plate within 12 mV above vdd, where the transistors' operating point has it.
 
-The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about four times its current, the model's slew current rises from 10.0 to 29.5 uA and its driver ceiling from 10.2 to 31.2 uA, and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e).
+| Figure | tt | ss_cold | ff_hot | ff_cold_slowrc |
+|---|---|---|---|---|
+| Undershoot error, 0.1 to 10 mA | 1.84% | 2.22% | 1.90% | 2.12% |
+| Overshoot error, 10 to 0.1 mA | 3.64% | 2.96% | 3.82% | 3.23% |
+| Undershoot error, 1 to 10 mA | 0.88% | 1.43% | 1.26% | 1.20% |
+| xcz | 7.36 pF | 8.09 pF | 6.63 pF | 8.09 pF |
+| xmz's conductance at 0.1, 1 and 10 mA (uS) | 0.040, 0.402, 2.09 | 0.056, 0.549, 2.59 | 0.031, 0.315, 1.74 | 0.018, 0.325, 2.33 |
+| Slope factor of xmz | 1.521 | 1.514 | 1.530 | 1.480 |
+| Switch threshold | 23.9 mA | 17.9 mA | 32.4 mA | 21.5 mA |
+| Wall time of the bench | 81 s | 88 s | 80 s | 87 s |
+
+These come from `signoff sim signoff/paurex.toml model --corner CORNER --schematic` on commit c7bf165, two corners at a time, with every block from its schematic. The drawn amplifier does not contain the zero yet, so a run without `--schematic` stops at its extraction check. The model rows under Results come from the CI run before the zero was added. The datasheet gives the model's equations and parameters without the zero.
+
+The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about four times its current, the model's slew current rises from 10.0 to 29.5 uA and its driver ceiling from 10.2 to 31.2 uA, and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e). This was not rerun with the zero. The zero's switch threshold would move as well, because the switch compares a copy of the pass current with 0.25 uA from the bias.
 
 ## Datasheet
 
