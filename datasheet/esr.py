@@ -149,7 +149,14 @@ def edge_text(name, edge):
 
 
 def capacitor_text(capacitor):
-    return "the 1 uF capacitor" if capacitor is None else f"{capacitor}F"
+    if capacitor is None:
+        return "the 1 uF capacitor"
+    prefix = capacitor[-1] if capacitor[-1].isalpha() else ""
+    return f"{capacitor[:len(capacitor) - len(prefix)]} {prefix}F"
+
+
+def lower_first(text):
+    return text[0].lower() + text[1:]
 
 
 def render(config, folder, esrs, capacitor_values, commit):
@@ -179,17 +186,17 @@ def render(config, folder, esrs, capacitor_values, commit):
             f"capacitor\"). Both loads keep at least {LIMIT_DEG} degrees at every corner for an ESR {held}. "
             f"The specified {NOMINAL_OHM:g} ohm lies inside every range.", ""]
     for capacitor, (low, high) in ranges.items():
-        text += [f"With {capacitor_text(capacitor)}: " + edge_text("low", low), "",
-                 f"With {capacitor_text(capacitor)}: " + edge_text("high", high), ""]
+        text += [f"With {capacitor_text(capacitor)}, " + lower_first(edge_text("low", low)), "",
+                 f"With {capacitor_text(capacitor)}, " + lower_first(edge_text("high", high)), ""]
     if failed:
         text += [f"{len(failed)} points failed to run and are marked in the table: "
-                 + ", ".join(f"{corner} at {value:g} ohm" + ("" if capacitor is None else f" with {capacitor}F")
+                 + ", ".join(f"{corner} at {value:g} ohm" + ("" if capacitor is None else f" with {capacitor_text(capacitor)}")
                              for corner, value, capacitor in failed) + ".", ""]
     text += [f"The margins come from the loop bench (Tian's method at the pass gate, controller active) at every corner "
              f"of ``{config}``, with {netlist_text(config)}. The run was made by ``{command}``.", ""]
 
     for capacitor, margins in tables.items():
-        heading = "Phase margin" + ("" if capacitor is None else f", {capacitor}F")
+        heading = "Phase margin" + ("" if capacitor is None else f", {capacitor_text(capacitor)}")
         text += [heading, "-" * len(heading), "",
                  "Each cell gives the margin in degrees at 0.1 mA and at 10 mA.", ""]
         lines = []
