@@ -293,6 +293,29 @@ def limit_onset(load, vout, reference=1e-3, drop=0.01):
     raise MeasureError(f"the output never fell {100 * drop:g}% below its value at {reference:g} A within the sweep")
 
 
+def dropout_point(supply, vout, reference=2.7, band=0.01):
+    """Supply in V at which the output, going down, first leaves the band about its value at the reference
+    supply, and the dropout in V there (that supply less the output). The supply must fall from point to point."""
+    if len(supply) != len(vout) or len(supply) < 3:
+        raise MeasureError("the sweep has too few points")
+    if any(later >= earlier for earlier, later in zip(supply, supply[1:])):
+        raise MeasureError("the supply does not fall from point to point")
+    nearest = min(range(len(supply)), key=lambda index: abs(supply[index] - reference))
+    if abs(supply[nearest] - reference) > 1e-6:
+        raise MeasureError(f"the sweep has no point at {reference:g} V")
+    held = vout[nearest]
+    low, high = (1 - band) * held, (1 + band) * held
+    for index, value in enumerate(vout):
+        if low <= value <= high:
+            continue
+        if index == 0:
+            raise MeasureError("the output is outside its band at the top of the sweep")
+        level = low if value < low else high
+        edge = _cross(supply[index - 1], supply[index], vout[index - 1], value, level)
+        return edge, edge - level
+    raise MeasureError(f"the output never left its {100 * band:g}% band within the sweep")
+
+
 def peak_to_peak(time, values, start, stop):
     """Peak-to-peak of values between start and stop."""
     chosen = [value for moment, value in zip(time, values) if start <= moment <= stop]
@@ -328,6 +351,15 @@ def ripple(time, values, start, stop, span=1e-6):
 def onset(folder):
     sweep = read_table(folder / "sweep.txt")
     return {"onset_ma": 1e3 * limit_onset(sweep["i(vload)"], sweep["v(vout)"])}
+
+
+def dropout(folder):
+    sweep = read_table(folder / "dropout.txt")
+    for name in ("v-sweep", "v(vout)"):
+        if name not in sweep:
+            raise MeasureError(f"dropout.txt: no column {name}")
+    supply, drop = dropout_point(sweep["v-sweep"], sweep["v(vout)"])
+    return {"vdd_min_v": supply, "dropout_mv": 1e3 * drop}
 
 
 # times of the limit bench's load step and overload
@@ -426,7 +458,7 @@ def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
     return figures
 
 
-BENCHES = {"loop": loop, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "limit": limit, "fvf": fvf}
+BENCHES = {"loop": loop, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "dropout": dropout, "limit": limit, "fvf": fvf}
 
 
 def main(argv):

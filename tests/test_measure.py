@@ -428,6 +428,116 @@ def test_limit_onset_refuses_a_sweep_without_onset_or_order():
         measure.limit_onset([1e-4, 0.5e-4] + load[20:], [1.2] * 2 + [1.2 - 0.5 * current for current in load[20:]])
 
 
+def supply_sweep(top=3.6, bottom=0.8, knee=1.3, scale=0.05, slope=0.002, step=0.01):
+    """Points of a falling supply: a line-regulation slope about 1.2 V at 2.7 V, less an exponential below the knee."""
+    count = round((top - bottom) / step)
+    supply = [top - step * index for index in range(count + 1)]
+    vout = [1.2 + slope * (v - 2.7) - scale * math.exp(-(v - knee) / scale) for v in supply]
+    return supply, vout
+
+
+def expected_dropout(knee=1.3, scale=0.05, slope=0.002):
+    """Supply at which the curve of supply_sweep is 1% below 1.2 V, by bisection."""
+    low, high = knee - 0.5, knee + 0.5
+    for _ in range(100):
+        middle = (low + high) / 2
+        if 1.2 + slope * (middle - 2.7) - scale * math.exp(-(middle - knee) / scale) < 1.188:
+            low = middle
+        else:
+            high = middle
+    return low, low - 1.188
+
+
+@pytest.mark.parametrize("knee, scale", [(1.3, 0.05), (1.6, 0.1)])
+def test_dropout_of_a_known_curve(knee, scale):
+    supply, drop = measure.dropout_point(*supply_sweep(knee=knee, scale=scale))
+    expected_supply, expected_drop = expected_dropout(knee, scale)
+    assert supply == pytest.approx(expected_supply, abs=1e-3)
+    assert drop == pytest.approx(expected_drop, abs=1e-3)
+
+
+def test_dropout_band_is_about_the_output_at_2v7():
+    # the output is 4.5 mV higher at 3.6 V, and a band about that value would move the edge up by 36 mV
+    supply, drop = measure.dropout_point(*supply_sweep(slope=0.005, scale=0.02))
+    expected_supply, expected_drop = expected_dropout(slope=0.005, scale=0.02)
+    assert supply == pytest.approx(expected_supply, abs=1e-3)
+    assert drop == pytest.approx(expected_drop, abs=1e-3)
+
+
+def test_dropout_sees_an_output_that_rises_out_of_the_band():
+    supply, vout = supply_sweep()
+    vout = [1.2 + 0.05 * math.exp(-(v - 1.3) / 0.05) if v < 2 else value for v, value in zip(supply, vout)]
+    edge, drop = measure.dropout_point(supply, vout)
+    assert edge == pytest.approx(1.3 - 0.05 * math.log(0.012 / 0.05), abs=1e-3)
+    assert drop == pytest.approx(edge - 1.212, abs=1e-9)
+
+
+def test_dropout_takes_the_first_exit_going_down():
+    supply, vout = supply_sweep()
+    # a dip out of the band at 1.80 V that returns, above the real edge near 1.37 V
+    noisy = [value - (0.02 if abs(v - 1.8) < 0.005 else 0.0) for v, value in zip(supply, vout)]
+    edge, _ = measure.dropout_point(supply, noisy)
+    assert 1.80 < edge < 1.81
+    # inside the band the noise does not count
+    noisy = [value - (0.01 if abs(v - 1.8) < 0.005 else 0.0) for v, value in zip(supply, vout)]
+    assert measure.dropout_point(supply, noisy)[0] == pytest.approx(expected_dropout()[0], abs=1e-3)
+
+
+def test_dropout_refuses_a_curve_that_never_leaves_the_band():
+    supply, _ = supply_sweep()
+    with pytest.raises(MeasureError, match="never left"):
+        measure.dropout_point(supply, [1.2] * len(supply))
+
+
+def test_dropout_needs_the_point_at_2v7():
+    with pytest.raises(MeasureError, match="no point"):
+        measure.dropout_point(*supply_sweep(top=2.6))
+    supply, vout = supply_sweep(top=3.605)
+    assert min(abs(v - 2.7) for v in supply) > 1e-3
+    with pytest.raises(MeasureError, match="no point"):
+        measure.dropout_point(supply, vout)
+
+
+def test_dropout_refuses_a_rising_sweep():
+    supply, vout = supply_sweep()
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.dropout_point(supply[::-1], vout[::-1])
+
+
+def write_dropout_table(folder, supply, vout):
+    rows = [" v-sweep v(vout)"] + [f" {v:.10e} {value:.10e}" for v, value in zip(supply, vout)]
+    (folder / "dropout.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_dropout_figures_from_their_table(tmp_path):
+    write_dropout_table(tmp_path, *supply_sweep())
+    figures = measure.dropout(tmp_path)
+    expected_supply, expected_drop = expected_dropout()
+    assert figures["vdd_min_v"] == pytest.approx(expected_supply, abs=1e-3)
+    assert figures["dropout_mv"] == pytest.approx(1e3 * expected_drop, abs=1)
+
+
+def test_dropout_fails_without_its_table_or_with_a_garbled_one(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.dropout(tmp_path)
+    supply, vout = supply_sweep()
+    write_dropout_table(tmp_path, supply, vout)
+    path = tmp_path / "dropout.txt"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[:50] + [" 3.1e+00 1.19-ish"] + rows[51:]) + "\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        measure.dropout(tmp_path)
+    path.write_text("\n".join(rows[:50] + [" 3.1e+00"] + rows[51:]) + "\n")
+    with pytest.raises(MeasureError, match="ragged"):
+        measure.dropout(tmp_path)
+    path.write_text("\n".join([rows[0].replace("v(vout)", "v(gate)")] + rows[1:]) + "\n")
+    with pytest.raises(MeasureError, match="no column"):
+        measure.dropout(tmp_path)
+    path.write_text(rows[0] + "\n")
+    with pytest.raises(MeasureError, match="no data"):
+        measure.dropout(tmp_path)
+
+
 def test_peak_to_peak_in_a_window():
     time = [index * 1e-8 for index in range(10001)]
     values = [0.01 + (0.005 * math.sin(2 * math.pi * 1e6 * moment) if moment > 50e-6 else 0.0) for moment in time]
