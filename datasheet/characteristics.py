@@ -14,7 +14,8 @@ LIMITS = "signoff/paurex.limits.toml"
 # rows of the project's own that the datasheet gives beside every locked row
 OWN_ROWS = ["ready_error", "ready_error_light", "load_regulation_supply", "quiescent_corners", "power_down_corners",
             "settling_1mv", "limit_onset", "wake_inrush", "limit_phase_margin", "ea_headroom", "ea_gain",
-            "no_dvdd_output", "refpin_samples", "model_agreement_1ma", "model_overshoot_agreement"]
+            "no_dvdd_output", "refpin_samples", "model_agreement_1ma", "model_overshoot_agreement",
+            "dc_sweep_regulation", "dropout_supply", "dropout"]
 
 # what each bench's figures are computed from
 SOURCES = {"model": "model and extracted core", "sequencer": "RTL with the model", "flow": "routed sequencer"}

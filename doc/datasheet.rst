@@ -154,6 +154,33 @@ Operating conditions
 
 The benches drive the reference from 0.6 V through 5 k and 10 pF, the clock and logic inputs through 1 k with 1 ns edges, and the load as a current source. The corners are tt (3.3 V, 27 C), ss_cold (slow devices, slow resistors and capacitors, 2.7 V, -40 C), ff_hot (fast devices, fast resistors and capacitors, 3.6 V, 85 C) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C). Mismatch runs draw 20 samples with fixed seeds at tt.
 
+Dropout
+~~~~~~~
+
+The output is specified from a supply of 2.7 V. With the supply falling from its corner value at 10 mA, the output stays within 1% of its value at 2.7 V down to the supply in the table below. The dropout is that supply less the output there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Lowest supply (V)
+     - Dropout (mV)
+   * - tt
+     - 1.726
+     - 539
+   * - ss_cold
+     - 1.960
+     - 774
+   * - ff_hot
+     - 1.495
+     - 307
+   * - ff_cold_slowrc
+     - 1.681
+     - 495
+
+The figures come from the dropout bench (``signoff sim signoff/paurex.toml dropout -j 2 --corner tt,ss_cold,ff_hot,ff_cold_slowrc`` on commit cec7a4b, extracted core), which sweeps the supply down in 10 mV steps into the front end's load and reports them as the rows dropout_supply and dropout. The dropout is set by the driver's lowest gate level rather than by the size of the pass device. The driver's source follower holds the pass gate above about 0.60 V at tt, so the pass device's gate drive is the supply less 0.60 V. Once that drive no longer carries the load, the output falls steeply, at tt from 1.14 V at a supply of 1.63 V to 0.04 V at 1.61 V, and it returns as the supply rises again (the same deck at tt with the pass gate saved and a second sweep upward from 1.5 V, run by hand with ngspice).
+
 Electrical characteristics
 --------------------------
 
@@ -260,6 +287,90 @@ Reference pin
 ~~~~~~~~~~~~~
 
 The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt (refctl alone, its own sign-off, extracted layout), and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 14 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
+
+Simulating the macro
+--------------------
+
+The regulator's netlist is the subcircuit paurex in ``cells/paurex.spice``, with ea and refctl from their extraction (``build/pex/ea.spice`` and ``build/pex/refctl.spice``, written by ``make layout``) and the other blocks from their schematics in ``cells/``. The sequencer is a separate digital block, so en, rst_n, clk and ready are not pins of paurex.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Pin of paurex
+     - Connection for a DC or AC analysis
+   * - vdd
+     - supply, 2.7 to 3.6 V, and the AC source for supply rejection
+   * - dvdd
+     - logic supply, 1.08 to 1.32 V
+   * - vss
+     - ground
+   * - vref
+     - 0.6 V through the reference's source impedance (the benches use 5 k with 10 pF)
+   * - vout
+     - 1 uF with its ESR, and the load
+   * - en_bias, en_amp, en_ctl
+     - high from dvdd (the benches drive them through 1 k)
+   * - trim0 to trim3
+     - the stored trim code, static (code 8 is trim3 high and the others low)
+
+Starting an analysis
+~~~~~~~~~~~~~~~~~~~~
+
+A DC or AC analysis needs an operating point with the regulator on. The sequencer counts clock cycles, which an operating point does not have, so its outputs stay at their reset value. With the sequencer in the netlist the operating point has every enable low and vout at 0 V, even with en and rst_n high (an operating point of the wake bench's netlist at tt with en and rst_n held high, run by hand with ngspice). The three enables of paurex are therefore driven high directly, and rst_n, en and clk take no part. For a transient that includes the wake-up, the sequencer is kept and rst_n is held low while the supplies ramp (section Sequencing and power-down).
+
+The aids below were tried on the load sweep, on the operating point at a fixed load and on the AC run, at the four corners and at ss, -40 C and 3.6 V with slow resistors and capacitors, with ngspice 45 on the extracted core. Design note "DC analysis of the macro" lists the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Aid
+     - Effect
+   * - ``.options rshunt=1e12``
+     - Required. The extraction keeps the body of each rppd resistor of Rd (five units, in ea) and Rf (in refctl) as a node of its own, tied to the rest only through capacitance, so the DC matrix is singular without a conductance from every node to ground. Without it no operating point of the load sweep was found at any corner, and ngspice's transient fallback either stopped with "timestep too small" or gave an output near 0.3 V. With the schematics of ea and refctl the sweep converges without any option.
+   * - A load that cannot pull vout below ground
+     - Needed for an operating point at a fixed light load with reltol at 1e-4, as at the start of a transient. With an ideal 1 mA sink at ss, -40 C and 3.6 V with slow passives, Newton iteration, gmin stepping and source stepping failed, and the transient fallback settled with vout near -4 V (-3.97 to -3.99 V), with or without a nodeset and with the schematics too. The front end's sink, i = I tanh(v(vout)/50 mV), found the right point there. A DC sweep that starts at 0.1 mA, and an AC run at 10 mA, found the right points with an ideal sink.
+   * - ``.nodeset v(vout)=1.2``
+     - Not needed. It changed no result in these runs, with either load.
+
+The sign-off runs every analysis with ``method=gear reltol=1e-4 itl1=500 rshunt=1e12``. Of these the DC sweep and the AC run need rshunt alone. reltol=1e-4 is the option under which an ideal sink can lose the operating point, and method=gear acts on transients only. A DC sweep of the load and an AC run at 10 mA are then started as follows, with the sources of the benches' supplies.inc and enabled.inc::
+
+   .options rshunt=1e12
+   xreg vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
+   iload vout 0 0.1m
+   .control
+   dc iload 0.1m 10m 0.1m
+   alter iload dc=10m
+   alter vvdd acmag=1
+   ac dec 10 100 10k
+   .endc
+
+For an operating point at a fixed load, the ideal sink is replaced by a sink whose current falls to zero with the output, such as ``bload vout 0 i={1m*tanh(v(vout)/0.05)}`` for 1 mA, as in the wake and dropout benches.
+
+The dcsweep bench is this netlist, with the options supplied by the sign-off. Its row dc_sweep_regulation holds the output at 10 mA within 37.5 mV of the code-8 target of 1.2025 V at every corner, like the specification's regulation row. It reached all 100 points of the sweep and the AC run's operating point at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Output error at 10 mA (mV)
+     - Supply rejection at 1 kHz (dB)
+   * - tt
+     - -3.33
+     - 86.6
+   * - ss_cold
+     - -4.91
+     - 102.3
+   * - ff_hot
+     - -2.14
+     - 80.9
+   * - ff_cold_slowrc
+     - -4.13
+     - 104.8
+
+The figures come from ``signoff sim signoff/paurex.toml dcsweep -j 2 --corner tt,ss_cold,ff_hot,ff_cold_slowrc`` on commit cec7a4b, extracted core.
 
 Real-number model
 -----------------

@@ -113,7 +113,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.1 dB | ff_cold_slowrc | loadreg |
 | Settling to within 1 mV after the heavy step (reported) | no limit | 0.73 us | ff_hot | step |
 
-The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.7 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.0 mA at ff_cold_slowrc (wake_inrush). The line regulation at 10 mA is under 0.09 mV/V (loadreg). These come from the same run on the extracted core. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. Adding that resistor changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.22 to 0.63 ohm; the 10 mA margin sets both edges, at tt below and at ff_cold_slowrc above (`doc/esr.rst`, `make esr` on commit 73d459e, extracted core). With the reference controller disabled the undershoot is 5.09 mV at tt, 4.94 mV at ss_cold and 5.19 mV at ff_hot, against 4.52, 4.39 and 4.59 mV with it enabled (stepctl, `make datasheet` on commit 73d459e, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 73d459e, extracted core), and every row holds there. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.7 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.0 mA at ff_cold_slowrc (wake_inrush). The line regulation at 10 mA is under 0.09 mV/V (loadreg). These come from the same run on the extracted core. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. Adding that resistor changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.22 to 0.63 ohm; the 10 mA margin sets both edges, at tt below and at ff_cold_slowrc above (`doc/esr.rst`, `make esr` on commit 73d459e, extracted core). With the reference controller disabled the undershoot is 5.09 mV at tt, 4.94 mV at ss_cold and 5.19 mV at ff_hot, against 4.52, 4.39 and 4.59 mV with it enabled (stepctl, `make datasheet` on commit 73d459e, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 73d459e, extracted core), and every row holds there. The rows dc_sweep_regulation (dcsweep), on the output at 10 mA after one plain DC sweep of an ideal load, and the reported rows dropout_supply and dropout (dropout), on the lowest supply that holds the output within 1% at 10 mA, came after that run. `signoff sim` of each bench at the four corners on commit cec7a4b (extracted core) gave -4.91 mV at worst against 37.5 mV (ss_cold), and lowest supplies of 1.50 to 1.96 V with a dropout of 307 to 774 mV (datasheet, sections Operating conditions and Simulating the macro). Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Model
 
@@ -125,7 +125,7 @@ The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_le
 
 ## Datasheet
 
-`doc/datasheet.rst` describes the macro as a reference manual: design, pins, operating conditions, electrical characteristics, curves, sequencing, the production trim procedure and application notes on the output capacitor. Its tables of characteristics and trim samples are generated from a sign-off run by `datasheet/characteristics.py` (`make datasheet-tables`), its curves in `doc/datasheet/` by `datasheet/curves.py` (`make datasheet`), and the ESR range in `doc/esr.rst` by `datasheet/esr.py` (`make esr`), each page naming the run and commit that made it.
+`doc/datasheet.rst` describes the macro as a reference manual: design, pins, operating conditions, electrical characteristics, curves, sequencing, the production trim procedure, application notes on the output capacitor, and how to start a DC or AC analysis of the macro. Its tables of characteristics and trim samples are generated from a sign-off run by `datasheet/characteristics.py` (`make datasheet-tables`), its curves in `doc/datasheet/` by `datasheet/curves.py` (`make datasheet`), and the ESR range in `doc/esr.rst` by `datasheet/esr.py` (`make esr`), each page naming the run and commit that made it.
 
 ## Sequencer flow
 
