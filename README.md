@@ -21,7 +21,7 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 
 | Block | Function |
 |---|---|
-| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), 48 to 49 dB of gain over the corners, and a PMOS source-follower driver onto the pass gate. Its input pair, mirrors and feedback devices are built from equal fingers (mirrors 8 by 0.55 um), and Rd is five rppd units of 1 by 37.8 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 32 mA with the output low and 45 mA in regulation at tt. en_amp low parks the node and the gate at vdd. |
+| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), 48 to 49 dB of gain over the corners, and a PMOS source-follower driver onto the pass gate. Its input pair, mirrors and feedback devices are built from equal fingers (mirrors 8 by 0.55 um), and Rd is five rppd units of 1 by 37.8 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 32 mA with the output low and 45 mA in regulation at tt. A zero at the node tracks the load: 7.35 pF of MIM in series with a PMOS in triode on the pass gate (xmz), whose conductance follows the pass device's transconductance, so the loop needs no ESR. A switch opens the zero above 18 mA of pass current, so that the wake-up ramp ends fast, and a 10 Mohm keeper holds its nodes while it is open. en_amp low parks the node and the gate at vdd. |
 | refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end through taps and copies of the same 8 um finger, each tap behind a PMOS cascode, so the reference pin carries only the difference of the two ends. 2K Rf/Rd = 0.4. |
 | pass | sg13_hv PMOS pass device, 1000 fingers of 1.5 um by 0.45 um, with two single-finger sense devices. |
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
@@ -165,7 +165,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 | `make test` | the tests of the measurement and layout code, then `signoff run` on signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml: DRC, LVS and the row of each drawn block, and the whole sign-off of the regulator at every corner |
 | `make layout-views` | redraws doc/layout_ea.png and doc/layout_refctl.png from the built GDS |
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
-| `make esr` | the loop bench at every corner over 20 values of the output capacitor's ESR, outside CI, and the range that keeps 45 degrees in `doc/esr.rst` |
+| `make esr` | the loop bench at every corner over nine values of the output capacitor's ESR from 0.01 to 1 ohm with 1 and 2.2 uF, outside CI, and the range that keeps 45 degrees in `doc/esr.rst` |
 | `make datasheet` | the datasheet's curves into `doc/datasheet/`, outside CI: the load step with the controller enabled and disabled at tt, ss_cold and ff_hot, and the loop gain, supply rejection, wake-up and output noise at tt; then its tables as `make datasheet-tables` (`python3 datasheet/curves.py --only noise` runs and draws one curve alone) |
 | `make spread` | the output spread at tt over the 20 trim seeds, with mismatch on in one group of devices at a time, into `build/spread/` |
 | `make datasheet-tables` | the datasheet's tables from the last whole sign-off in build/signoff/paurex (`SIGNOFF_RUN` and `RUN_COMMIT` name another) |
