@@ -113,7 +113,7 @@ PRINTED = {"gm_us": ("gm", 1e6), "ro_mohm": ("ro", 1e-6), "cnode_ff": ("cnode", 
            "isource_ua": ("isource", 1e6), "driver_up_ua": ("driver_up", 1e6),
            "driver_ceiling_ua": ("driver_ceiling", 1e6), "cgate_pf": ("cgate", 1e12), "arc_ratio": ("arc_ratio", 1),
            "load_term_mohm": ("load_term", 1e3), "bias_tau_us": ("bias_tau", 1e6),
-           "zero_capacitance_pf": ("zero_capacitance", 1e12), "zero_conductance_100ua_us": ("zero_conductance_100ua", 1e6),
+           "zero_capacitance_pf": ("zero_capacitance", 1e12), "zero_plate_ff": ("zero_plate", 1e15), "zero_conductance_100ua_us": ("zero_conductance_100ua", 1e6),
            "zero_conductance_1ma_us": ("zero_conductance_1ma", 1e6),
            "zero_conductance_10ma_us": ("zero_conductance_10ma", 1e6), "zero_slope": ("zero_slope", 1),
            "zero_threshold_ma": ("zero_threshold", 1e3)}

@@ -541,20 +541,26 @@ def zero_parameters(folder, log, supply):
         raise BlockError("the switch never opens") from None
 
     # capacitor, and the model's conductance against AC at each load
-    figures, capacitance = {}, []
+    figures, capacitance, plate = {}, [], []
     for name in ZERO_LOADS:
         response = read_table(folder / f"zero_ac_{name}.txt")
         frequency = _column(response, "frequency", "zero_ac")[0]
         measured = -_column(response, "i(vzero)", "zero_ac")[0].real
         capacitance.append(abs(_column(response, "i(vnode)", "zero_ac")[0].imag) / (2 * math.pi * frequency))
+        # the far plate's own capacitance: all that the plate's source drives, less what reaches the node
+        plate.append(abs(_column(response, "i(vzero)", "zero_ac")[0].imag) / (2 * math.pi * frequency) - capacitance[-1])
         modelled = zero_conductance(table, slope, supply - printed(log, f"gate_{name}"))
         if measured <= 0 or abs(modelled - measured) > ZERO_TOLERANCE * measured:
             raise BlockError(f"xmz's conductance at {name} is {modelled:g} S in the model, {measured:g} S by AC")
         figures[f"zero_conductance_{name}"] = modelled
     if max(capacitance) > 1.01 * min(capacitance):
         raise BlockError("the zero's capacitor changes with the load")
+    plate_capacitance = sum(plate) / len(plate)
+    if plate_capacitance < -0.01 * min(capacitance):
+        raise BlockError(f"the far plate's own capacitance reads {plate_capacitance:g} F")
 
-    return {"zero_capacitance": sum(capacitance) / len(capacitance), "zero_slope": slope,
+    return {"zero_capacitance": sum(capacitance) / len(capacitance), "zero_plate": max(plate_capacitance, 0.0),
+            "zero_slope": slope,
             "zero_gate_step": GATE_STEP, "zero_points": len(table), "zero_threshold": threshold, **figures}, table
 
 

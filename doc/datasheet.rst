@@ -17,7 +17,7 @@ The regulator has five analog blocks and the level shifters on vdd, built from t
    * - Block
      - Function
    * - ea
-     - Transconductance amplifier. Each input drives a PMOS follower in a flipped-voltage-follower loop, and the resistor Rd (50 k) between the two follower outputs carries (vrefp - fb)/Rd. Mirrors of ratio K = 2 deliver gm = 2K/Rd, about 80 uS, into a high-impedance node, which a PMOS source follower copies onto the pass gate. A current limit fed by a sense finger of the pass device lifts the gate directly.
+     - Transconductance amplifier. Each input drives a PMOS follower in a flipped-voltage-follower loop, and the resistor Rd (50 k) between the two follower outputs carries (vrefp - fb)/Rd. Mirrors of ratio K = 2 deliver gm = 2K/Rd, about 80 uS, into a high-impedance node, which a PMOS source follower copies onto the pass gate. A zero at the node follows the load: 7.35 pF in series with a PMOS in triode whose gate is the pass gate, so its conductance follows the pass device's transconductance and the loop needs no ESR zero. A current limit fed by a sense finger of the pass device lifts the gate directly.
    * - refctl
      - Reference controller. It feeds Rf (5 k), which lies between the reference pin vref and the amplifier's reference input vrefp.
    * - pass
@@ -132,14 +132,14 @@ Operating conditions
      -
      - ns
    * - Output capacitor
-     -
      - 1
-     -
+     - 1
+     - 2.2
      - uF
    * - Output capacitor ESR (45 degrees of phase margin at both loads and every corner)
-     - 0.22
+     - 0.01
      - 0.3
-     - 0.63
+     - 1
      - ohm
    * - Reference vref, through 5 k with 10 pF
      -
@@ -307,9 +307,11 @@ Application notes
 Output capacitor
 ~~~~~~~~~~~~~~~~
 
-The loop at 10 mA crosses over near the zero that the output capacitor makes with its ESR, so the phase margin depends on the ESR. With 1 uF, both loads keep at least 45 degrees at every corner for an ESR from 0.22 to 0.63 ohm. At 0.21 ohm the margin at 10 mA falls to 43.35 degrees at tt, and at 0.64 ohm to 44.81 degrees at ff_cold_slowrc (``make esr`` on commit 73d459e, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor of lower ESR needs a series resistor that brings the total into this range. At 0.1 mA the margin is at least 70.0 degrees at every ESR from 0.1 to 1 ohm.
+The loop does not rest on the zero of the output capacitor and its ESR. The amplifier's node carries a zero of its own, 7.35 pF in series with xmz, a PMOS in triode whose gate is the pass gate and which carries no dc current. Its conductance follows the pass device's transconductance, from 17 to 50 Mohm at 0.1 mA to 380 to 570 k at 10 mA (operating points of the regulator, schematic), so the zero stays below the crossover at every load while the loop gain above the ESR zero of a 1 ohm capacitor stays near 1. Both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF. The least margin is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold, and 60.64 degrees with 1 uF (``make esr`` on commit 2f30161, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor needs no series resistor. The design note "Compensation for any output capacitor" gives the hand calculation and the sizing runs.
 
-After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling time to 1% reads 0. The output settles to within 1 mV of its final value in 0.66 to 0.72 us over the corners (step, electrical characteristics).
+The zero is opened by a switch once the pass current passes 18 to 30 mA, so that the wake-up ramp, which runs at the current limit, ends without an overshoot. Above that current, which lies outside the load range, the loop is the one without the zero and needs an ESR near the specified 0.3 ohm. The controller's load term costs 4 to 5 degrees of the margin with 10 mohm, and removing or doubling it moves the margin by the amounts in the electrical characteristics (loopterm).
+
+After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling time to 1% reads 0. The zero forms a doublet with the node's pole near 5 kHz at 10 mA, so the last millivolt settles slowly: the output reaches 1 mV of its final value 14 to 17 us after the step (step, electrical characteristics).
 
 Current limit and inrush
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -423,7 +425,9 @@ Real-number model
    * - Controller
      - vrefp - vref = a (vrefp - fb) + k ipass + c while en_ctl is high, else vrefp = vref
    * - Amplifier
-     - i = gm (vrefp - fb - vos), clipped at the sink and source currents and lagged by the mirrors' time constant; Cn dvn/dt = -i - (vn - (vdd - vn0))/Ro
+     - i = gm (vrefp - fb - vos), clipped at the sink and source currents and lagged by the mirrors' time constant; Cn dvn/dt = -i - (vn - (vdd - vn0))/Ro + iz
+   * - Load-tracking zero
+     - iz = Isat(vdd - vg) - Isat(vdd - vg - s (vdd - vz)) flows through xmz into the far plate vz and through the zero's capacitor into the node, Cz d(vz - vn)/dt = iz, with Isat a table of xmz's saturation current against the source-gate voltage and s its slope factor; iz = 0 while ipass is above the switch's threshold
    * - Driver
      - the pull-down device carries Iup + gd (vg - vn - vshift), between 0 and its ceiling; Cg dvg/dt = Iup - pull-down + limit
    * - Pass device
@@ -435,7 +439,7 @@ Real-number model
    * - Power-down
      - en_amp low parks the node and the gate at vdd
 
-The model bench takes every parameter from block runs at the corner, through the same models and netlists as the sign-off: the pass device's DC sweep at three output voltages, the amplifier with the pass device as its load (its transconductance with the node held, its open-loop gain and node pole from an AC run, the driver's currents, the gate capacitance at 10 MHz and the limit's gate current), the controller with fb forced, the divider at all 16 codes and the bias start-up into the amplifier's input. A linearised pass device would miss the undershoot by a factor of several, because the pass current grows exponentially in weak inversion at light load. The bench then simulates the model and the transistors on the same load steps, 0.1 to 10 mA and 1 to 10 mA. The model's undershoot and overshoot lie within the errors given in the electrical characteristics, and the model reads low by about 0.3 mV at every corner.
+The model bench takes every parameter from block runs at the corner, through the same models and netlists as the sign-off: the pass device's DC sweep at three output voltages, the amplifier with the pass device as its load (its transconductance with the node held, its open-loop gain and node pole from an AC run, the driver's currents, the gate capacitance at 10 MHz and the limit's gate current), the controller with fb forced, the divider at all 16 codes and the bias start-up into the amplifier's input. A linearised pass device would miss the undershoot by a factor of several, because the pass current grows exponentially in weak inversion at light load. The bench then simulates the model and the transistors on the same load steps, 0.1 to 10 mA and 1 to 10 mA. The model's undershoot and overshoot lie within the errors given in the electrical characteristics. The zero's parameters come from a DC sweep of xmz's saturation current against the gate with the far plate held, its conductance about vdd, the capacitor from an AC run and the switch's threshold from a sweep of the pass current; design note "The model's load-tracking zero" gives the runs and the two forms of xmz that failed first. The keeper that holds the zero's nodes while the switch is open, about 10 Mohm, is left out.
 
 Layout
 ------

@@ -22,7 +22,7 @@ module paurex_model (
     localparam int MaxGate    = 512;
     localparam int MaxOutput  = 8;
     localparam int MaxLimit   = 256;
-    localparam int Parameters = 33;
+    localparam int Parameters = 34;
 
     // amplifier
     real gm = 0.0, ro = 0.0, cnode = 0.0, mirror_tau = 0.0, offset = 0.0, node_zero = 0.0;
@@ -32,7 +32,7 @@ module paurex_model (
     // controller
     real arc_ratio = 0.0, load_term = 0.0, ctl_offset = 0.0;
     // load-tracking zero: xcz, xmz's saturation current as its logarithm, its slope factor, the switch
-    real zero_capacitance = 0.0, zero_slope = 0.0, zero_gate_step = 0.0, zero_threshold = 0.0;
+    real zero_capacitance = 0.0, zero_plate = -1.0, zero_slope = 0.0, zero_gate_step = 0.0, zero_threshold = 0.0;
     int  zero_points = 0;
     real zero_log [MaxGate];
     // divider, bias, output
@@ -120,6 +120,7 @@ module paurex_model (
                     "limit_points":       limit_points = int'(value);
                     "limit_outputs":      limit_outputs = int'(value);
                     "zero_capacitance":   zero_capacitance = value;
+                    "zero_plate":         zero_plate = value;
                     "zero_slope":         zero_slope = value;
                     "zero_gate_step":     zero_gate_step = value;
                     "zero_points":        zero_points = int'(value);
@@ -140,7 +141,8 @@ module paurex_model (
                 || divider_res <= 0.0 || bias_tau <= 0.0 || cout <= 0.0 || esr < 0.0 || arc_ratio >= 1.0
                 || pass_gate_step <= 0.0 || pass_output_step <= 0.0 || limit_current_step <= 0.0
                 || limit_output_step <= 0.0 || pass_current[pass_points - 1][pass_outputs - 1] <= 0.0
-                || zero_capacitance <= 0.0 || zero_slope <= 0.0 || zero_gate_step <= 0.0 || zero_threshold <= 0.0)
+                || zero_capacitance <= 0.0 || zero_plate < 0.0 || zero_slope <= 0.0 || zero_gate_step <= 0.0
+                || zero_threshold <= 0.0)
             $fatal(1, "paurex_model: %0s holds a value of the wrong sign", path);
         for (row = 0; row < 16; row = row + 1)
             if (!(divider_ratio[row] > 0.0 && divider_ratio[row] < 1.0))
@@ -192,7 +194,7 @@ module paurex_model (
     endfunction
 
     // one step
-    real output_voltage, feedback, reference, error, current, lift, driver, supply, zero_current;
+    real output_voltage, feedback, reference, error, current, lift, driver, supply, zero_current, node_current, zero_rate;
 
     initial begin
         vcap = 0.0;
@@ -243,20 +245,27 @@ module paurex_model (
                            - lookup_zero(supply - gate - zero_slope * (supply - node - vzero));
         else
             zero_current = 0.0;
-        vzero = vzero + Step / zero_capacitance * zero_current;
 
         if (en_amp) begin
             // transconductor: gm with its mirror lag, clipped at its slew limits, into the node
             error = reference - feedback - offset;
             current = clip(gm * error, -bias * isource, bias * isink);
             itrans = itrans + Step / mirror_tau * (current - itrans);
-            node = node + Step / cnode * (-itrans - (node - (supply - node_zero)) / ro + zero_current);
+
+            // node and far plate: xcz joins them, and the far plate's own capacitance to ground takes a share
+            // of xmz's current, the node's share of the rest
+            node_current = -itrans - (node - (supply - node_zero)) / ro;
+            zero_rate = (zero_current - zero_plate * node_current / cnode)
+                        / (zero_capacitance + zero_plate + zero_plate * zero_capacitance / cnode);
+            node = node + Step / cnode * (node_current + zero_capacitance * zero_rate);
+            vzero = vzero + Step * zero_rate;
             node = clip(node, 0.0, supply);
 
             // source-follower driver: pull-up current source, pull-down device with its ceiling
             driver = clip(bias * driver_up + driver_gm * (gate - node - driver_shift), 0.0, bias * driver_ceiling);
             gate = clip(gate + Step / cgate * (bias * driver_up - driver + lift), 0.0, supply);
-        end
+        end else
+            vzero = vzero + Step / (zero_capacitance + zero_plate) * zero_current;
     end
 
 endmodule

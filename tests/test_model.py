@@ -287,6 +287,7 @@ def test_zero_known_answer(tmp_path):
     assert found["zero_slope"] == pytest.approx(1.5, rel=0.01)
     assert found["zero_threshold"] == pytest.approx(24e-3, rel=0.02)
     assert found["zero_capacitance"] == pytest.approx(7.35e-12, rel=1e-6)
+    assert found["zero_plate"] == pytest.approx(2e-15, rel=1e-3)
     assert found["zero_points"] == 331 and found["zero_gate_step"] == modelblocks.GATE_STEP
     # row: source-gate voltage in steps
     assert table[100] == pytest.approx(zero_forward(1.0), rel=1e-6)
@@ -405,8 +406,8 @@ def params_text(tmp_path):
               "driver_gm": 75e-6, "driver_shift": 0.6, "cgate": 2.5e-12, "limit_current_step": 1e-3,
               "limit_output_step": 1.2, "limit_points": 81, "limit_outputs": 2, "bias_tau": 0.5e-6,
               "arc_ratio": 0.4, "load_term": 0.04, "ctl_offset": 0.3e-3, "divider_res": 240e3,
-              "zero_capacitance": 7.35e-12, "zero_slope": 1.5, "zero_gate_step": 0.01, "zero_points": 331,
-              "zero_threshold": 25e-3}
+              "zero_capacitance": 7.35e-12, "zero_plate": 0.0, "zero_slope": 1.5, "zero_gate_step": 0.01,
+              "zero_points": 331, "zero_threshold": 25e-3}
     tables = {"pass_current": [[0.02 * max(0.1 * row - 0.6, 0.0) ** 2] * 2 for row in range(34)],
               "limit_lift": [[0.0, 0.0] for _ in range(81)],
               "zero_current": [[1e-15 + 1e-6 * max(0.01 * row - 0.6, 0.0) ** 2] for row in range(331)],
@@ -535,25 +536,30 @@ endmodule
 CLOSED = {"ro": 4e6, "cnode": 100e-15, "capacitance": 1e-12, "conductance": 2e-6, "gm": 80e-6, "step": 0.1e-3}
 
 
-def closed_form_node(time):
+def closed_form_node(time, plate=0.0):
     """Node deviation after a current step gm*step out of the node, which carries ro and cnode and, to vdd,
-    the zero's capacitor in series with a fixed conductance."""
+    the zero's capacitor in series with a fixed conductance, with plate from the far plate to ground."""
     ro, cnode, cz, g = CLOSED["ro"], CLOSED["cnode"], CLOSED["capacitance"], CLOSED["conductance"]
     current = CLOSED["gm"] * CLOSED["step"]
-    # states: node deviation n and capacitor deviation z; the branch carries -g (n + z)
-    a, b = -(1 / ro + g) / cnode, -g / cnode
-    c, d = -g / cz, -g / cz
-    final = (-current * ro, current * ro)
-    trace, determinant = a + d, a * d - b * c
-    roots = [(trace + sign * math.sqrt(trace ** 2 - 4 * determinant)) / 2 for sign in (1, -1)]
-    # n(t) = final_n + k1 e^(r1 t) + k2 e^(r2 t), with n(0) = 0 and n'(0) = -current / cnode
-    k2 = (-current / cnode + roots[0] * final[0]) / (roots[1] - roots[0])
-    k1 = -final[0] - k2
-    return final[0] + k1 * math.exp(roots[0] * time) + k2 * math.exp(roots[1] * time)
+    # states: node n and far plate p; (cnode + cz) n' - cz p' = -n/ro - current, -cz n' + (plate + cz) p' = -g p
+    determinant = (cnode + cz) * (plate + cz) - cz ** 2
+    a = [[-(plate + cz) / ro / determinant, -cz * g / determinant],
+         [-cz / ro / determinant, -(cnode + cz) * g / determinant]]
+    trace, product = a[0][0] + a[1][1], a[0][0] * a[1][1] - a[0][1] * a[1][0]
+    roots = [(trace + sign * math.sqrt(trace ** 2 - 4 * product)) / 2 for sign in (1, -1)]
+    vectors = [(a[0][1], root - a[0][0]) for root in roots]
+    final = (-current * ro, 0.0)
+    # both states start at 0: final + k1 v1 + k2 v2 = 0
+    det = vectors[0][0] * vectors[1][1] - vectors[1][0] * vectors[0][1]
+    k1 = (-final[0] * vectors[1][1] + final[1] * vectors[1][0]) / det
+    k2 = (-final[1] * vectors[0][0] + final[0] * vectors[0][1]) / det
+    return final[0] + sum(k * vector[0] * math.exp(root * time) for k, vector, root in zip((k1, k2), vectors, roots))
 
 
-def test_model_zero_against_closed_form(model_build, tmp_path):
+@pytest.mark.parametrize("plate", [0.0, 0.5e-12])
+def test_model_zero_against_closed_form(model_build, tmp_path, plate):
     values, tables = params_text(tmp_path)
+    values["zero_plate"] = plate
     # the pass current does not follow the gate, so the loop is open, and xmz's forward current is linear
     # in its source-gate voltage, so its conductance is the slope factor times that slope at any gate
     values.update({"ro": CLOSED["ro"], "cnode": CLOSED["cnode"], "mirror_tau": 1e-9, "offset": 0.6,
@@ -582,7 +588,9 @@ def test_model_zero_against_closed_form(model_build, tmp_path):
     assert all(0.5 < 3.3 - gate < 3.0 for _, _, gate in rows)
     final = -CLOSED["gm"] * CLOSED["step"] * CLOSED["ro"]
     for time, node, _ in rows[5::50]:
-        assert node - rows[0][1] == pytest.approx(closed_form_node(time), abs=0.01 * abs(final))
-    # without the branch the node would be far further down after 1 us
+        assert node - rows[0][1] == pytest.approx(closed_form_node(time, plate), abs=0.01 * abs(final))
+    # without the branch the node would be far further down after 1 us, and the far plate's own
+    # capacitance moves the response by more than the tolerance above
     bare = final * (1 - math.exp(-1e-6 / (CLOSED["ro"] * CLOSED["cnode"])))
-    assert abs(closed_form_node(1e-6) - bare) > 0.1 * abs(final)
+    assert abs(closed_form_node(1e-6, plate) - bare) > 0.1 * abs(final)
+    assert abs(closed_form_node(0.1e-6, 0.5e-12) - closed_form_node(0.1e-6)) > 0.03 * abs(final)

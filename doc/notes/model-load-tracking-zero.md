@@ -42,3 +42,10 @@ Fix: the forward and reverse form above, and a wake of the model at 10 mA for 15
 | Undershoot error, 1 to 10 mA (%) | 0.88 | 1.43 | 1.26 | 1.20 |
 
 The model reads the undershoot 0.04 to 0.13 mV high and the overshoot 0.22 to 0.24 mV low (model bench, schematic, commit c7bf165). With the model of the same commit the sequencer bench at tt (schematic) gives no failure and no unknown output. Its output at ready is 1.19949 V against 1.19977 V after 1 ms, because the far plate is still recovering from the wake-up ramp and xmz's saturation current at 1 mA, about 18 nA, enters the node.
+
+## The far plate's capacitance on the extracted amplifier
+
+On the extracted amplifier the model read the undershoot 12.05% low at ff_hot (4.57 against 5.19 mV), against 1.90% on the schematic, and 1.20% at tt (CI run of commit a932d12). The drawn xcz has its bottom plate on zc, with about 48 fF from zc to the substrate, which the schematic does not have. At 0.1 mA xmz is open, so that capacitance sits in series with xcz across the node and slows the node's first fall on the load step.
+
+Fix: the zero's AC run also reads the current that its source drives into the far plate, and the far plate's own capacitance (zero_plate) is that current's capacitance less xcz, 47.9 to 48.3 fF at the four corners. The model carries it from the far plate to ground, so xmz's current divides between it and xcz, and the node's current between the node and xcz. The model bench then gives 1.68% at tt, 2.09% at ss_cold, 8.22% at ff_hot and 1.99% at ff_cold_slowrc (`signoff sim signoff/paurex.toml model --corner tt,ss_cold,ff_hot,ff_cold_slowrc -j 4`, extracted amplifier and controller, on the working tree of the change that added it). What remains at ff_hot, 0.43 mV, was not traced.
+
