@@ -427,7 +427,7 @@ Real-number model
    * - Amplifier
      - i = gm (vrefp - fb - vos), clipped at the sink and source currents and lagged by the mirrors' time constant; Cn dvn/dt = -i - (vn - (vdd - vn0))/Ro + iz
    * - Load-tracking zero
-     - iz = Isat(vdd - vg) - Isat(vdd - vg - s (vdd - vz)) flows through xmz into the far plate vz and through the zero's capacitor into the node, Cz d(vz - vn)/dt = iz, with Isat a table of xmz's saturation current against the source-gate voltage and s its slope factor; iz = 0 while ipass is above the switch's threshold
+     - iz = Isat(vdd - vg) - Isat(vdd - vg - s (vdd - vz)) flows through xmz into the far plate vz, iz = Cz d(vz - vn)/dt + Cp dvz/dt, and Cz d(vz - vn)/dt enters the node, with Cp the far plate's own capacitance to ground, Isat a table of xmz's saturation current against the source-gate voltage and s its slope factor; iz = 0 while ipass is above the switch's threshold
    * - Driver
      - the pull-down device carries Iup + gd (vg - vn - vshift), between 0 and its ceiling; Cg dvg/dt = Iup - pull-down + limit
    * - Pass device
