@@ -75,7 +75,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R13
      - A linear model misses the transistor undershoot by a factor of several, because the pass current grows exponentially in weak inversion.
      - medium
-     - The model takes the pass device's drain current against source-gate and output voltage from a DC sweep at each corner, and the limit's gate current against the pass current and output. The amplifier enters by its transconductance with its slew limits, node resistance and capacitance, mirror lag and offset, and the output capacitor by its ESR. Its undershoot reads low by 5 to 8% at every corner.
+     - The model takes the pass device's drain current against source-gate and output voltage from a DC sweep at each corner, and the limit's gate current against the pass current and output. The amplifier enters by its transconductance with its slew limits, node resistance and capacitance, mirror lag and offset, and the output capacitor by its ESR. Since the loop has its own zero (R29), the model also carries the zero's capacitor, xmz from a table of its saturation current with a slope factor, the far plate's capacitance and the switch. Design notes "Block runs of the model at the cold corner" and "The model's load-tracking zero".
      - model at every corner (model_agreement at tt; model_agreement_1ma for the 1 to 10 mA case and model_overshoot_agreement), and the model's own tests in tests/test_model.py.
    * - R14
      - If en_bias falls before en_amp, the follower loses its bias while still pulling the gate low.
@@ -130,7 +130,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R24
      - The loop keeps 45 degrees only near the specified 0.3 ohm ESR, since the 10 mA crossover relies on the ESR zero. The schematic left about 8 degrees above the limit at 10 mA for the extracted core's parasitics.
      - medium
-     - No change of the specified load. On the extracted core the 10 mA margin is 57.1 degrees at tt, 58.0 at ss_cold, 59.4 at ff_hot and 57.2 at ff_cold_slowrc (CI run of commit edb486f), against 54.6 worst on the schematic. Both loads keep 45 degrees at every corner for an ESR from 0.22 to 0.63 ohm. The 10 mA margin sets both edges, at tt below (43.35 degrees at 0.21 ohm) and at ff_cold_slowrc above (44.81 degrees at 0.64 ohm; ``make esr`` on commit 73d459e, extracted core, with the bias of flat temperature coefficient).
+     - No change of the specified load. On the extracted core the 10 mA margin is 57.1 degrees at tt, 58.0 at ss_cold, 59.4 at ff_hot and 57.2 at ff_cold_slowrc (CI run of commit edb486f), against 54.6 worst on the schematic. Both loads keep 45 degrees at every corner for an ESR from 0.22 to 0.63 ohm. The 10 mA margin sets both edges, at tt below (43.35 degrees at 0.21 ohm) and at ff_cold_slowrc above (44.81 degrees at 0.64 ohm; ``make esr`` on commit 73d459e, extracted core, with the bias of flat temperature coefficient). Superseded by R29: the loop now has a zero of its own and keeps 45 degrees from 0.01 to 1 ohm.
      - loop at every corner on the extracted core (phase_margin_heavy). ``make esr`` runs loop over 20 ESR values from 0.1 to 1 ohm at every corner into the generated page "Output capacitor ESR", whose range-finding has tests in tests/test_esr.py.
    * - R25
      - settle_us reads 0 because the output never leaves the 1% band, so it says nothing about the recovery.
