@@ -15,7 +15,10 @@ LIMITS = "signoff/paurex.limits.toml"
 OWN_ROWS = ["ready_error", "ready_error_light", "load_regulation_supply", "quiescent_corners", "power_down_corners",
             "settling_1mv", "limit_onset", "wake_inrush", "limit_phase_margin", "ea_headroom", "ea_gain",
             "no_dvdd_output", "refpin_samples", "model_agreement_1ma", "model_overshoot_agreement",
-            "dc_sweep_regulation", "dropout_supply", "dropout"]
+            "dc_sweep_regulation", "dropout_supply", "dropout", "phase_margin_light_any_capacitor",
+            "phase_margin_heavy_any_capacitor", "undershoot_ceramic", "overshoot_ceramic",
+            "phase_margin_without_load_term", "phase_margin_double_load_term", "noise_density_light",
+            "noise_density_heavy", "noise_rms_light", "noise_rms_heavy"]
 
 # what each bench's figures are computed from
 SOURCES = {"model": "model and extracted core", "sequencer": "RTL with the model", "flow": "routed sequencer"}
