@@ -40,7 +40,7 @@ A plain regulator's amplifier sees only the error at its input, so during a fast
 
 The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 in this design (0.398 to 0.403 over the corners, 0.432 at worst over 20 mismatch samples). It raises the amplifier's effective transconductance by 1/(1 - 0.4), about 1.7 times, while the divider's negative feedback keeps the whole loop stable, since 0.40 stays below the 0.5 that the design allows. The second term raises vrefp with the load and takes back part of the droop that the finite loop gain leaves at heavy load. It adds 39 mV to vrefp for each ampere of pass current at tt, 0.39 mV at 10 mA (model bench at tt, extracted core), because the controller's copy divides the sensed current by less than the plan's 200 at low currents. Both ends of Rf are driven with the same signed current, so the reference pin carries no standing current. Power-down opens the controller's own legs and never touches the gates that it shares with the amplifier.
 
-With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 4.5 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 5.09 to 4.52 mV at tt, from 4.94 to 4.39 mV at ss_cold and from 5.19 to 4.59 mV at ff_hot (stepctl, ``make datasheet`` on commit 73d459e, extracted core; figure below).
+With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 5.2 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 9.60 to 5.20 mV at tt, from 11.18 to 5.98 mV at ss_cold and from 8.66 to 5.19 mV at ff_hot, and the overshoot from 10.69 to 6.87 mV at tt (stepctl, ``make datasheet`` on commit 7b72b4e, extracted core; figure below). Its share has grown since the loop gained its own zero, which puts the 10 mA crossover near 200 kHz: the controller's gain of 1/(1 - 0.4) then acts on the whole of the slower loop's response.
 
 Pins
 ----
@@ -193,7 +193,7 @@ The real-number model's rows compare the model's load step with the transistors'
 Typical performance curves
 --------------------------
 
-The curves come from ``make datasheet`` on commit 73d459e (``datasheet/curves.py``), with the extracted core, and their index with the exact commands is ``doc/datasheet/index.rst``.
+The curves come from ``make datasheet`` on commit 7b72b4e (``datasheet/curves.py``), with the extracted core, and their index with the exact commands is ``doc/datasheet/index.rst``.
 
 .. figure:: datasheet/step_tt.png
 
@@ -250,7 +250,7 @@ In the curve below, the density falls as 1/sqrt(f) up to about 10 kHz, which is 
 
 .. figure:: datasheet/noise_tt.png
 
-   Output noise density from 10 Hz to 1 MHz at 0.1 and 10 mA (noisecurve at tt, ``python3 datasheet/curves.py --only noise`` on commit cdf03a0, extracted core).
+   Output noise density from 10 Hz to 1 MHz at 0.1 and 10 mA (noisecurve at tt, ``make datasheet`` on commit 7b72b4e, extracted core).
 
 Sequencing and power-down
 -------------------------
