@@ -277,7 +277,7 @@ The sequencer samples en through two flip-flops and counts clock cycles from the
      - after 128 cycles
      - the output is within 1% of its final value
 
-With a 1 mA load at tt the output is within 1% of its final value 45.0 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit 73d459e). Over the corners the time to 1% and the output's distance from its final value once ready is high, at 1 and 0.1 mA, are in the electrical characteristics (wake).
+With a 1 mA load at tt the output is within 1% of its final value 45.7 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit 7b72b4e). Over the corners the time to 1% and the output's distance from its final value once ready is high, at 1 and 0.1 mA, are in the electrical characteristics (wake).
 
 When en falls, ready drops at once, gated by the raw en, so no false ready is seen while the low value passes the synchroniser. The controller and the amplifier are disabled on the next clock and the bias one clock after them, so the amplifier never loses its bias while it still drives the pass gate. Any low pulse on en, however short, clears the synchroniser and restarts the whole sequence, and en that falls during the sequence restarts it too. rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone. While dvdd is absent the level shifters hold every enable off and the output stays below 50 mV.
 
