@@ -194,7 +194,7 @@ module paurex_model (
     endfunction
 
     // one step
-    real output_voltage, feedback, reference, error, current, lift, driver, supply, zero_current, node_current, zero_rate;
+    real output_voltage, feedback, reference, error, current, lift, driver, supply, zero_current, node_current, zero_rate, next_node;
 
     initial begin
         vcap = 0.0;
@@ -257,9 +257,15 @@ module paurex_model (
             node_current = -itrans - (node - (supply - node_zero)) / ro;
             zero_rate = (zero_current - zero_plate * node_current / cnode)
                         / (zero_capacitance + zero_plate + zero_plate * zero_capacitance / cnode);
-            node = node + Step / cnode * (node_current + zero_capacitance * zero_rate);
-            vzero = vzero + Step * zero_rate;
-            node = clip(node, 0.0, supply);
+            next_node = node + Step / cnode * (node_current + zero_capacitance * zero_rate);
+            if (next_node < 0.0 || next_node > supply) begin
+                // node on a rail: it takes no share, and xmz's current charges the far plate's two capacitors
+                node = clip(next_node, 0.0, supply);
+                vzero = vzero + Step / (zero_capacitance + zero_plate) * zero_current;
+            end else begin
+                node = next_node;
+                vzero = vzero + Step * zero_rate;
+            end
 
             // source-follower driver: pull-up current source, pull-down device with its ceiling
             driver = clip(bias * driver_up + driver_gm * (gate - node - driver_shift), 0.0, bias * driver_ceiling);

@@ -406,7 +406,7 @@ def params_text(tmp_path):
               "driver_gm": 75e-6, "driver_shift": 0.6, "cgate": 2.5e-12, "limit_current_step": 1e-3,
               "limit_output_step": 1.2, "limit_points": 81, "limit_outputs": 2, "bias_tau": 0.5e-6,
               "arc_ratio": 0.4, "load_term": 0.04, "ctl_offset": 0.3e-3, "divider_res": 240e3,
-              "zero_capacitance": 7.35e-12, "zero_plate": 0.0, "zero_slope": 1.5, "zero_gate_step": 0.01,
+              "zero_capacitance": 7.35e-12, "zero_plate": 45e-15, "zero_slope": 1.5, "zero_gate_step": 0.01,
               "zero_points": 331, "zero_threshold": 25e-3}
     tables = {"pass_current": [[0.02 * max(0.1 * row - 0.6, 0.0) ** 2] * 2 for row in range(34)],
               "limit_lift": [[0.0, 0.0] for _ in range(81)],
@@ -594,3 +594,18 @@ def test_model_zero_against_closed_form(model_build, tmp_path, plate):
     bare = final * (1 - math.exp(-1e-6 / (CLOSED["ro"] * CLOSED["cnode"])))
     assert abs(closed_form_node(1e-6, plate) - bare) > 0.1 * abs(final)
     assert abs(closed_form_node(0.1e-6, 0.5e-12) - closed_form_node(0.1e-6)) > 0.03 * abs(final)
+
+
+def test_far_plate_capacitance_leaves_the_wake_alone(model_build, tmp_path):
+    # the node rests on its lower rail through the wake-up ramp; the far plate's capacitance must not
+    # keep taking a share of a current that no longer moves the node
+    peaks = []
+    for plate in (0.0, 50e-15):
+        values, tables = params_text(tmp_path)
+        values["zero_plate"] = plate
+        modelblocks.write_parameters(model_build / f"plate_{len(peaks)}.txt", values, tables, "test parameters")
+        done = run_model(model_build, f"plate_{len(peaks)}.txt", [(0.0, 1e-3), (100e-6, 1e-3)])
+        assert done.returncode == 0, done.stdout + done.stderr
+        peaks.append(modelblocks.read_table(model_build / "trace.txt")["v(vout)"][0])
+    assert peaks[0] > 1.19
+    assert peaks[1] == pytest.approx(peaks[0], abs=0.1e-3)

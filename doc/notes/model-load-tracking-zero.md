@@ -49,3 +49,5 @@ On the extracted amplifier the model read the undershoot 12.05% low at ff_hot (4
 
 Fix: the zero's AC run also reads the current that its source drives into the far plate, and the far plate's own capacitance (zero_plate) is that current's capacitance less xcz, 47.9 to 48.3 fF at the four corners. The model carries it from the far plate to ground, so xmz's current divides between it and xcz, and the node's current between the node and xcz. The model bench then gives 1.68% at tt, 2.09% at ss_cold, 8.22% at ff_hot and 1.99% at ff_cold_slowrc (`signoff sim signoff/paurex.toml model --corner tt,ss_cold,ff_hot,ff_cold_slowrc -j 4`, extracted amplifier and controller, on the working tree of the change that added it). What remains at ff_hot, 0.43 mV, was not traced.
 
+The first version of this change broke the sequencer bench: at the first wake-up the model's output rose to 1.368 V by ready (CI run of commit 9c8d92f, sequencer at tt, one failure). While the amplifier holds the node on its lower rail during the ramp, the model clips the node, but it still gave the far plate its share of the node's current as if the node moved, so the far plate ran tens of volts away and kicked the node at the end of the ramp. Fix: in a step that would take the node past a rail, the node rests there and xmz's current charges the far plate's two capacitors alone. The model's wake at 1 mA then peaks at 1.2154 V against 1.2130 V with the far plate's capacitance left out (model_step with the parameters of that run, by hand), and the model's tests hold the steady state with the far plate's capacitance within 0.1 mV.
+
