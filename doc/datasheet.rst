@@ -1,7 +1,7 @@
 Paurex 1.2 V low-dropout regulator
 ==================================
 
-Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready once the output has settled. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 4.5 mV, against the 40 mV that the specification allows.
+Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready once the output has settled. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 5 mV, against the 40 mV that the specification allows, with a ceramic capacitor as with the specified 0.3 ohm ESR.
 
 All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic or the extracted core. "Extracted core" means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias and level shifters from their schematics, which carry estimated wire loads. No figure comes from silicon.
 
@@ -179,7 +179,7 @@ The output is specified from a supply of 2.7 V. With the supply falling from its
      - 1.681
      - 495
 
-The figures come from the dropout bench (``signoff sim signoff/paurex.toml dropout -j 2 --corner tt,ss_cold,ff_hot,ff_cold_slowrc`` on commit cec7a4b, extracted core), which sweeps the supply down in 10 mV steps into the front end's load and reports them as the rows dropout_supply and dropout. The dropout is set by the driver's lowest gate level rather than by the size of the pass device. The driver's source follower holds the pass gate above about 0.60 V at tt, so the pass device's gate drive is the supply less 0.60 V. Once that drive no longer carries the load, the output falls steeply, at tt from 1.14 V at a supply of 1.63 V to 0.04 V at 1.61 V, and it returns as the supply rises again (the same deck at tt with the pass gate saved and a second sweep upward from 1.5 V, run by hand with ngspice).
+The figures come from the dropout bench in the CI run of commit 9bd07f4 (``signoff run signoff/paurex.toml``, extracted core), which sweeps the supply down in 10 mV steps into the front end's load and reports them as the rows dropout_supply and dropout. The dropout is set by the driver's lowest gate level rather than by the size of the pass device. The driver's source follower holds the pass gate above about 0.60 V at tt, so the pass device's gate drive is the supply less 0.60 V. Once that drive no longer carries the load, the output falls steeply, at tt from 1.14 V at a supply of 1.63 V to 0.04 V at 1.61 V, and it returns as the supply rises again (the same deck at tt with the pass gate saved and a second sweep upward from 1.5 V, run by hand with ngspice).
 
 Electrical characteristics
 --------------------------
@@ -239,14 +239,14 @@ The output noise is taken from ngspice's small-signal noise analysis of the whol
      - 541 to 596
      - nV/sqrt(Hz)
    * - Noise from 10 Hz to 100 kHz, rms
-     - 72.8
-     - 75.6
-     - 67.9 to 79.0
+     - 71.8
+     - 78.2
+     - 67.9 to 81.3
      - uV
 
-The figures come from ``signoff sim signoff/paurex.toml rnoise noise --corner tt,ss_cold,ff_hot,ff_cold_slowrc -j 2`` on commit cdf03a0 with the extracted core (noise bench, rows noise_density_light, noise_density_heavy, noise_rms_light and noise_rms_heavy). The rms figures are ngspice's own totals over a sweep from 10 Hz to 100 kHz. In the same run a deck with one rppd and one rsil resistor alone gives a noise density squared of 1.000 times 4kTR for each at every corner (rnoise), so the kit's poly resistors make their thermal noise in this simulator.
+The figures come from the CI run of commit 9bd07f4 (``signoff run signoff/paurex.toml``) with the extracted core (noise bench, rows noise_density_light, noise_density_heavy, noise_rms_light and noise_rms_heavy). The rms figures are ngspice's own totals over a sweep from 10 Hz to 100 kHz. In the same run a deck with one rppd and one rsil resistor alone gives a noise density squared of 1.000 times 4kTR for each at every corner (rnoise), so the kit's poly resistors make their thermal noise in this simulator.
 
-In the curve below, the density falls as 1/sqrt(f) up to about 10 kHz, which is flicker noise, and it is the same at both loads. At 0.1 mA it falls away above 50 kHz. At 10 mA it rises to a broad peak of 235 nV/sqrt(Hz) near 560 kHz.
+In the curve below, the density falls as 1/sqrt(f) up to about 10 kHz, which is flicker noise, and it is the same at both loads. It flattens near 200 nV/sqrt(Hz) up to the loop's crossover, then falls, above 50 kHz at 0.1 mA and above 200 kHz at 10 mA.
 
 .. figure:: datasheet/noise_tt.png
 
@@ -297,7 +297,7 @@ Production trim procedure
 #. Measure that code and the code below it, and the neighbours of the closer of the two, and choose the code whose output lies closest to 1.2 V (the lower code on a tie).
 #. Store the code. It is not changed over supply, temperature or load.
 
-The trim bench carries out this procedure on DC operating points of the whole regulator for each mismatch sample, and then holds the chosen code over 2.7 and 3.6 V, -40, 27 and 85 C, and 0.1 and 10 mA. The largest error after trim over the 20 samples is 7.60 mV (sample 1), against 10 mV, and before trim at code 8 it ranges from 3.0 to 22.4 mV (trim, in the run named below). Sample 1 has the largest error before trim, and after trim its output still moves by 7.3 mV from -40 to 85 C, because the trim corrects its error at 27 C only. The samples are listed below.
+The trim bench carries out this procedure on DC operating points of the whole regulator for each mismatch sample, and then holds the chosen code over 2.7 and 3.6 V, -40, 27 and 85 C, and 0.1 and 10 mA. The largest error after trim over the 20 samples is 5.80 mV (sample 8), against 10 mV, and before trim at code 8 it ranges from 2.1 to 18.0 mV (trim, in the run named below). What remains after trim is the output's movement over supply, temperature and load, which a trim at 27 C, 3.3 V and 1 mA does not correct. The samples are listed below.
 
 .. include:: datasheet/trim.rst
 
@@ -321,7 +321,7 @@ The current limit senses the pass current through its own sense finger and lifts
 Reference pin
 ~~~~~~~~~~~~~
 
-The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt (refctl alone, its own sign-off, extracted layout), and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 14 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
+The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt (refctl alone, its own sign-off, extracted layout), and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 11 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
 
 Simulating the macro
 --------------------
@@ -405,7 +405,7 @@ The dcsweep bench is this netlist, with the options supplied by the sign-off. It
      - -4.13
      - 104.8
 
-The figures come from ``signoff sim signoff/paurex.toml dcsweep -j 2 --corner tt,ss_cold,ff_hot,ff_cold_slowrc`` on commit cec7a4b, extracted core.
+The figures come from the dcsweep bench in the CI run of commit 9bd07f4 (``signoff run signoff/paurex.toml``), extracted core.
 
 Real-number model
 -----------------
@@ -444,7 +444,7 @@ The model bench takes every parameter from block runs at the corner, through the
 Layout
 ------
 
-The amplifier and the reference controller are drawn with their input pair, feedback devices, mirrors and taps in common centroid. The amplifier covers 9285 um2 and the controller 8024 um2. Both pass DRC with the kit's deck and LVS against their schematics (their own sign-off configurations). The pass device, divider, bias and level shifters are not drawn yet.
+The amplifier and the reference controller are drawn with their input pair, feedback devices, mirrors and taps in common centroid. The amplifier covers 23443 um2, of which the zero's 70 by 70 um MIM capacitor beside the block and the 50 um long keeper take most of the growth from 9285 um2, and the controller 8024 um2 (their sign-offs in the CI run of commit 9bd07f4). Both pass DRC with the kit's deck and LVS against their schematics (their own sign-off configurations). The pass device, divider, bias and level shifters are not drawn yet.
 
 .. figure:: layout_ea.png
 

@@ -48,9 +48,9 @@ rst_n must be held low while vdd and dvdd ramp, because the sequencer counts fro
 
 ## Layout
 
-The amplifier and the reference controller are drawn by two short klayout scripts, `layout/ea.py` and `layout/refctl.py`, which place the kit's PCells and route them by hand-written paths; `layout/common.py` holds what both use. Each block lies in one row of PMOS and one of NMOS about a channel of Metal3 tracks. The amplifier's input pair (ABBA), its two follower feedback devices with the output mirrors that copy them (C D A B C D D C B A D C, with dummies at both ends), and the controller's taps onto both ends of Rf and its NMOS copies are in common centroid. The amplifier's load-tracking zero capacitor (xcz, 7.35 pF) is drawn as one 70 by 70 um MIM beside the block, with its bottom plate on zc, so that the plate's capacitance to the substrate stays off the amplifier's node whenever xmz holds zc. The amplifier covers 19763 um2, about twice its area before the zero because of that capacitor, and the controller 8024 um2. `make layout` writes build/gds/ea.gds and build/gds/refctl.gds and their netlists for simulation, build/pex/ea.spice and build/pex/refctl.spice: Magic's flat extraction with wiring capacitance, in which the parallel fingers of a device are merged into one device of ng fingers as the schematic writes them (`layout/extract.py`; with the fingers apart ngspice lost the operating point, design note "Operating point with the fingers of the drawn blocks apart"). GDS and netlists are built, never committed. `doc/layout_ea.png` and `doc/layout_refctl.png` show both layouts (`make layout-views`).
+The amplifier and the reference controller are drawn by two short klayout scripts, `layout/ea.py` and `layout/refctl.py`, which place the kit's PCells and route them by hand-written paths; `layout/common.py` holds what both use. Each block lies in one row of PMOS and one of NMOS about a channel of Metal3 tracks. The amplifier's input pair (ABBA), its two follower feedback devices with the output mirrors that copy them (C D A B C D D C B A D C, with dummies at both ends), and the controller's taps onto both ends of Rf and its NMOS copies are in common centroid. The amplifier's load-tracking zero capacitor (xcz, 7.35 pF) is drawn as one 70 by 70 um MIM beside the block, with its bottom plate on zc, so that the plate's capacitance to the substrate stays off the amplifier's node whenever xmz holds zc. The zero's keeper xmk, a PMOS of 0.5 by 50 um, lies in the same vdd row. The amplifier covers 23443 um2, against 9285 um2 before the zero, mostly for that capacitor and the keeper, and the controller 8024 um2. `make layout` writes build/gds/ea.gds and build/gds/refctl.gds and their netlists for simulation, build/pex/ea.spice and build/pex/refctl.spice: Magic's flat extraction with wiring capacitance, in which the parallel fingers of a device are merged into one device of ng fingers as the schematic writes them (`layout/extract.py`; with the fingers apart ngspice lost the operating point, design note "Operating point with the fingers of the drawn blocks apart"). GDS and netlists are built, never committed. `doc/layout_ea.png` and `doc/layout_refctl.png` show both layouts (`make layout-views`).
 
-Each drawn block has its own sign-off, `signoff/ea.toml` and `signoff/refctl.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction. Both end in SIGNOFF PASS. The amplifier's row and area come from `signoff run signoff/ea.toml` on commit 51fcd85, and the controller's from `signoff run` in `.ci/run` on a clean clone of commit cbc944c, each from the extracted layout:
+Each drawn block has its own sign-off, `signoff/ea.toml` and `signoff/refctl.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction. Both end in SIGNOFF PASS. The rows and areas come from `signoff run` on each in `.ci/run` on a clean clone of commit 9bd07f4, from the extracted layout:
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -61,26 +61,26 @@ The planted fault ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`)
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit edb486f, which ended in SIGNOFF PASS for signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml in 9.0 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
+The figures below come from `.ci/run` on a clean clone of commit 9bd07f4, which ended in SIGNOFF PASS for signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml in 11.3 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias and level shifters from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 4.59 mV | ff_hot | step |
-| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 3.40 mV | tt | step |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 5.98 mV | ss_cold | step |
+| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 7.57 mV | ss_cold | step |
 | Settling to 1% after the heavy step (stretch) | at most 5 us | 0 us, the output never leaves the 1% band | every corner | step |
-| Phase margin at 0.1 mA | at least 45 deg | 76.5 deg | ss_cold | loop |
-| Phase margin at 10 mA | at least 45 deg | 57.1 deg | tt | loop |
+| Phase margin at 0.1 mA | at least 45 deg | 73.9 deg | ff_cold_slowrc | loop |
+| Phase margin at 10 mA | at least 45 deg | 81.1 deg | ss_cold | loop |
 | Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.403 | ss_cold | arc |
 | Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.122 mV/mA | ff_hot | loadreg |
-| Error after trim, 20 mismatch samples | at most 10 mV | 7.60 mV | tt, sample 1 | trim |
-| Error before trim, 20 mismatch samples (stretch) | reported | 3.0 to 22.4 mV | tt | trim |
+| Error after trim, 20 mismatch samples | at most 10 mV | 5.80 mV | tt, sample 8 | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | 2.1 to 18.0 mV | tt | trim |
 | Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 80.9 dB | ff_hot | psrr |
-| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | -0.23 mV at tt, -1.76 mV at ss_cold | tt, ss_cold | wake |
-| Enable to within 1% of the final output, 1 mA | at most 150 us | 55.1 us | ff_cold_slowrc | wake |
+| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | -0.50 mV at tt, -2.11 mV at ss_cold | tt, ss_cold | wake |
+| Enable to within 1% of the final output, 1 mA | at most 150 us | 56.1 us | ff_cold_slowrc | wake |
 | Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.61 uA | ff_cold_slowrc | startup |
 | Quiescent current, no load | at most 60 uA at tt | 47.2 uA (57.1 uA at ff_hot) | tt | idle |
 | Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
-| Model undershoot against the transistors | at most 15% at tt | 7.1% (4.20 against 4.52 mV) | tt | model |
+| Model undershoot against the transistors | at most 15% at tt | 1.68% (5.11 against 5.20 mV) | tt | model |
 | Sequencer bench and reset test | no failure, no unknown output | 0 failures, 0 unknowns | RTL, model at tt | sequencer |
 | Sequencer flow: route violations, setup and hold slack, 5% derate | none, at least 0 ns | 0, 4.10 ns, 0.134 ns | slow and fast | flow |
 
@@ -88,51 +88,65 @@ The project adds rows of its own for faults found in the reviews and while drawi
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
+| Phase margin at 0.1 mA, 0.01 and 1 ohm of ESR with 1 and 2.2 uF | at least 45 deg | 65.5 deg | ff_cold_slowrc, 1 uF, 0.01 ohm | loop |
+| Phase margin at 10 mA, 0.01 and 1 ohm of ESR with 1 and 2.2 uF | at least 45 deg | 55.0 deg | ss_cold, 2.2 uF, 0.01 ohm | loop |
+| Undershoot, 0.1 to 10 mA, 1 uF with 10 mohm | at most 40 mV | 6.59 mV | ss_cold | step |
+| Overshoot, 10 to 0.1 mA, 1 uF with 10 mohm | at most 40 mV | 8.46 mV | ss_cold | step |
+| Phase margin at 10 mA and 10 mohm, load term removed (stretch) | reported | 59.1 to 67.1 deg | ss_cold, 2.2 uF | loopterm |
+| Phase margin at 10 mA and 10 mohm, load term doubled (stretch) | reported | 51.6 to 59.6 deg | ss_cold, 2.2 uF | loopterm |
 | Least Vds - Vdsat in the amplifier, at 2.7 and 3.6 V | at least 150 mV | 173 mV | ff_hot, 3.6 V | eaop |
 | Load regulation at both supply ends | within 0.5 mV/mA | 0.122 mV/mA | ff_hot, 3.6 V | loadreg |
-| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 0.04 mV | ff_cold_slowrc, 0.1 mA | wake |
+| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 2.09 mV | ff_hot, 0.1 mA | wake |
 | Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.10 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
 | Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.61 uA | ff_cold_slowrc | restart |
-| Bias current while the restart bench holds its core | at most 0.5 uA | 0.106 uA | ff_cold_slowrc | restart |
+| Bias current while the restart bench holds its core | at most 0.5 uA | 0.179 uA | ff_hot | restart |
 | Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.006 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
 | Supply current while vdd is up without dvdd | at most 1 uA | 0.045 uA | ff_hot | nodvdd |
 | Load at which the output has fallen 1% | at least 20 mA | 34.0 mA | ff_cold_slowrc | onset |
-| Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | under 0.001 mA | ff_hot | limit |
+| Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | 0.144 mA | ff_hot | limit |
 | Supply current peak-to-peak with a 4 ohm overload on the limit | at most 0.5 mA | under 0.001 mA | ff_cold_slowrc | limit |
-| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 86.7 deg | ff_cold_slowrc | limit |
-| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.11% | tt | fvf |
+| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 85.4 deg | ff_cold_slowrc | limit |
+| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.15% | ss_cold | fvf |
 | Follower-loop swings across the final value | none | none | every corner | fvf |
-| Error before trim, every one of 20 mismatch samples | at most 30 mV | 22.4 mV | tt, sample 1 | trim |
-| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.432 | tt, sample 19 | arc |
-| Model undershoot against the transistors, 1 to 10 mA | at most 15% | 6.6% | ff_hot | model |
-| Model overshoot against the transistors, 10 to 0.1 mA | at most 15% | 7.6% | tt | model |
-| Model undershoot against the transistors at every corner (stretch) | at most 15% | 7.3% | ff_hot | model |
-| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -394 to 440 nA, 14 outside | tt | refpin |
+| Error before trim, every one of 20 mismatch samples | at most 30 mV | 18.0 mV | tt, sample 14 | trim |
+| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.417 | tt, sample 7 | arc |
+| Output error at 10 mA after one plain DC sweep of an ideal load | within 37.5 mV | -4.91 mV | ss_cold | dcsweep |
+| Thermal noise of one rppd and one rsil resistor over 4kTR | 0.9 to 1.1 | 1.000 | every corner | rnoise |
+| Model undershoot against the transistors, 1 to 10 mA | at most 15% | 4.64% | ff_hot | model |
+| Model overshoot against the transistors, 10 to 0.1 mA | at most 15% | 5.70% | ff_hot | model |
+| Model undershoot against the transistors at every corner (stretch) | at most 15% | 8.22% | ff_hot | model |
+| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -341 to 402 nA, 11 outside | tt | refpin |
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.1 dB | ff_cold_slowrc | loadreg |
-| Settling to within 1 mV after the heavy step (reported) | no limit | 0.73 us | ff_hot | step |
+| Settling to within 1 mV after the heavy step (reported) | no limit | 16.5 us | ff_hot | step |
+| Output noise density at 1 kHz, 0.1 and 10 mA (reported) | no limit | 574 nV/sqrt(Hz) at tt, 541 to 596 over the corners | ff_hot | noise |
+| Output noise from 10 Hz to 100 kHz, 0.1 and 10 mA (reported) | no limit | 71.8 and 78.2 uV at tt, 67.9 to 81.3 over the corners | ff_hot, 10 mA | noise |
+| Lowest supply at 10 mA with the output within 1% of its value at 2.7 V (reported) | no limit | 1.73 V at tt, 1.50 to 1.96 V | ss_cold | dropout |
+| Dropout at that supply (reported) | no limit | 539 mV at tt, 307 to 774 mV | ss_cold | dropout |
 
-The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.7 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.0 mA at ff_cold_slowrc (wake_inrush). The line regulation at 10 mA is under 0.09 mV/V (loadreg). These come from the same run on the extracted core. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. Adding that resistor changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. Both loads keep at least 45 degrees of phase margin at every corner for an output capacitor ESR from 0.22 to 0.63 ohm; the 10 mA margin sets both edges, at tt below and at ff_cold_slowrc above (`doc/esr.rst`, `make esr` on commit 73d459e, extracted core). With the reference controller disabled the undershoot is 5.09 mV at tt, 4.94 mV at ss_cold and 5.19 mV at ff_hot, against 4.52, 4.39 and 4.59 mV with it enabled (stepctl, `make datasheet` on commit 73d459e, extracted core). The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 73d459e, extracted core), and every row holds there. The rows dc_sweep_regulation (dcsweep), on the output at 10 mA after one plain DC sweep of an ideal load, and the reported rows dropout_supply and dropout (dropout), on the lowest supply that holds the output within 1% at 10 mA, came after that run. `signoff sim` of each bench at the four corners on commit cec7a4b (extracted core) gave -4.91 mV at worst against 37.5 mV (ss_cold), and lowest supplies of 1.50 to 1.96 V with a dropout of 307 to 774 mV (datasheet, sections Operating conditions and Simulating the macro). Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The loop has a zero of its own at the amplifier node, which follows the pass device's transconductance (design note "Compensation for any output capacitor"), so both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF (`doc/esr.rst`, `make esr` on commit 7b72b4e, extracted core). The least margin there is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold. The crossover at 10 mA lies near 210 kHz with the specified capacitor (loop at tt), against 0.8 MHz before the zero, so the step settles to within 1 mV in 14 to 17 us instead of 0.7 us, while the undershoot rises from 4.6 to 6.0 mV at worst. The controller now removes about half of the undershoot: with it disabled the undershoot is 9.60 mV at tt, 11.18 mV at ss_cold and 8.66 mV at ff_hot, against 5.20, 5.98 and 5.19 mV with it enabled (stepctl, `make datasheet` on commit 7b72b4e, extracted core). The controller's load term costs 4 to 5 degrees of the 10 mA margin with 10 mohm (loopterm).
+
+The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.8 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.1 mA at ff_cold_slowrc (wake_inrush). Above 18 to 30 mA of pass current a switch opens the zero, so the ramp lands within 2.1 mV of the final output by ready at 0.1 mA. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. The amplifier's new devices changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 7b72b4e, extracted core), and every row holds there. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Model
 
-`rtl/paurex_model.sv` is a real-number SystemVerilog model of the regulator for chip-level simulation. It steps the equations of the output capacitor with its ESR, the divider, the reference controller (vrefp - vref = a (vrefp - fb) + k ipass + c), the amplifier (gm clipped at its slew currents and lagged by its mirrors, into a node of resistance Ro and capacitance Cn), the amplifier's load-tracking zero, the source-follower driver with its pull-up and pull-down ceiling, and the bias, every 1 ns. The pass device, the current limit and the saturation current of the zero's device xmz enter as tables from DC sweeps, because the pass current grows exponentially at light load (design review, finding R13). The zero adds the voltage across xcz as a state. xmz's current into its far plate is its saturation current at the pass gate's source-gate voltage less that at the voltage lowered by its slope factor times the far plate's fall below vdd, so it is in triode near vdd, saturates on the load step and reverses when the far plate rises above vdd. The switch opens the branch while the pass current is above its threshold (design note "The model's load-tracking zero"). The model reads its parameters at time 0 from `+model_params=FILE`.
+`rtl/paurex_model.sv` is a real-number SystemVerilog model of the regulator for chip-level simulation. It steps the equations of the output capacitor with its ESR, the divider, the reference controller (vrefp - vref = a (vrefp - fb) + k ipass + c), the amplifier (gm clipped at its slew currents and lagged by its mirrors, into a node of resistance Ro and capacitance Cn), the amplifier's load-tracking zero, the source-follower driver with its pull-up and pull-down ceiling, and the bias, every 1 ns. The pass device, the current limit and the saturation current of the zero's device xmz enter as tables from DC sweeps, because the pass current grows exponentially at light load (design review, finding R13). The zero adds the voltage across xcz as a state, and its far plate carries its own capacitance to ground. xmz's current into its far plate is its saturation current at the pass gate's source-gate voltage less that at the voltage lowered by its slope factor times the far plate's fall below vdd, so it is in triode near vdd, saturates on the load step and reverses when the far plate rises above vdd. The switch opens the branch while the pass current is above its threshold (design note "The model's load-tracking zero"). The model reads its parameters at time 0 from `+model_params=FILE`.
 
 The model bench (`benches/model.py`, with the block runs in `benches/modelblocks.py`) makes those parameters at each corner from block runs through the sign-off's models and netlists, each block loaded with its next stage, writes them to model_params.txt in its run folder, runs the model in Icarus (`benches/model_step.sv`) and the transistors in ngspice on the same load steps, 0.1 to 10 mA and 1 to 10 mA, and prints the errors and the parameters. The node's Ro, Cn and mirror lag are read with the zero's far plate following the node, so that xcz carries no current in that run, and the zero has runs of its own (design note "Block runs of the model at the cold corner"). The model has no operating point of its own, so it wakes at 10 mA and ramps down to 0.1 mA before the load steps, which leaves the far plate within 12 mV above vdd, where the transistors' operating point has it.
 
 | Figure | tt | ss_cold | ff_hot | ff_cold_slowrc |
 |---|---|---|---|---|
-| Undershoot error, 0.1 to 10 mA | 1.84% | 2.22% | 1.90% | 2.12% |
-| Overshoot error, 10 to 0.1 mA | 3.64% | 2.96% | 3.82% | 3.23% |
-| Undershoot error, 1 to 10 mA | 0.88% | 1.43% | 1.26% | 1.20% |
-| xcz | 7.36 pF | 8.09 pF | 6.63 pF | 8.09 pF |
-| xmz's conductance at 0.1, 1 and 10 mA (uS) | 0.040, 0.402, 2.09 | 0.056, 0.549, 2.59 | 0.031, 0.315, 1.74 | 0.018, 0.325, 2.33 |
+| Undershoot error, 0.1 to 10 mA | 1.68% | 2.09% | 8.22% | 2.05% |
+| Overshoot error, 10 to 0.1 mA | 5.26% | 4.34% | 5.70% | 4.66% |
+| Undershoot error, 1 to 10 mA | 0.80% | 1.35% | 4.64% | 1.13% |
+| xcz | 7.37 pF | 8.10 pF | 6.64 pF | 8.10 pF |
+| Far plate's own capacitance | 48.1 fF | 48.3 fF | 48.1 fF | 48.0 fF |
 | Slope factor of xmz | 1.521 | 1.514 | 1.530 | 1.480 |
 | Switch threshold | 23.9 mA | 17.9 mA | 32.4 mA | 21.5 mA |
-| Wall time of the bench | 81 s | 88 s | 80 s | 87 s |
+| xmz's conductance at 0.1, 1 and 10 mA (uS) | 0.0404, 0.402, 2.09 | 0.0564, 0.549, 2.59 | 0.0306, 0.314, 1.74 | 0.0182, 0.325, 2.33 |
 
-These come from `signoff sim signoff/paurex.toml model --corner CORNER --schematic` on commit c7bf165, two corners at a time, with every block from its schematic. The drawn amplifier does not contain the zero yet, so a run without `--schematic` stops at its extraction check. The model rows under Results come from the CI run before the zero was added. The datasheet gives the model's equations and parameters without the zero.
+These come from the model bench in the CI run named under Results, with the amplifier and the controller extracted. The drawn xcz has about 48 fF from its far plate to the substrate, which the model carries (design note "The model's load-tracking zero"); at ff_hot the model still reads 0.43 mV low, which was not traced. The keeper xmk, about 10 Mohm across the switch, is left out. The datasheet gives the model's equations and parameters.
 
 The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about three times its current: the model's slew current rises from 10.0 to 29.5 uA (2.95 times) and its driver ceiling from 10.2 to 31.2 uA (3.05 times), and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e).
 
