@@ -156,22 +156,22 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The loop still rested on the ESR zero. With 0.1 ohm the 10 mA margin was 20 to 24 degrees at every corner and crossing, and with 10 mohm, a ceramic capacitor's ESR, -1.5 degrees at tt (loop on commit 82a510e, extracted core), so the product needed a series resistor on the board.
      - high
      - A zero at the amplifier node that tracks the load: 7.35 pF of MIM in series with xmz, a PMOS in triode on the pass gate with no dc current, whose conductance follows the pass device's transconductance. xmw opens the zero above 18 mA so that the wake-up ramp lands fast, and xmk keeps a dc path while it is open. Design note "Compensation for any output capacitor".
-     - loop at every corner with 0.01 and 1 ohm and 1 and 2.2 uF (project rows phase_margin_light_any_capacitor and phase_margin_heavy_any_capacitor); step with 10 mohm (undershoot_ceramic, overshoot_ceramic); ``make esr`` over 0.01 to 1 ohm with both capacitors into the page "Output capacitor ESR".
+     - loop at every corner with 0.01 and 1 ohm and 1 and 2.2 uF (project rows phase_margin_light_any_capacitor, 65.5 degrees worst, and phase_margin_heavy_any_capacitor, 54.95 degrees worst at ss_cold with 2.2 uF and 0.01 ohm); step with 10 mohm (undershoot_ceramic 6.59 mV, overshoot_ceramic 8.46 mV); CI run of commit 9bd07f4, extracted core. ``make esr`` over 0.01 to 1 ohm with both capacitors into the page "Output capacitor ESR" (commit 7b72b4e).
    * - R30
      - The output noise was not known, while the supply noise sets the resolution of the sensor readout.
      - medium
      - A .noise bench of the whole regulator at 0.1 and 10 mA, after a one-resistor run showed that rppd and rsil give 4kTR in this ngspice (KLU off). Design note "Noise benches".
-     - rnoise at every corner (rppd_thermal_noise, rsil_thermal_noise, 0.9 to 1.1); noise at every corner (stretch rows noise_density_light, noise_density_heavy, noise_rms_light, noise_rms_heavy); the density curve at tt in the datasheet.
+     - rnoise at every corner (rppd_thermal_noise, rsil_thermal_noise, 0.9 to 1.1, both 1.000); noise at every corner (stretch rows noise_density_light, noise_density_heavy, noise_rms_light, noise_rms_heavy: 574 nV/sqrt(Hz) at 1 kHz and 71.8 and 78.2 uV from 10 Hz to 100 kHz at tt, CI run of commit 9bd07f4); the density curve at tt in the datasheet.
    * - R31
      - The lowest supply at which the output holds at 10 mA was not known.
      - low
      - A dropout bench sweeps the supply down at 10 mA.
-     - dropout at every corner (stretch rows), and the datasheet's operating conditions.
+     - dropout at every corner (stretch rows dropout_supply and dropout: 1.50 to 1.96 V, 307 to 774 mV, CI run of commit 9bd07f4), and the datasheet's section Dropout.
    * - R32
      - An integrator's plain dc sweep of the load did not converge at two corners, and a transient with an ideal sink started from vout at -5.1 V.
      - low
      - The datasheet's section on simulating the macro states the nodeset, the options and a load that cannot pull vout below ground, and a plain load sweep with only those aids runs at every corner.
-     - dcsweep at every corner (project row on the output at 10 mA).
+     - dcsweep at every corner (project row dc_sweep_regulation, -4.91 mV worst against 37.5 mV, CI run of commit 9bd07f4); design note "DC analysis of the macro".
    * - R33
      - The open items held two entries that were no unmet figure (the sequencer bench's corner and the controller's load-sense division), and the README gave the halved bias resistor four times the current where the model's slew current moves by under three times.
      - low
@@ -186,7 +186,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The controller's load term, 0.13 ohm of negative output resistance, was bounded against the 0.3 ohm ESR, which at 10 mohm would allow 3 mohm.
      - medium
      - Bound derived again: the term is positive feedback through the capacitor's admittance and costs about atan(Rn wc Cout) of phase, so it must stay well below the capacitor's reactance at the crossover (0.76 to 0.80 ohm), which no longer depends on the ESR. The term is kept. Design note "Compensation for any output capacitor", section on the load term.
-     - loopterm at every corner with 10 mohm and 1 and 2.2 uF, the load term removed and doubled (stretch rows phase_margin_without_load_term, phase_margin_double_load_term); arc and its rows.
+     - loopterm at every corner with 10 mohm and 1 and 2.2 uF, the load term removed and doubled (stretch rows phase_margin_without_load_term, 59.1 to 67.1 degrees, and phase_margin_double_load_term, 51.6 to 59.6 degrees, against 54.95 degrees worst as designed; CI run of commit 9bd07f4); arc and its rows.
    * - R38
      - Redrawing ea can leave the planted layout fault's patch unable to apply.
      - low

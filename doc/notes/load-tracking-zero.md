@@ -76,4 +76,4 @@ The loopterm bench changes only the load term, with a sense finger of its own fo
 | as designed | 65.9 | 60.4 | 65.2 | 56.5 |
 | doubled | 62.4 | 56.7 | 62.2 | 53.2 |
 
-The designed term costs 4 to 5 degrees, and with term 1 the bench gives the loop bench's own figures.
+The designed term costs 4 to 5 degrees, and with term 1 the bench gives the loop bench's own figures. On the extracted core over the four corners the margin at 10 mA and 10 mohm is 59.1 to 67.1 degrees with the term removed, 54.95 degrees at worst as designed and 51.6 to 59.6 degrees with the term doubled (CI run of commit 9bd07f4).
