@@ -309,7 +309,7 @@ Output capacitor
 
 The loop does not rest on the zero of the output capacitor and its ESR. The amplifier's node carries a zero of its own, 7.35 pF in series with xmz, a PMOS in triode whose gate is the pass gate and which carries no dc current. Its conductance follows the pass device's transconductance, from 17 to 50 Mohm at 0.1 mA to 380 to 570 k at 10 mA (operating points of the regulator, schematic), so the zero stays below the crossover at every load while the loop gain above the ESR zero of a 1 ohm capacitor stays near 1. Both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF. The least margin is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold, and 60.64 degrees with 1 uF (``make esr`` on commit 7b72b4e, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor needs no series resistor. The design note "Compensation for any output capacitor" gives the hand calculation and the sizing runs.
 
-The zero is opened by a switch once the pass current passes 18 to 30 mA, so that the wake-up ramp, which runs at the current limit, ends without an overshoot. Above that current, which lies outside the load range, the loop is the one without the zero and needs an ESR near the specified 0.3 ohm. The controller's load term costs 4 to 5 degrees of the margin with 10 mohm, and removing or doubling it moves the margin by the amounts in the electrical characteristics (loopterm).
+The zero is opened by a switch once the pass current passes 18 to 32 mA (the model bench's threshold at the four corners), so that the wake-up ramp, which runs at the current limit, ends without an overshoot. Above that current, which lies outside the load range, the loop is the one without the zero and needs an ESR near the specified 0.3 ohm. The controller's load term costs 4 to 5 degrees of the margin with 10 mohm, and removing or doubling it moves the margin by the amounts in the electrical characteristics (loopterm).
 
 After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling time to 1% reads 0. The zero forms a doublet with the node's pole near 5 kHz at 10 mA, so the last millivolt settles slowly: the output reaches 1 mV of its final value 14 to 17 us after the step (step, electrical characteristics).
 

@@ -127,7 +127,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 
 The loop has a zero of its own at the amplifier node, which follows the pass device's transconductance (design note "Compensation for any output capacitor"), so both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF (`doc/esr.rst`, `make esr` on commit 7b72b4e, extracted core). The least margin there is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold. The crossover at 10 mA lies near 210 kHz with the specified capacitor (loop at tt), against 0.8 MHz before the zero, so the step settles to within 1 mV in 14 to 17 us instead of 0.7 us, while the undershoot rises from 4.6 to 6.0 mV at worst. The controller now removes about half of the undershoot: with it disabled the undershoot is 9.60 mV at tt, 11.18 mV at ss_cold and 8.66 mV at ff_hot, against 5.20, 5.98 and 5.19 mV with it enabled (stepctl, `make datasheet` on commit 7b72b4e, extracted core). The controller's load term costs 4 to 5 degrees of the 10 mA margin with 10 mohm (loopterm).
 
-The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.8 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.1 mA at ff_cold_slowrc (wake_inrush). Above 18 to 30 mA of pass current a switch opens the zero, so the ramp lands within 2.1 mV of the final output by ready at 0.1 mA. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. The amplifier's new devices changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 7b72b4e, extracted core), and every row holds there. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.8 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.1 mA at ff_cold_slowrc (wake_inrush). Above 18 to 32 mA of pass current a switch opens the zero, so the ramp lands within 2.1 mV of the final output by ready at 0.1 mA. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. The amplifier's new devices changed the order of the kit's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 7b72b4e, extracted core), and every row holds there. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Model
 

@@ -62,7 +62,7 @@ Fix: xmw opens the zero once the pass current passes its range. xmt, a PMOS of 0
 
 While xmw is open, zs and zc had no dc path but the junctions of xmz and xmw, and the onset bench, a dc sweep of a resistive load, lost its operating point where xmw opened at ff_cold_slowrc (21.6 mA, 'timestep too small' after source stepping, `signoff sim signoff/paurex.toml onset --corner ff_cold_slowrc --schematic` on the working tree before the fix). xmk, a PMOS of 0.5 by 50 um on the bias line, now holds zs to vdd through about 10 Mohm. It is 20 times weaker than xmz at 10 mA and leaves the loop rows as they were (56.48 degrees worst, against 56.48), the landing as it was, and the onset at 34.0 mA at ff_cold_slowrc and 44.7 mA at tt, as before the zero.
 
-Above the threshold, at 18 to 30 mA and in overload, the loop is the one of the signed-off design and needs an ESR within its old range. The load range of the specification ends at 10 mA.
+Above the threshold, from 18 to 32 mA up and in overload, the loop is the one of the signed-off design and needs an ESR within its old range. The load range of the specification ends at 10 mA.
 
 ## The controller's load term
 
