@@ -69,21 +69,21 @@ xcc eo vdd cap_cmim w=3u l=3u
 * load-tracking zero
 * xmz carries no dc current and sits in triode at the pass device's vsg, so its
 * conductance follows the pass transconductance: 380 to 570 k at 10 mA, 17 to 50 M at 0.1 mA
-* 7.35 pF keeps the zero three times below the crossover with 2.2 uF and no esr, while
-* with 1 ohm of esr the loop gain above the esr zero stays near 1
+* 7.35 pF puts the zero 1.5 to 7 times below the 10 mA crossover with 1 and 2.2 uF and no
+* esr, while with 1 ohm of esr the loop gain above the esr zero stays near 1
 xmz zc gate zs vdd sg13_hv_pmos w=0.5u l=4u
 xcz eo zc cap_cmim w=70u l=70u
 
 * zero off above the load range
 * at wake-up the limit drives the gate far past its 10 mA level, where xmz would tie
 * xcz to vdd and the amplifier node could not lift the gate in time at the end of
-* the ramp; xmw opens the zero once the pass current passes 18 to over 30 mA, and it closes
+* the ramp; xmw opens the zero once the pass current passes 18 to 32 mA, and it closes
 * again near the same node voltage, so xcz keeps its charge across the ramp
-* the pass current over about 75000 against 0.25 uA from the bias
+* the pass current over about 100000 against 0.25 uA from the bias
 xmt zw gate vdd vdd sg13_hv_pmos w=0.5u l=10u
 xmts zw ndio vss vss sg13_hv_nmos w=0.5u l=4u
 xmw zs zw vdd vdd sg13_hv_pmos w=2u l=0.5u
-* about 10 M, so zs and zc keep a dc path while xmw is open; without it the onset
+* 8 to 9 M, so zs and zc keep a dc path while xmw is open; without it the onset
 * sweep lost its operating point where xmw opened, at ff_cold_slowrc
 xmk zs ibias vdd vdd sg13_hv_pmos w=0.5u l=50u
 

@@ -439,7 +439,7 @@ Real-number model
    * - Power-down
      - en_amp low parks the node and the gate at vdd
 
-The model bench takes every parameter from block runs at the corner, through the same models and netlists as the sign-off: the pass device's DC sweep at three output voltages, the amplifier with the pass device as its load (its transconductance with the node held, its open-loop gain and node pole from an AC run, the driver's currents, the gate capacitance at 10 MHz and the limit's gate current), the controller with fb forced, the divider at all 16 codes and the bias start-up into the amplifier's input. A linearised pass device would miss the undershoot by a factor of several, because the pass current grows exponentially in weak inversion at light load. The bench then simulates the model and the transistors on the same load steps, 0.1 to 10 mA and 1 to 10 mA. The model's undershoot and overshoot lie within the errors given in the electrical characteristics. The zero's parameters come from a DC sweep of xmz's saturation current against the gate with the far plate held, its conductance about vdd, the capacitor from an AC run and the switch's threshold from a sweep of the pass current; design note "The model's load-tracking zero" gives the runs and the two forms of xmz that failed first. The keeper that holds the zero's nodes while the switch is open, about 10 Mohm, is left out.
+The model bench takes every parameter from block runs at the corner, through the same models and netlists as the sign-off: the pass device's DC sweep at three output voltages, the amplifier with the pass device as its load (its transconductance with the node held, its open-loop gain and node pole from an AC run, the driver's currents, the gate capacitance at 10 MHz and the limit's gate current), the controller with fb forced, the divider at all 16 codes and the bias start-up into the amplifier's input. A linearised pass device would miss the undershoot by a factor of several, because the pass current grows exponentially in weak inversion at light load. The bench then simulates the model and the transistors on the same load steps, 0.1 to 10 mA and 1 to 10 mA. The model's undershoot and overshoot lie within the errors given in the electrical characteristics. The zero's parameters come from a DC sweep of xmz's saturation current against the gate with the far plate held, its conductance about vdd, the capacitor from an AC run and the switch's threshold from a sweep of the pass current; design note "The model's load-tracking zero" gives the runs and the two forms of xmz that failed first. The keeper that holds the zero's nodes while the switch is open, 8.4 to 9.3 Mohm, is left out.
 
 Layout
 ------

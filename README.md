@@ -21,7 +21,7 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 
 | Block | Function |
 |---|---|
-| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), 48 to 49 dB of gain over the corners, and a PMOS source-follower driver onto the pass gate. Its input pair, mirrors and feedback devices are built from equal fingers (mirrors 8 by 0.55 um), and Rd is five rppd units of 1 by 37.8 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 32 mA with the output low and 45 mA in regulation at tt. A zero at the node tracks the load: 7.35 pF of MIM in series with a PMOS in triode on the pass gate (xmz), whose conductance follows the pass device's transconductance, so the loop needs no ESR. A switch opens the zero above 18 mA of pass current, so that the wake-up ramp ends fast, and a 10 Mohm keeper holds its nodes while it is open. en_amp low parks the node and the gate at vdd. |
+| ea | Transconductance amplifier with cascaded flipped-voltage-follower inputs, gm = 2K/Rd = 80 uS (K 2, Rd 50 k), 48 to 49 dB of gain over the corners, and a PMOS source-follower driver onto the pass gate. Its input pair, mirrors and feedback devices are built from equal fingers (mirrors 8 by 0.55 um), and Rd is five rppd units of 1 by 37.8 um. A current limit, fed by a sense finger of the pass device, lifts the pass gate directly, so the gate is the one slow pole of its loop, and it folds back with vout: about 32 mA with the output low and 45 mA in regulation at tt. A zero at the node tracks the load: 7.35 pF of MIM in series with a PMOS in triode on the pass gate (xmz), whose conductance follows the pass device's transconductance, so the loop needs no ESR. A switch opens the zero above 18 mA of pass current, so that the wake-up ramp ends fast, and a keeper of 8 to 9 Mohm holds its nodes while it is open. en_amp low parks the node and the gate at vdd. |
 | refctl | Reference controller. Taps of the amplifier's feedback devices give Ia = (vrefp - fb)2K/Rd, the sense device gives Ic = IL/N (N = 200000), and both enter Rf (5 k) at the vrefp end and leave at the vref end through taps and copies of the same 8 um finger, each tap behind a PMOS cascode, so the reference pin carries only the difference of the two ends. 2K Rf/Rd = 0.4. |
 | pass | sg13_hv PMOS pass device, 1000 fingers of 1.5 um by 0.45 um, with two single-finger sense devices. |
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
@@ -146,7 +146,7 @@ The model bench (`benches/model.py`, with the block runs in `benches/modelblocks
 | Switch threshold | 23.9 mA | 17.9 mA | 32.4 mA | 21.5 mA |
 | xmz's conductance at 0.1, 1 and 10 mA (uS) | 0.0404, 0.402, 2.09 | 0.0564, 0.549, 2.59 | 0.0306, 0.314, 1.74 | 0.0182, 0.325, 2.33 |
 
-These come from the model bench in the CI run named under Results, with the amplifier and the controller extracted. The drawn xcz has about 48 fF from its far plate to the substrate, which the model carries (design note "The model's load-tracking zero"); at ff_hot the model still reads 0.43 mV low, which was not traced. The keeper xmk, about 10 Mohm across the switch, is left out. The datasheet gives the model's equations and parameters.
+These come from the model bench in the CI run named under Results, with the amplifier and the controller extracted. The drawn xcz has about 48 fF from its far plate to the substrate, which the model carries (design note "The model's load-tracking zero"); at ff_hot the model still reads 0.43 mV low, which was not traced. The keeper xmk, 8.4 to 9.3 Mohm across the switch, is left out. The datasheet gives the model's equations and parameters.
 
 The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about three times its current: the model's slew current rises from 10.0 to 29.5 uA (2.95 times) and its driver ceiling from 10.2 to 31.2 uA (3.05 times), and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e).
 

@@ -60,7 +60,7 @@ A bleeder from zc to vdd (a PMOS of 0.5 by 5 to 20 um on the bias line) was trie
 
 Fix: xmw opens the zero once the pass current passes its range. xmt, a PMOS of 0.5 by 10 um on the pass gate, copies the pass current divided by about 75000 against 0.25 uA from the bias, and lifts zw, the gate of xmw, above 17.7 mA at ss_cold, 20.9 mA at ff_cold_slowrc and 23.4 mA at tt (at ff_hot above the 30 mA end of the sweep; a copy of the regulator with a dc load sweep, schematic). While xmw is open, Cc keeps the charge that it had at that current, so eo moves freely through the ramp, and the zero closes again where eo passes the same level on its way back. The wake bench then gives ready_error at most 0.003 mV at every corner and both loads, and the wake time at 1 mA falls back to 38 to 55 us (`signoff sim signoff/paurex.toml wake loop --corner tt,ss_cold,ff_hot,ff_cold_slowrc --schematic` on commit a1b8ee7). The loop rows do not move, because xmw is fully on at 10 mA.
 
-While xmw is open, zs and zc had no dc path but the junctions of xmz and xmw, and the onset bench, a dc sweep of a resistive load, lost its operating point where xmw opened at ff_cold_slowrc (21.6 mA, 'timestep too small' after source stepping, `signoff sim signoff/paurex.toml onset --corner ff_cold_slowrc --schematic` on the working tree before the fix). xmk, a PMOS of 0.5 by 50 um on the bias line, now holds zs to vdd through about 10 Mohm. It is 20 times weaker than xmz at 10 mA and leaves the loop rows as they were (56.48 degrees worst, against 56.48), the landing as it was, and the onset at 34.0 mA at ff_cold_slowrc and 44.7 mA at tt, as before the zero.
+While xmw is open, zs and zc had no dc path but the junctions of xmz and xmw, and the onset bench, a dc sweep of a resistive load, lost its operating point where xmw opened at ff_cold_slowrc (21.6 mA, 'timestep too small' after source stepping, `signoff sim signoff/paurex.toml onset --corner ff_cold_slowrc --schematic` on the working tree before the fix). xmk, a PMOS of 0.5 by 50 um on the bias line, now holds zs to vdd through 8.4 to 9.3 Mohm (operating points at the four corners, schematic). It is 15 to 22 times weaker than xmz at 10 mA and leaves the loop rows as they were (56.48 degrees worst, against 56.48), the landing as it was, and the onset at 34.0 mA at ff_cold_slowrc and 44.7 mA at tt, as before the zero.
 
 Above the threshold, from 18 to 32 mA up and in overload, the loop is the one of the signed-off design and needs an ESR within its old range. The load range of the specification ends at 10 mA.
 

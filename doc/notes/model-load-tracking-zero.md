@@ -13,7 +13,7 @@ xmz is 4 um long and, while the switch is closed, its source sits at its bulk, s
 | Conductance at 10 mA (uS) | the same | 2.09 | 2.59 | 1.74 | 2.33 |
 | Switch threshold (mA) | pass current at 1.2 V where the branch through the switch carries half of xmz's current alone, far plate at 0 V | 23.9 | 17.9 | 32.4 | 21.5 |
 
-The saturation current comes from the gate swept from 0 V to vdd in 10 mV steps with the far plate held at 0 V, the switch's drain held at vdd, the node at vdd so that the driver is off, and the output at 1.2 V. All figures are from the schematic (`signoff sim signoff/paurex.toml model --schematic` at each corner on commit c7bf165), because the drawn amplifier did not contain the zero when they were run. The keeper xmk, about 10 Mohm from the switch's drain to vdd, came after them and is not in the model: it is 20 times weaker than xmz at 10 mA and matters only while the switch is open or at light load, where the branch carries almost nothing. With it the model bench on the extracted amplifier gives 1.20% at tt and 2.54% at ss_cold (`signoff sim signoff/paurex.toml model --corner tt,ss_cold` on commit c881208). The AC conductance at 1 kHz is 0.0406, 0.396 and 2.07 uS at tt, and the model's lies within 2.1% of it at every corner and load. The threshold at ff_hot lies just above the 18 to 31 mA that the amplifier's schematic gives, because the switch is taken as open only at half of xmz's current.
+The saturation current comes from the gate swept from 0 V to vdd in 10 mV steps with the far plate held at 0 V, the switch's drain held at vdd, the node at vdd so that the driver is off, and the output at 1.2 V. All figures are from the schematic (`signoff sim signoff/paurex.toml model --schematic` at each corner on commit c7bf165), because the drawn amplifier did not contain the zero when they were run. The keeper xmk, 8.4 to 9.3 Mohm from the switch's drain to vdd, came after them and is not in the model: it is 15 to 22 times weaker than xmz at 10 mA and matters only while the switch is open or at light load, where the branch carries almost nothing. With it the model bench on the extracted amplifier gives 1.20% at tt and 2.54% at ss_cold (`signoff sim signoff/paurex.toml model --corner tt,ss_cold` on commit c881208). The AC conductance at 1 kHz is 0.0406, 0.396 and 2.07 uS at tt, and the model's lies within 2.1% of it at every corner and load. The threshold at ff_hot lies just above the 18 to 31 mA that the amplifier's schematic gives, because the switch is taken as open only at half of xmz's current.
 
 ## Node fit read the zero
 
