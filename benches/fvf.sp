@@ -23,6 +23,7 @@ xbias vdd 0 bias_on bias_off ibias bias
 xea vdd 0 vrefp fb driver ibias amp_on amp_off fbgp fbgn ilim vout ea
 xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl
 xpass vdd 0 gate vout isen ilim pass
+xpushpull vdd 0 fbgp fbgn gate ibias ilim ctl_on ctl_off pushpull
 
 * loop closed at dc only: the gate keeps its operating point through the transient, so the
 * open loop's drift of the amplifier node reaches neither the pass current nor the controller

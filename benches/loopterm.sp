@@ -17,6 +17,7 @@ xbias vdd 0 bias_on bias_off ibias bias
 xea vdd 0 vrefp fb driver ibias amp_on amp_off fbgp fbgn ilim vout ea
 xrefctl vdd 0 vref vrefp isenctl fbgp fbgn ctl_on ctl_off refctl
 xpass vdd 0 load vout isen ilim pass
+xpushpull vdd 0 fbgp fbgn driver ibias ilim ctl_on ctl_off pushpull
 xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider
 vprobe driver load dc 0 ac 0
 iprobe 0 load dc 0 ac 0

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["ea", "refctl", "pass", "divider", "bias", "lvlshift"]
+CELLS = ["ea", "refctl", "pass", "divider", "bias", "lvlshift", "pushpull"]
 SEEDS = range(1, 21)
 VDD, TEMP, LOAD, CODE = 3.3, 27, 1e-3, 8
 SOURCE_OHMS = 5e3

@@ -15,5 +15,6 @@ xbias vdd vss bias_on bias_off ibias bias
 xea vdd vss vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim vout ea
 xrefctl vdd vss vref vrefp isen fbgp fbgn ctl_on ctl_off refctl
 xpass vdd vss gate vout isen ilim pass
+xpushpull vdd vss fbgp fbgn gate ibias ilim ctl_on ctl_off pushpull
 xdivider vout fb vss t0 t0b t1 t1b t2 t2b t3 t3b divider
 .ends paurex
