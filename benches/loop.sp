@@ -27,6 +27,9 @@ iload vout 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
+* the push-pull driver's output gates at the operating point, to show it off
+op
+wrdata drive_light.txt v(xpushpull.dn) v(xpushpull.up) v(vdd)
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 10 100meg
@@ -38,6 +41,8 @@ wrdata light_i.txt i(vprobe)
 
 alterparam iload=10m
 reset
+op
+wrdata drive_heavy.txt v(xpushpull.dn) v(xpushpull.up) v(vdd)
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 10 100meg

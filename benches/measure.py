@@ -114,8 +114,19 @@ def loop_margins(folder, name):
             f"dc_gain_{name}_db": 20 * math.log10(abs(gain[0]))}
 
 
+def pushpull_drive(folder, name):
+    """Larger of the push-pull driver's pull-down gate voltage and pull-up source-gate voltage at one load's operating point."""
+    table = read_table(folder / f"drive_{name}.txt")
+    for column in ("v(xpushpull.dn)", "v(xpushpull.up)", "v(vdd)"):
+        if column not in table:
+            raise MeasureError(f"drive_{name}.txt: no column {column}")
+    return max(table["v(xpushpull.dn)"][0], table["v(vdd)"][0] - table["v(xpushpull.up)"][0])
+
+
 def loop(folder):
-    return {**loop_margins(folder, "light"), **loop_margins(folder, "heavy")}
+    figures = {**loop_margins(folder, "light"), **loop_margins(folder, "heavy")}
+    figures["pushpull_drive_v"] = max(pushpull_drive(folder, "light"), pushpull_drive(folder, "heavy"))
+    return figures
 
 
 def loopterm(folder):
@@ -463,7 +474,7 @@ def fvf(folder, steps=((2e-6, 6e-6), (6e-6, 10e-6))):
 
 
 # the push-pull bench's stimulus: the output held off by these steps, each for 10 us, then two ramps
-PUSHPULL_REST = (5e-6, 10e-6)
+PUSHPULL_REST = (5e-6, 9.9e-6)
 PUSHPULL_DOWN, PUSHPULL_DOWN_RELEASE = 10e-6, 20e-6
 PUSHPULL_UP, PUSHPULL_UP_RELEASE = 40e-6, 50e-6
 PUSHPULL_HOLD = 10e-6

@@ -719,16 +719,143 @@ def write_tian_runs(folder, name, loop_gain, frequency):
     (folder / f"{name}_i.txt").write_text("frequency i(vprobe) i(vprobe)\n" + "\n".join(rows_i) + "\n")
 
 
+def write_drive(folder, name, down, up, supply=3.3):
+    (folder / f"drive_{name}.txt").write_text(
+        f"vdd v(xpushpull.dn) v(xpushpull.up) v(vdd)\n{supply} {down} {up} {supply}\n")
+
+
 def test_loop_reads_each_load_from_its_own_runs(tmp_path):
     frequency = grid(10, 1e8, 40)
     write_tian_runs(tmp_path, "light", lambda f: two_pole(f, 1000, 10, 1e5), frequency)
     write_tian_runs(tmp_path, "heavy", lambda f: two_pole(f, 1000, 10, 2e4), frequency)
+    write_drive(tmp_path, "light", 0.08, 3.22)
+    write_drive(tmp_path, "heavy", 0.09, 3.2)
     figures = measure.loop(tmp_path)
     light, _ = exact_margin(1000, 10, 1e5)
     heavy, _ = exact_margin(1000, 10, 2e4)
     assert figures["pm_light_deg"] == pytest.approx(light, abs=0.5)
     assert figures["pm_heavy_deg"] == pytest.approx(heavy, abs=0.5)
     assert figures["dc_gain_heavy_db"] == pytest.approx(20 * math.log10(abs(two_pole(10, 1000, 10, 2e4))), abs=0.01)
+
+
+@pytest.mark.parametrize("light, heavy, expected", [((0.05, 3.1), (0.12, 3.25), 0.2),
+                                                    ((0.12, 3.25), (0.05, 3.1), 0.2),
+                                                    ((0.3, 3.28), (0.05, 3.29), 0.3)])
+def test_loop_takes_the_larger_push_pull_drive(tmp_path, light, heavy, expected):
+    frequency = grid(10, 1e8, 40)
+    for name, drive in (("light", light), ("heavy", heavy)):
+        write_tian_runs(tmp_path, name, lambda f: two_pole(f), frequency)
+        write_drive(tmp_path, name, *drive)
+    assert measure.loop(tmp_path)["pushpull_drive_v"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_loop_fails_without_the_push_pull_operating_point(tmp_path):
+    frequency = grid(10, 1e8, 40)
+    for name in ("light", "heavy"):
+        write_tian_runs(tmp_path, name, lambda f: two_pole(f), frequency)
+    write_drive(tmp_path, "light", 0.08, 3.22)
+    with pytest.raises(MeasureError):
+        measure.loop(tmp_path)
+    (tmp_path / "drive_heavy.txt").write_text("vdd v(xpushpull.dn) v(vdd)\n3.3 0.08 3.3\n")
+    with pytest.raises(MeasureError):
+        measure.loop(tmp_path)
+
+
+def pushpull_run(rest=1e-6, down=150e-6, up=120e-6, release_down=1e-6, release_up=1.5e-6, trip_down=7e-3,
+                 trip_up=6e-3, step=10e-9):
+    """Stimulus, supply-pin and gate-pin currents of an ideal driver against the bench's timeline."""
+    time = [index * step for index in range(int(round(140e-6 / step)) + 1)]
+    stimulus, supply, gate = [], [], []
+    for moment in time:
+        if moment < 10e-6:
+            level = 0.0
+        elif moment < 20e-6:
+            level = -10e-3
+        elif moment < 30e-6:
+            level = -2e-3
+        elif moment < 40e-6:
+            level = 0.0
+        elif moment < 50e-6:
+            level = 10e-3
+        elif moment < 60e-6:
+            level = 2e-3
+        elif moment < 70e-6:
+            level = 0.0
+        elif moment < 100e-6:
+            level = -500.0 * (moment - 70e-6)
+        elif moment < 110e-6:
+            level = 0.0
+        else:
+            level = 500.0 * (moment - 110e-6)
+        pull = 0.0
+        if 10e-6 <= moment < 20e-6 + release_down:
+            pull = down
+        elif 40e-6 <= moment < 50e-6 + release_up:
+            pull = -up
+        elif 70e-6 <= moment < 100e-6 and level <= -trip_down:
+            pull = down * min(1.0, (-level - trip_down) / 1e-3 + 10e-6 / down)
+        elif moment >= 110e-6 and level >= trip_up:
+            pull = -up * min(1.0, (level - trip_up) / 1e-3 + 10e-6 / up)
+        stimulus.append(level)
+        supply.append(rest + max(0.0, -pull))
+        gate.append(pull)
+    return time, stimulus, supply, gate
+
+
+def write_pushpull(folder, name, **values):
+    time, stimulus, supply, gate = pushpull_run(**values)
+    lines = ["time v(hold) i(vppvdd) i(vppgate)"] + [f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}"
+                                                      for a, b, c, d in zip(time, stimulus, supply, gate)]
+    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_pushpull_response_of_a_known_driver():
+    figures = measure.pushpull_response(*pushpull_run())
+    assert figures["rest_ua"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["pulldown_ua"] == pytest.approx(150, abs=1e-6)
+    assert figures["pullup_ua"] == pytest.approx(120, abs=1e-6)
+    assert figures["release_down_us"] == pytest.approx(1.0, abs=0.02)
+    assert figures["release_up_us"] == pytest.approx(1.5, abs=0.02)
+    assert figures["trip_down_mv"] == pytest.approx(7.0, abs=0.02)
+    assert figures["trip_up_mv"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_pushpull_rest_counts_a_driver_left_on():
+    time, stimulus, supply, gate = pushpull_run()
+    gate = [value + (50e-6 if moment < 10e-6 else 0.0) for moment, value in zip(time, gate)]
+    assert measure.pushpull_response(time, stimulus, supply, gate)["rest_ua"] == pytest.approx(51.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("light, heavy", [({}, {"rest": 1.5e-6, "down": 90e-6, "release_up": 3e-6, "trip_down": 9e-3}),
+                                          ({"rest": 1.5e-6, "down": 90e-6, "release_up": 3e-6, "trip_down": 9e-3}, {})])
+def test_pushpull_takes_the_worse_load(tmp_path, light, heavy):
+    write_pushpull(tmp_path, "light", **light)
+    write_pushpull(tmp_path, "heavy", **heavy)
+    figures = measure.pushpull(tmp_path)
+    assert figures["rest_ua"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["pulldown_ua"] == pytest.approx(90, abs=1e-6)
+    assert figures["pullup_ua"] == pytest.approx(120, abs=1e-6)
+    assert figures["release_up_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["trip_down_mv"] == pytest.approx(9.0, abs=0.02)
+
+
+def test_pushpull_still_on_after_the_window_fails():
+    with pytest.raises(MeasureError):
+        measure.pushpull_response(*pushpull_run(release_down=9.5e-6))
+
+
+def test_pushpull_never_tripping_fails():
+    with pytest.raises(MeasureError):
+        measure.pushpull_response(*pushpull_run(trip_up=20e-3))
+
+
+def test_pushpull_missing_or_garbled_table_fails(tmp_path):
+    write_pushpull(tmp_path, "light")
+    with pytest.raises(MeasureError):
+        measure.pushpull(tmp_path)
+    (tmp_path / "heavy.txt").write_text("time v(hold) i(vppvdd)\n0 0 1e-6\n1e-9 0 x\n")
+    with pytest.raises(MeasureError):
+        measure.pushpull(tmp_path)
 
 
 def test_loopterm_reads_the_heavy_runs_alone(tmp_path):
