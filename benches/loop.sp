@@ -19,10 +19,13 @@ xpushpull vdd 0 fbgp fbgn driver ibias ilim ctl_on ctl_off pushpull
 xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider
 vprobe driver load dc 0 ac 0
 iprobe 0 load dc 0 ac 0
-iload vout 0 {iload}
+* a sink that needs some output voltage: an ideal 10 mA sink has a second operating point with
+* vout below ground, held by the junctions
+bload vout 0 i={iload*tanh(v(vout)/0.05)}
 
-* an ideal 10 mA sink has a second operating point with vout below ground, held by the junctions
-.nodeset v(vout)=1.2
+* the push-pull driver's nodes start at their rails: without that, one mismatch sample's operating
+* point at 10 mA settled with vout near 0.2 V and the follower on the fb side cut off
+.nodeset v(vout)=1.2 v(xpushpull.dn)=0 v(xpushpull.up)={vdd} v(xpushpull.permit)={vdd}
 
 .control
 set wr_singlescale

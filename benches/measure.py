@@ -478,33 +478,45 @@ PUSHPULL_REST = (5e-6, 9.9e-6)
 PUSHPULL_DOWN, PUSHPULL_DOWN_RELEASE = 10e-6, 20e-6
 PUSHPULL_UP, PUSHPULL_UP_RELEASE = 40e-6, 50e-6
 PUSHPULL_HOLD = 10e-6
-PUSHPULL_RAMPS = ((70e-6, 100e-6), (110e-6, 140e-6))
+PUSHPULL_RAMPS = ((70e-6, 110e-6), (120e-6, 160e-6))
 PUSHPULL_ON, PUSHPULL_OFF = 10e-6, 1e-6
+PUSHPULL_BUDGET_ERROR = 10e-3
 
 
 def release_time(time, current, start, stop, level):
-    """Time from start until |current| last exceeds level before stop."""
+    """Time from start until |current| last exceeds level before stop; the whole window, stop - start,
+    where it is still above level in the window's last tenth, so a driver that never lets go reads long."""
     above = [moment for moment, value in zip(time, current) if start <= moment <= stop and abs(value) > level]
     if not above:
         return 0.0
     if above[-1] > stop - 0.1 * (stop - start):
-        raise MeasureError(f"the driver is still on {1e6 * (stop - start):g} us after the error fell")
+        return stop - start
     return above[-1] - start
 
 
 def trip_level(time, stimulus, current, start, stop, level):
-    """Stimulus at which |current| first exceeds level on a ramp between start and stop."""
+    """Stimulus at which |current| first exceeds level on a ramp between start and stop; the stimulus
+    at the ramp's start where the driver is on there already."""
     for index in range(1, len(time)):
         if start <= time[index] <= stop and abs(current[index]) > level:
             if abs(current[index - 1]) > level or time[index - 1] < start:
-                raise MeasureError("the driver is already on where the ramp starts")
+                return stimulus[index]
             return stimulus[index - 1] + (stimulus[index] - stimulus[index - 1]) * (
                 (level - abs(current[index - 1])) / (abs(current[index]) - abs(current[index - 1])))
     raise MeasureError(f"the driver never passed {1e6 * level:g} uA on the ramp")
 
 
+def current_at(time, stimulus, current, start, stop, level):
+    """|current| where a ramp between start and stop passes the stimulus level."""
+    for index in range(1, len(time)):
+        if start <= time[index] <= stop and abs(stimulus[index]) >= level > abs(stimulus[index - 1]):
+            share = (level - abs(stimulus[index - 1])) / (abs(stimulus[index]) - abs(stimulus[index - 1]))
+            return abs(current[index - 1]) + share * (abs(current[index]) - abs(current[index - 1]))
+    raise MeasureError(f"the ramp never reaches {1e3 * level:g} mV")
+
+
 def pushpull_response(time, stimulus, supply, gate):
-    """Rest current, output currents 10 mV off, release times and trip levels of one load."""
+    """Rest current, output currents, release times and trip levels of one load."""
     if time[-1] < PUSHPULL_RAMPS[1][1] - 1e-7:
         raise MeasureError("the run ends before the second ramp")
     hold = PUSHPULL_HOLD
@@ -512,6 +524,10 @@ def pushpull_response(time, stimulus, supply, gate):
     down = _mean(time, gate, PUSHPULL_DOWN + 0.8 * hold, PUSHPULL_DOWN + hold)
     up = -_mean(time, gate, PUSHPULL_UP + 0.8 * hold, PUSHPULL_UP + hold)
     return {"rest_ua": 1e6 * rest, "pulldown_ua": 1e6 * down, "pullup_ua": 1e6 * up,
+            "pulldown_10mv_ua": 1e6 * max(0.0, current_at(time, stimulus, gate, *PUSHPULL_RAMPS[0],
+                                                           PUSHPULL_BUDGET_ERROR)),
+            "pullup_10mv_ua": 1e6 * current_at(time, stimulus, [min(0.0, value) for value in gate],
+                                               *PUSHPULL_RAMPS[1], PUSHPULL_BUDGET_ERROR),
             "release_down_us": 1e6 * release_time(time, gate, PUSHPULL_DOWN_RELEASE, PUSHPULL_DOWN_RELEASE + hold,
                                                   PUSHPULL_OFF),
             "release_up_us": 1e6 * release_time(time, gate, PUSHPULL_UP_RELEASE, PUSHPULL_UP_RELEASE + hold,
@@ -529,11 +545,11 @@ def pushpull(folder):
                 raise MeasureError(f"{load}.txt: no column {name}")
         found = pushpull_response(table["time"], table["v(hold)"], table["i(vppvdd)"], table["i(vppgate)"])
         figures.update({f"{name[:-3]}_{load}{name[-3:]}": value for name, value in found.items()})
-    for name, pick in (("rest_ua", max), ("pulldown_ua", min), ("pullup_ua", min), ("release_down_us", max),
-                       ("release_up_us", max), ("trip_down_mv", max), ("trip_up_mv", max)):
+    for name, pick in (("rest_ua", max), ("pulldown_ua", min), ("pullup_ua", min), ("pulldown_10mv_ua", min),
+                       ("pullup_10mv_ua", min), ("release_down_us", max), ("release_up_us", max),
+                       ("trip_down_mv", min), ("trip_up_mv", min)):
         figures[name] = pick(figures[f"{name[:-3]}_light{name[-3:]}"], figures[f"{name[:-3]}_heavy{name[-3:]}"])
     return figures
-
 
 BENCHES = {"loop": loop, "loopterm": loopterm, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "dropout": dropout, "limit": limit, "fvf": fvf, "pushpull": pushpull}
 

@@ -1,4 +1,4 @@
-pushpull: push-pull driver at rest, with the output held 10 mV and 2 mV off, and on a slow ramp
+pushpull: push-pull driver at rest, with the output held 20 mV and 2 mV off, and on slow ramps
 .include supplies.inc
 .include enabled.inc
 .param iload=0.1m
@@ -27,23 +27,23 @@ bload vout 0 i={iload*tanh(v(vout)/0.05)}
 lbreak driver gate 1k
 cbreak gate 0 1
 choldout vout hold 1
-* output 10 mV low, then 2 mV low, then 10 mV and 2 mV high, each for 10 us with 100 ns edges;
-* then two ramps of 0.5 mV/us to 15 mV low and high
-vhold hold 0 pwl(0 0 10u 0 10.1u -10m 20u -10m 20.1u -2m 30u -2m 30.1u 0 40u 0 40.1u 10m 50u 10m
-+ 50.1u 2m 60u 2m 60.1u 0 70u 0 100u -15m 100.1u 0 110u 0 140u 15m)
+* output 20 mV low, then 2 mV low, then 20 mV and 2 mV high, each for 10 us with 100 ns edges;
+* then two ramps of 0.5 mV/us to 20 mV low and high
+vhold hold 0 pwl(0 0 10u 0 10.1u -20m 20u -20m 20.1u -2m 30u -2m 30.1u 0 40u 0 40.1u 20m 50u 20m
++ 50.1u 2m 60u 2m 60.1u 0 70u 0 110u -20m 110.1u 0 120u 0 160u 20m)
 
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(xpushpull.dn)=0 v(xpushpull.up)={vdd} v(xpushpull.permit)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(hold) i(vppvdd) i(vppgate)
-tran 20n 140u 0 20n
+tran 20n 160u 0 20n
 wrdata light.txt v(hold) i(vppvdd) i(vppgate)
 alterparam iload=10m
 reset
 save v(hold) i(vppvdd) i(vppgate)
-tran 20n 140u 0 20n
+tran 20n 160u 0 20n
 wrdata heavy.txt v(hold) i(vppvdd) i(vppgate)
 .endc
 .end

@@ -10,12 +10,13 @@ xcp2 up vss sp2 vdd sg13_hv_pmos w=1u l=1u
 xtn sn fbgn vdd vdd sg13_hv_pmos w=20u l=1.1u ng=2
 xcn nd vss sn vdd sg13_hv_pmos w=4u l=1u
 
-* nmos copies of the fbgn tap, 32 units against 37 and 29
-* 37/32 and 29/32 put both trip points near 7 mV of output error at tt, because the
-* amplifier itself runs with I2a 2 to 11% above I2b, more at the cold and low-supply corners
+* nmos copies of the fbgn tap, 32 units against 40 and 26
+* the trip points lie 8 to 16 mV of output error out, beyond the specified step at every corner:
+* a trip inside it let the driver and the amplifier take turns on the gate for 15 us at ss_cold;
+* they are not centred, because the amplifier itself runs with I2a 2 to 11% above I2b
 xnd nd nd vss vss sg13_hv_nmos w=16u l=8u ng=32
-xsd dn nd vss vss sg13_hv_nmos w=18.5u l=8u ng=37
-xsu usink nd vss vss sg13_hv_nmos w=14.5u l=8u ng=29
+xsd dn nd vss vss sg13_hv_nmos w=20u l=8u ng=40
+xsu usink nd vss vss sg13_hv_nmos w=13u l=8u ng=26
 
 * load term
 * that imbalance grows by about 3% from 0.1 to 10 mA, so both nodes also sink a copy
@@ -45,7 +46,7 @@ xkd2 kd kd vss vss sg13_hv_nmos w=0.5u l=1u
 xku1 ku ku vdd vdd sg13_hv_pmos w=0.5u l=1u
 xku2 up up ku vdd sg13_hv_pmos w=0.5u l=1u
 
-* output devices, 130 to 260 uA once tripped
+* output devices, 90 to 280 uA once tripped
 xmd gate permit pd vss sg13_hv_nmos w=4u l=0.5u
 xmn pd dn vss vss sg13_hv_nmos w=2.5u l=0.5u
 xmp pu up vdd vdd sg13_hv_pmos w=8u l=0.5u

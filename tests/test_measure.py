@@ -761,40 +761,42 @@ def test_loop_fails_without_the_push_pull_operating_point(tmp_path):
         measure.loop(tmp_path)
 
 
-def pushpull_run(rest=1e-6, down=150e-6, up=120e-6, release_down=1e-6, release_up=1.5e-6, trip_down=7e-3,
-                 trip_up=6e-3, step=10e-9):
-    """Stimulus, supply-pin and gate-pin currents of an ideal driver against the bench's timeline."""
-    time = [index * step for index in range(int(round(140e-6 / step)) + 1)]
+def pushpull_run(rest=1e-6, down=150e-6, up=120e-6, release_down=1e-6, release_up=1.5e-6, trip_down=12e-3,
+                 trip_up=11e-3, step=10e-9):
+    """Stimulus, supply-pin and gate-pin currents of an ideal driver against the bench's timeline.
+
+    Once tripped on a ramp the driver's current rises from 10 uA by its full value per mV."""
+    time = [index * step for index in range(int(round(160e-6 / step)) + 1)]
     stimulus, supply, gate = [], [], []
     for moment in time:
         if moment < 10e-6:
             level = 0.0
         elif moment < 20e-6:
-            level = -10e-3
+            level = -20e-3
         elif moment < 30e-6:
             level = -2e-3
         elif moment < 40e-6:
             level = 0.0
         elif moment < 50e-6:
-            level = 10e-3
+            level = 20e-3
         elif moment < 60e-6:
             level = 2e-3
         elif moment < 70e-6:
             level = 0.0
-        elif moment < 100e-6:
-            level = -500.0 * (moment - 70e-6)
         elif moment < 110e-6:
+            level = -500.0 * (moment - 70e-6)
+        elif moment < 120e-6:
             level = 0.0
         else:
-            level = 500.0 * (moment - 110e-6)
+            level = 500.0 * (moment - 120e-6)
         pull = 0.0
         if 10e-6 <= moment < 20e-6 + release_down:
             pull = down
         elif 40e-6 <= moment < 50e-6 + release_up:
             pull = -up
-        elif 70e-6 <= moment < 100e-6 and level <= -trip_down:
+        elif 70e-6 <= moment < 110e-6 and level <= -trip_down:
             pull = down * min(1.0, (-level - trip_down) / 1e-3 + 10e-6 / down)
-        elif moment >= 110e-6 and level >= trip_up:
+        elif moment >= 120e-6 and level >= trip_up:
             pull = -up * min(1.0, (level - trip_up) / 1e-3 + 10e-6 / up)
         stimulus.append(level)
         supply.append(rest + max(0.0, -pull))
@@ -816,8 +818,16 @@ def test_pushpull_response_of_a_known_driver():
     assert figures["pullup_ua"] == pytest.approx(120, abs=1e-6)
     assert figures["release_down_us"] == pytest.approx(1.0, abs=0.02)
     assert figures["release_up_us"] == pytest.approx(1.5, abs=0.02)
-    assert figures["trip_down_mv"] == pytest.approx(7.0, abs=0.02)
-    assert figures["trip_up_mv"] == pytest.approx(6.0, abs=0.02)
+    assert figures["trip_down_mv"] == pytest.approx(12.0, abs=0.02)
+    assert figures["trip_up_mv"] == pytest.approx(11.0, abs=0.02)
+    assert figures["pulldown_10mv_ua"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["pullup_10mv_ua"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pushpull_current_at_the_budget_error():
+    figures = measure.pushpull_response(*pushpull_run(trip_down=9.5e-3, trip_up=9.8e-3))
+    assert figures["pulldown_10mv_ua"] == pytest.approx(10 + 0.5 * 150, abs=0.5)
+    assert figures["pullup_10mv_ua"] == pytest.approx(10 + 0.2 * 120, abs=0.5)
 
 
 def test_pushpull_rest_counts_a_driver_left_on():
@@ -837,16 +847,24 @@ def test_pushpull_takes_the_worse_load(tmp_path, light, heavy):
     assert figures["pullup_ua"] == pytest.approx(120, abs=1e-6)
     assert figures["release_up_us"] == pytest.approx(3.0, abs=0.02)
     assert figures["trip_down_mv"] == pytest.approx(9.0, abs=0.02)
+    assert figures["trip_up_mv"] == pytest.approx(11.0, abs=0.02)
 
 
-def test_pushpull_still_on_after_the_window_fails():
-    with pytest.raises(MeasureError):
-        measure.pushpull_response(*pushpull_run(release_down=9.5e-6))
+def test_pushpull_still_on_after_the_window_reads_the_whole_window():
+    figures = measure.pushpull_response(*pushpull_run(release_down=9.5e-6))
+    assert figures["release_down_us"] == pytest.approx(10.0, abs=1e-9)
+    assert figures["release_up_us"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_pushpull_on_at_rest_trips_at_zero():
+    time, stimulus, supply, gate = pushpull_run()
+    gate = [150e-6 if 60e-6 <= moment < 110e-6 else value for moment, value in zip(time, gate)]
+    assert measure.pushpull_response(time, stimulus, supply, gate)["trip_down_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_pushpull_never_tripping_fails():
     with pytest.raises(MeasureError):
-        measure.pushpull_response(*pushpull_run(trip_up=20e-3))
+        measure.pushpull_response(*pushpull_run(trip_up=25e-3))
 
 
 def test_pushpull_missing_or_garbled_table_fails(tmp_path):
