@@ -524,7 +524,39 @@ def pushpull(folder):
     return figures
 
 
-BENCHES = {"loop": loop, "loopterm": loopterm, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "dropout": dropout, "limit": limit, "fvf": fvf, "pushpull": pushpull}
+# the four states of the techniques bench, each written by its own transient
+TECHNIQUES = ("both", "controller", "pushpull", "none")
+
+
+def load_regulation(time, vout, load):
+    """Output drop in mV/mA from the settled light load before the rise to the settled heavy load before the fall.
+
+    The windows are those of the light and heavy means in step_response."""
+    rise, fall = _step_edges(time, load)
+    light_window = (rise - 0.1 * (rise - time[0]), rise)
+    heavy_window = (fall - 0.1 * (fall - rise), fall)
+    change = _mean(time, load, *heavy_window) - _mean(time, load, *light_window)
+    return (_mean(time, vout, *light_window) - _mean(time, vout, *heavy_window)) / change
+
+
+def techniques(folder):
+    figures = {}
+    for case in TECHNIQUES:
+        time, vout, load = step_table(folder / f"{case}.txt")
+        undershoot, overshoot, _ = step_response(time, vout, load)
+        figures[f"undershoot_{case}_mv"] = undershoot
+        figures[f"overshoot_{case}_mv"] = overshoot
+        figures[f"settle_1mv_{case}_us"] = settling_time(time, vout, load)
+        figures[f"load_regulation_{case}_mv_per_ma"] = load_regulation(time, vout, load)
+    none, both = figures["undershoot_none_mv"], figures["undershoot_both_mv"]
+    if none <= 0:
+        raise MeasureError(f"the undershoot with both techniques off is {none:.3g} mV, so no reduction can be given")
+    figures["undershoot_gain_mv"] = none - both
+    figures["undershoot_reduction_pct"] = 100 * (none - both) / none
+    return figures
+
+
+BENCHES = {"loop": loop, "loopterm": loopterm, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "dropout": dropout, "limit": limit, "fvf": fvf, "pushpull": pushpull, "techniques": techniques}
 
 
 def main(argv):

@@ -744,3 +744,67 @@ def test_loopterm_fails_without_its_current_run(tmp_path):
     (tmp_path / "heavy_i.txt").unlink()
     with pytest.raises(MeasureError):
         measure.loopterm(tmp_path)
+
+
+# undershoot, overshoot, droop and time constant of each case
+CASES = {"both": (0.008, 0.006, 0.001, 1e-6), "controller": (0.012, 0.009, 0.002, 2e-6),
+         "pushpull": (0.014, 0.010, 0.003, 3e-6), "none": (0.020, 0.015, 0.004, 4e-6)}
+
+
+def write_cases(folder, cases):
+    for case, (undershoot, overshoot, droop, tau) in cases.items():
+        write_step_table(folder, *step_waveform(undershoot, overshoot, droop, tau), name=f"{case}.txt")
+
+
+def test_techniques_reads_each_case_from_its_own_run(tmp_path):
+    write_cases(tmp_path, CASES)
+    figures = measure.techniques(tmp_path)
+    for case, (undershoot, overshoot, droop, tau) in CASES.items():
+        assert figures[f"undershoot_{case}_mv"] == pytest.approx(1e3 * undershoot, abs=0.05)
+        assert figures[f"overshoot_{case}_mv"] == pytest.approx(1e3 * overshoot, abs=0.05)
+        assert figures[f"settle_1mv_{case}_us"] == pytest.approx(
+            0.2 + 1e6 * tau * math.log((undershoot - droop) / 0.001), abs=0.02)
+        assert figures[f"load_regulation_{case}_mv_per_ma"] == pytest.approx(1e3 * droop / 9.9, rel=1e-3)
+    assert figures["undershoot_gain_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["undershoot_reduction_pct"] == pytest.approx(60, abs=0.5)
+
+
+def test_techniques_gain_turns_negative_when_the_cases_swap(tmp_path):
+    write_cases(tmp_path, {**CASES, "both": CASES["none"], "none": CASES["both"]})
+    figures = measure.techniques(tmp_path)
+    assert figures["undershoot_gain_mv"] == pytest.approx(-12, abs=0.1)
+    assert figures["undershoot_reduction_pct"] == pytest.approx(-150, abs=2)
+
+
+@pytest.mark.parametrize("droop", [0.003, -0.003])
+def test_load_regulation_keeps_its_sign(droop):
+    time, vout, load = step_waveform(undershoot=0.01, overshoot=0.01, droop=droop)
+    assert measure.load_regulation(time, vout, load) == pytest.approx(droop / 9.9e-3, rel=1e-3)
+
+
+def test_techniques_refuses_an_output_that_does_not_dip_without_either(tmp_path):
+    write_cases(tmp_path, {**CASES, "none": (-0.004, 0.0, -0.002, 1e-6)})
+    with pytest.raises(MeasureError, match="both techniques off"):
+        measure.techniques(tmp_path)
+
+
+@pytest.mark.parametrize("missing", list(CASES))
+def test_techniques_without_a_case_fails(tmp_path, missing):
+    write_cases(tmp_path, {case: shape for case, shape in CASES.items() if case != missing})
+    with pytest.raises(MeasureError, match="missing"):
+        measure.techniques(tmp_path)
+
+
+@pytest.mark.parametrize("garble", ["column", "word"])
+def test_techniques_with_a_garbled_table_fails(tmp_path, monkeypatch, capsys, garble):
+    write_cases(tmp_path, CASES)
+    path = tmp_path / "pushpull.txt"
+    lines = path.read_text().splitlines()
+    if garble == "column":
+        lines[0] = "time v(vout) i(vsupply)"
+    else:
+        lines[9000] = lines[9000].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "techniques"]) == 1
+    assert "=" not in capsys.readouterr().out
