@@ -27,10 +27,11 @@ renamp enables en_amp 1k
 
 * every run starts with both enabled and takes a held-off block low 1 us in, because the operating point
 * with the controller off falls below ground at ss_cold
+* 1 ns enable edges: with 100 ns the timestep collapsed as the controller switched off at ff_cold_slowrc
 .param ctl_kept=1 pp_kept=1
-vctl ctls 0 pwl(0 {dvdd} 1u {dvdd} 1.1u {dvdd*ctl_kept})
+vctl ctls 0 pwl(0 {dvdd} 1u {dvdd} 1.001u {dvdd*ctl_kept})
 renctl ctls en_ctl 1k
-vpp pps 0 pwl(0 {dvdd} 1u {dvdd} 1.1u {dvdd*pp_kept})
+vpp pps 0 pwl(0 {dvdd} 1u {dvdd} 1.001u {dvdd*pp_kept})
 renpp pps en_pp 1k
 
 .nodeset v(vout)=1.2
