@@ -42,6 +42,17 @@ The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 
 
 With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 5.2 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 9.60 to 5.20 mV at tt, from 11.18 to 5.98 mV at ss_cold and from 8.66 to 5.19 mV at ff_hot, and the overshoot from 10.69 to 6.87 mV at tt (stepctl, ``make datasheet`` on commit 7b72b4e, extracted core; figure below). Its share has grown since the loop gained its own zero, which puts the 10 mA crossover near 200 kHz: the controller's gain of 1/(1 - 0.4) then acts on the whole of the slower loop's response.
 
+Controller and push-pull driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The push-pull driver acts on the pass gate directly. It takes copies of the currents in the amplifier's two feedback devices and pulls the gate down once the fbgp copy exceeds 9/8 of the fbgn copy, or up once the fbgn copy exceeds 8/7 of the fbgp copy, so it stays off near balance and acts only on a large error. It is enabled with the controller by en_ctl, and the product cannot hold one off without the other.
+
+The techniques bench builds the regulator from its blocks, with the driver on a level shifter of its own, and runs the load step of the step bench four times: with both techniques, with the controller alone, with the driver alone and with neither. A block that is held off is enabled for the operating point and taken low 1 us into the run, as in the stepctl bench. The design of "Low-Dropout Regulators With Adaptive Reference Control and Dynamic Push-Pull Techniques for Enhancing Transient Performance" (sections III-B and IV) reports 31% less undershoot with both on a step from 1 to 100 mA in 0.1 us, which the row techniques_undershoot_reduction gives as an aim. The row undershoot_both_against_none requires that the undershoot with both on does not exceed that with neither, with 10 mohm of ESR at every corner.
+
+.. include:: datasheet/techniques.rst
+
+The controller gives nearly all of the gain. At tt, ff_hot and ff_cold_slowrc the push-pull driver moves the undershoot by less than 0.01 mV, with the controller or without it. It acts only at ss_cold, where it takes the undershoot without the controller from 11.18 to 10.00 mV at 0.3 ohm. With the controller and 0.01 ohm it raises the undershoot there from 6.62 to 6.86 mV, and the output dips a second time about 15 us after the step, once the driver has let go, so it settles to 1 mV in 22.4 us against 14.0 us with the controller alone. Both together meet the reference design's 31% at every corner and ESR except ff_hot with 0.01 ohm (26.0%). These figures come from ``signoff sim signoff/paurex.toml techniques --corner tt,ss_cold,ff_hot,ff_cold_slowrc --at esr=0.3,0.01`` on commit 2777f22, extracted core.
+
 Pins
 ----
 

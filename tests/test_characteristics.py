@@ -68,3 +68,70 @@ def test_trim_sample_lacking_a_figure_fails(tmp_path):
     values = trim_folder(tmp_path, {1: 7})[:1]
     with pytest.raises(TableError, match="lacks"):
         characteristics.trim_samples(values, tmp_path)
+
+
+def technique_values(places):
+    """Values of every techniques row at each (corner, esr), each number telling its row, case and place."""
+    values = []
+    for corner, esr, base in places:
+        for figure_index, figure in enumerate(characteristics.TECHNIQUE_FIGURES):
+            for case_index, case in enumerate(characteristics.TECHNIQUE_CASES):
+                values.append(line(f"techniques_{figure}_{case}", f"{corner} esr={esr}",
+                                   base + 10 * figure_index + case_index))
+        values += [line("techniques_undershoot_gain", f"{corner} esr={esr}", base + 0.5),
+                   line("techniques_undershoot_reduction", f"{corner} esr={esr}", base + 0.25)]
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_techniques_table_in_corner_and_esr_order(order):
+    values = technique_values([("ss_cold", 0.01, 400), ("tt", 0.3, 100), ("ss_cold", 0.3, 300), ("tt", 0.01, 200)])
+    cases, reductions = characteristics.techniques(characteristics.CONFIG, values[::order])
+    assert [row[:3] for row in cases[:5]] == [["tt", "0.3", "both"], ["tt", "0.3", "controller only"],
+                                              ["tt", "0.3", "push-pull only"], ["tt", "0.3", "neither"],
+                                              ["tt", "0.01", "both"]]
+    assert cases[2][3:] == ["102", "112", "122", "132"]
+    assert cases[15][:4] == ["ss_cold", "0.01", "neither", "403"]
+    assert reductions == [["tt", "0.3", "100.5", "100.2"], ["tt", "0.01", "200.5", "200.2"],
+                          ["ss_cold", "0.3", "300.5", "300.2"], ["ss_cold", "0.01", "400.5", "400.2"]]
+
+
+def test_techniques_table_with_a_missing_case_fails():
+    values = [value for value in technique_values([("tt", 0.3, 100)]) if value["row"] != "techniques_overshoot_pushpull"]
+    with pytest.raises(TableError, match="techniques_overshoot_pushpull"):
+        characteristics.techniques(characteristics.CONFIG, values)
+
+
+@pytest.mark.parametrize("where", ["nowhere esr=0.3", "tt", "tt esr=low", "tt esr=0.3 vdd=2.7"])
+def test_techniques_table_refuses_an_unknown_place(where):
+    values = technique_values([("tt", 0.3, 100)])
+    values[0]["where"] = where
+    with pytest.raises(TableError):
+        characteristics.techniques(characteristics.CONFIG, values)
+
+
+def test_techniques_table_without_the_bench_fails():
+    with pytest.raises(TableError, match="no figure"):
+        characteristics.techniques(characteristics.CONFIG, [line("undershoot", "tt", 4.5)])
+
+
+def write_values(folder, values):
+    (folder / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{v['row']},{v['where']},{v['value']},mV,schematic" for v in values]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_techniques_page_names_its_command_commit_and_netlists(tmp_path):
+    write_values(tmp_path / "run", technique_values([("ff_hot", 0.01, 100), ("tt", 0.3, 200), ("tt", 0.01, 300)]))
+    assert characteristics.main(["characteristics.py", "--techniques", str(tmp_path / "run"), "abc1234",
+                                 str(tmp_path / "out")]) == 0
+    text = (tmp_path / "out" / "techniques.rst").read_text()
+    command = "signoff sim signoff/paurex.toml techniques --corner tt,ff_hot --at esr=0.3,0.01"
+    assert f"``{command}`` at commit abc1234" in text
+    assert "ea and refctl simulated from their extraction" in text and "every other block from its schematic" in text
+    assert not (tmp_path / "out" / "characteristics.rst").exists()
+
+
+def test_techniques_page_without_values_fails(tmp_path):
+    assert characteristics.main(["characteristics.py", "--techniques", str(tmp_path), "abc1234", str(tmp_path)]) == 1
+    assert not (tmp_path / "techniques.rst").exists()
