@@ -17,9 +17,10 @@ TOP = ROOT / "cells" / "paurex.spice"
 MODEL = ROOT / "rtl" / "paurex_model.sv"
 STEP_BENCH = ROOT / "benches" / "model_step.sv"
 
-# the bench's output capacitor and code
+# the bench's output capacitor and code, and the ESR of the second comparison, a ceramic capacitor
 BENCH = {"cout": 1e-6, "esr": 0.3}
 CODE = 8
+CERAMIC_ESR = 0.01
 
 # two load steps with 100 ns edges, 0.1 to 10 mA and 1 to 10 mA, one after the other
 EDGE = 100e-9
@@ -42,7 +43,7 @@ class ModelError(Exception):
     pass
 
 
-def transistor_deck(header, netlist, top, vdd):
+def transistor_deck(header, netlist, top, vdd, esr=BENCH["esr"], table="transistor.txt"):
     load = " ".join(f"{moment:.9g} {current:.9g}" for moment, current in LOAD)
     lines = ["* transistor step for the model's comparison", header.rstrip(), f".include {netlist}", top, "",
              "xregulator vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex",
@@ -52,27 +53,45 @@ def transistor_deck(header, netlist, top, vdd):
     for bit in range(4):
         level = "{dvdd}" if CODE >> bit & 1 else "0"
         lines += [f"vtrim{bit} trimsource{bit} 0 {level}", f"rtrim{bit} trimsource{bit} trim{bit} 1k"]
-    lines += [f"cload vout esr {BENCH['cout']:g}", f"resr esr 0 {BENCH['esr']:g}",
+    lines += [f"cload vout esr {BENCH['cout']:g}", f"resr esr 0 {esr:g}",
               "vload vout load 0", f"iload load 0 pwl({load})", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(vout) i(vload)", f"tran 5n {LOAD[-1][0]:.9g} 0 20n", "wrdata transistor.txt v(vout) i(vload)",
+              "save v(vout) i(vload)", f"tran 5n {LOAD[-1][0]:.9g} 0 20n", f"wrdata {table} v(vout) i(vload)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_model(folder, vdd):
+def run_model(folder, vdd, params="model_params.txt", trace="model.txt", log="model.log"):
     wake = [(-SETTLE, WAKE_LOAD), (WAKE_TIME - SETTLE, WAKE_LOAD), (WAKE_TIME + WAKE_RAMP - SETTLE, LOAD[0][1])]
     (folder / "load.txt").write_text("".join(f"{moment:.9g} {current:.9g}\n" for moment, current in wake + LOAD))
     build = subprocess.run(["iverilog", "-g2012", "-o", "model_step.vvp", str(MODEL), str(STEP_BENCH)],
                            cwd=folder, capture_output=True, text=True)
     if build.returncode:
         raise ModelError(f"iverilog failed: {build.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", "model_step.vvp", "+model_params=model_params.txt", "+load=load.txt",
-                           "+trace=model.txt", f"+vdd={vdd}", f"+settle={SETTLE:g}", f"+trim={CODE}"],
+    done = subprocess.run(["vvp", "-n", "model_step.vvp", f"+model_params={params}", "+load=load.txt",
+                           f"+trace={trace}", f"+vdd={vdd}", f"+settle={SETTLE:g}", f"+trim={CODE}"],
                           cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
+    (folder / log).write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"(?i)fatal|error", done.stdout + done.stderr):
-        raise ModelError(f"the model's run failed; see {folder / 'model.log'}")
+        raise ModelError(f"the model's run failed; see {folder / log}")
+
+
+def with_esr(text, esr):
+    """A parameter file with its ESR replaced."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["esr"]]
+    if len(found) != 1:
+        raise ModelError(f"the parameter file holds {len(found)} esr lines")
+    lines[found[0]] = f"esr {esr:.9g}"
+    return "\n".join(lines) + "\n"
+
+
+def run_transistors(folder, header, netlist, top, vdd, esr, name):
+    (folder / f"{name}.sp").write_text(transistor_deck(header.read_text(), netlist, top, vdd, esr, f"{name}.txt"))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise ModelError(f"the transistor step failed; see {folder / (name + '.log')}")
 
 
 def window(columns, start, stop):
@@ -98,12 +117,13 @@ def error_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
-def compare(model, transistor):
+def compare(model, transistor, names=("undershoot", "overshoot", "undershoot_1ma", "overshoot_1ma"), suffix=""):
     figures = {}
-    for name in ("undershoot", "overshoot", "undershoot_1ma", "overshoot_1ma"):
-        figures[f"{name}_error_pct"] = error_pct(model[f"{name}_mv"], transistor[f"{name}_mv"])
-        figures[f"{name}_mv"] = transistor[f"{name}_mv"]
-        figures[f"model_{name}_mv"] = model[f"{name}_mv"]
+    for name in names:
+        figure = name.replace("shoot", f"shoot{suffix}", 1)
+        figures[f"{figure}_error_pct"] = error_pct(model[f"{name}_mv"], transistor[f"{name}_mv"])
+        figures[f"{figure}_mv"] = transistor[f"{name}_mv"]
+        figures[f"model_{figure}_mv"] = model[f"{name}_mv"]
     return figures
 
 
@@ -116,7 +136,18 @@ PRINTED = {"gm_us": ("gm", 1e6), "ro_mohm": ("ro", 1e-6), "cnode_ff": ("cnode", 
            "zero_capacitance_pf": ("zero_capacitance", 1e12), "zero_plate_ff": ("zero_plate", 1e15), "zero_conductance_100ua_us": ("zero_conductance_100ua", 1e6),
            "zero_conductance_1ma_us": ("zero_conductance_1ma", 1e6),
            "zero_conductance_10ma_us": ("zero_conductance_10ma", 1e6), "zero_slope": ("zero_slope", 1),
-           "zero_threshold_ma": ("zero_threshold", 1e3)}
+           "zero_threshold_ma": ("zero_threshold", 1e3),
+           "pushpull_trip_down_mv": ("pushpull_trip_down", 1e3), "pushpull_trip_up_mv": ("pushpull_trip_up", 1e3),
+           "pushpull_trip_down_load_mohm": ("pushpull_trip_down_load", 1e3),
+           "pushpull_trip_up_load_mohm": ("pushpull_trip_up_load", 1e3),
+           "pushpull_down_current_ua": ("pushpull_down_swing_current", 1e6),
+           "pushpull_up_current_ua": ("pushpull_up_swing_current", 1e6),
+           "pushpull_down_on_us": ("pushpull_down_on", 1e6), "pushpull_down_off_us": ("pushpull_down_off", 1e6),
+           "pushpull_up_on_us": ("pushpull_up_on", 1e6), "pushpull_up_off_us": ("pushpull_up_off", 1e6),
+           "pushpull_down_rate": ("pushpull_down_rate", 1e-9), "pushpull_up_rate": ("pushpull_up_rate", 1e-9),
+           "pushpull_down_knee": ("pushpull_down_knee", 1), "pushpull_up_knee": ("pushpull_up_knee", 1),
+           "pushpull_permit_0v0_ma": ("pushpull_permit_0v0", 1e3),
+           "pushpull_permit_1v2_ma": ("pushpull_permit_1v2", 1e3)}
 
 
 def measure_parameters(header, netlist, folder, vdd):
@@ -148,14 +179,15 @@ def run():
 
     values = measure_parameters(header, netlist, folder, vdd)
     run_model(folder, vdd)
+    (folder / "model_params_ceramic.txt").write_text(with_esr((folder / "model_params.txt").read_text(), CERAMIC_ESR))
+    run_model(folder, vdd, "model_params_ceramic.txt", "model_ceramic.txt", "model_ceramic.log")
 
-    (folder / "transistor.sp").write_text(transistor_deck(header.read_text(), netlist, top, vdd))
-    done = subprocess.run(["ngspice", "-b", "transistor.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "transistor.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise ModelError(f"the transistor step failed; see {folder / 'transistor.log'}")
+    run_transistors(folder, header, netlist, top, vdd, BENCH["esr"], "transistor")
+    run_transistors(folder, header, netlist, top, vdd, CERAMIC_ESR, "transistor_ceramic")
 
     figures = compare(responses(folder / "model.txt"), responses(folder / "transistor.txt"))
+    figures.update(compare(responses(folder / "model_ceramic.txt"), responses(folder / "transistor_ceramic.txt"),
+                           ("undershoot", "overshoot"), "_ceramic"))
     figures.update({name: values[key] * scale for name, (key, scale) in PRINTED.items()})
     return figures
 

@@ -4,7 +4,9 @@ Each block is simulated through the corner header and the netlist that the sign-
 bench, and loaded with its next stage: the amplifier drives the pass device, the pass device's drain is
 held at the output voltage, and the controller sees the amplifier's feedback devices. The amplifier's
 load-tracking zero (xcz, xmz and the switch xmw) has runs of its own, and while the node's response is
-read its far plate follows the node, so the branch carries no current.
+read its far plate follows the node, so the branch carries no current. The push-pull driver loads the
+feedback devices and the gate in every deck that holds the amplifier, and its own deck reads its current
+into the gate through a probe.
 """
 
 import cmath
@@ -54,6 +56,19 @@ ZERO_FLOOR = 1e-15
 # the switch counts as open once the branch carries half of xmz's current alone
 SWITCH_LEVEL = 0.5
 
+# push-pull driver: fb swept this far either side of vrefp for its trips, which are read where its current
+# passes the first level; its swing is taken this far past the 1 mA trips, and its tables at the full
+# error, where both sides stay on up to the top of the limit's grid
+PUSHPULL_SPAN = 20e-3
+PUSHPULL_SWEEP_STEP = 0.05e-3
+PUSHPULL_ON = 10e-6
+PUSHPULL_OVERDRIVE = 4e-3
+PUSHPULL_FULL = 30e-3
+# fb steps to the overdrive at each time, with 100 ns edges, and back to the middle between the trips
+PUSHPULL_STEPS = {"down": (2e-6, 12e-6), "up": (22e-6, 32e-6)}
+PUSHPULL_EDGE = 100e-9
+PUSHPULL_STOP = 42e-6
+
 
 class BlockError(Exception):
     pass
@@ -91,13 +106,14 @@ def pass_deck(header, netlist):
                 ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
 
 
-def amplifier_body():
+def amplifier_body(pushpull_gate="gate"):
     return ["vsupply vdd 0 {vdd}", *enables("bias", "amp", "ctl"),
             "xbias vdd 0 bias_on bias_off ibias bias",
             "xea vdd 0 vrefp fb gate ibias amp_on amp_off fbgp fbgn ilim vout ea",
             "xpass vdd 0 gate vout isen ilim pass",
-            "* the controller loads the feedback devices; both ends of its rf are held",
+            "* the controller and the push-pull driver load the feedback devices; both ends of its rf are held",
             "xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl",
+            f"xpushpull vdd 0 fbgp fbgn {pushpull_gate} ibias ilim ctl_on ctl_off pushpull",
             f"vref vref 0 {REFERENCE}",
             f"vrefp vrefp 0 {REFERENCE}",
             f"vfb fb 0 {REFERENCE}",
@@ -229,6 +245,78 @@ def zero_deck(header, netlist):
                 ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
 
 
+def pushpull_deck(header, netlist):
+    body = [*amplifier_body("ppgate"),
+            "* the driver's current into the gate, and its permit, which can be held at vdd",
+            "vppgate gate ppgate 0",
+            "vpermit permitheld 0 {vdd}",
+            "rpermit xpushpull.permit permitheld 1e12"]
+    sweep = f"dc vgate 0 $vdd_value {GATE_STEP}"
+    loads = {"100ua": LIGHT_LOAD, "1ma": NOMINAL_LOAD, "10ma": HEAVY_LOAD}
+    control = [
+        "* node at vdd, so the amplifier's driver is off; gate held with the output in regulation",
+        "alter rnode = 1e-3",
+        "alter vnode dc=$vdd_value",
+        "alter rgate = 1e-3",
+        sweep,
+        *(f"meas dc gate_{name} find v(gate) when i(vout)={load:g}" for name, load in loads.items()),
+        *(f'set gate_{name}_value = "$&gate_{name}"' for name in loads),
+        "destroy all",
+
+        "* trips: fb swept about vrefp at each load",
+    ]
+    for name in loads:
+        control += [f"alter vgate dc=$gate_{name}_value",
+                    f"dc vfb {REFERENCE - PUSHPULL_SPAN:g} {REFERENCE + PUSHPULL_SPAN:g} {PUSHPULL_SWEEP_STEP:g}",
+                    f"wrdata pushpull_trip_{name}.txt i(vppgate)"]
+        if name == "1ma":
+            control += [f"meas dc fb_down find v(fb) when i(vppgate)={PUSHPULL_ON:g} fall=1",
+                        f"meas dc fb_up find v(fb) when i(vppgate)={-PUSHPULL_ON:g} fall=1",
+                        f"let down = fb_down - {PUSHPULL_OVERDRIVE:g}",
+                        f"let up = fb_up + {PUSHPULL_OVERDRIVE:g}",
+                        "let rest = (fb_down + fb_up) / 2",
+                        'set down_value = "$&down"',
+                        'set up_value = "$&up"',
+                        'set rest_value = "$&rest"']
+        control.append("destroy all")
+
+    control += [
+        "* pull-up and pull-down against the gate at the full error, permit held",
+        f"alter vfb dc={REFERENCE + PUSHPULL_FULL:g}",
+        sweep,
+        "wrdata pushpull_up.txt i(vppgate)",
+        "destroy all",
+        "alter rpermit = 1e-3",
+        f"alter vfb dc={REFERENCE - PUSHPULL_FULL:g}",
+        sweep,
+        "wrdata pushpull_down.txt i(vppgate)",
+        "destroy all",
+
+        "* permit free at each output",
+        "alter rpermit = 1e12",
+    ]
+    for output in LIMIT_OUTPUTS:
+        control += [f"alter vout dc={output}", sweep,
+                    f"wrdata pushpull_permit_{_label(output)}.txt i(vppgate) i(vout)", "destroy all"]
+
+    steps = [(0.0, "$rest_value")]
+    for level, (start, stop) in zip(("$down_value", "$up_value"), PUSHPULL_STEPS.values()):
+        steps += [(start, "$rest_value"), (start + PUSHPULL_EDGE, level), (stop, level),
+                  (stop + PUSHPULL_EDGE, "$rest_value")]
+    steps.append((PUSHPULL_STOP, "$rest_value"))
+    wave = " ".join(f"{moment:.9g} {level}" for moment, level in steps)
+    control += [
+        "* swing and return at the 1 mA gate",
+        f"alter vout dc={OUTPUT}",
+        "alter vgate dc=$gate_1ma_value",
+        f"alter @vfb[pwl] = [ {wave} ]",
+        f"tran 5n {PUSHPULL_STOP:g} 0 5n",
+        "wrdata pushpull_swing.txt v(fb) i(vppgate)",
+    ]
+    return deck("push-pull driver, gate held", header, netlist, body,
+                ["let supply = @vsupply[dc]", 'set vdd_value = "$&supply"'] + control)
+
+
 def bias_deck(header, netlist):
     body = ["vsupply vdd 0 {vdd}", "vlogic dvdd 0 {dvdd}",
             "venable enablesource 0 pwl(0 0 1u 0 1.001u {dvdd})",
@@ -248,6 +336,7 @@ def controller_deck(header, netlist):
             "xea vdd 0 vrefp fbforced driver ibias amp_on amp_off fbgp fbgn ilim vout ea",
             "xrefctl vdd 0 vref vrefp isen fbgp fbgn ctl_on ctl_off refctl",
             "xpass vdd 0 gate vout isen ilim pass",
+            "xpushpull vdd 0 fbgp fbgn gate ibias ilim ctl_on ctl_off pushpull",
             "cdriver driver 0 2.5p",
             f"vreference vref0 0 {REFERENCE}", "rreference vref0 vref 5k", "creference vref 0 10p",
             f"vfb fbforced 0 {REFERENCE}",
@@ -290,8 +379,8 @@ def _label(volts):
     return f"{volts:.1f}".replace(".", "v")
 
 
-DECKS = {"pass": pass_deck, "amp": amplifier_deck, "zero": zero_deck, "bias": bias_deck,
-         "ctl": controller_deck, "divider": divider_deck}
+DECKS = {"pass": pass_deck, "amp": amplifier_deck, "zero": zero_deck, "pushpull": pushpull_deck,
+         "bias": bias_deck, "ctl": controller_deck, "divider": divider_deck}
 
 
 # runs
@@ -564,6 +653,116 @@ def zero_parameters(folder, log, supply):
             "zero_gate_step": GATE_STEP, "zero_points": len(table), "zero_threshold": threshold, **figures}, table
 
 
+def _trip(fb, current, level):
+    """The fb at which the driver's current passes level, the pull-down's (level > 0) turning off as fb rises
+    and the pull-up's (level < 0) turning on."""
+    on = [value > level if level > 0 else value < level for value in current]
+    if all(on) or not any(on) or on[0] != (level > 0):
+        raise BlockError(f"the push-pull's current does not pass {1e6 * level:g} uA once on the fb sweep")
+    index = on.index(level < 0)
+    return crossing(fb[index - 1:index + 1], current[index - 1:index + 1], level)
+
+
+def _swing(time, current, start, stop):
+    """Times from the middle of the edge at start to the current's half of its level before stop, and from
+    the middle of the edge at stop to its fall below that half."""
+    final = sum(value for moment, value in zip(time, current) if stop - 1e-6 <= moment <= stop)
+    final /= sum(1 for moment in time if stop - 1e-6 <= moment <= stop)
+    middle = PUSHPULL_EDGE / 2
+    rise = [moment for moment, value in zip(time, current) if start < moment < stop and abs(value) >= abs(final) / 2]
+    fall = [moment for moment, value in zip(time, current)
+            if moment > stop + middle and abs(value) < abs(final) / 2]
+    if abs(final) < 2 * PUSHPULL_ON or not rise or not fall:
+        raise BlockError("the push-pull's swing run does not turn the driver on and off")
+    return final, rise[0] - start - middle, fall[0] - stop - middle
+
+
+def pushpull_parameters(folder, log, supply, offset):
+    """Trips against the model's error, their shift with the pass current, the pull currents by row of
+    source-gate voltage, the permit on the limit's grid, and the rate and knee of each node's swing.
+
+    Each node integrates the error past its trip and sits between its rail and its clamp; the drive's
+    current rises as the square of the node's travel beyond a knee. The swing run gives the time to half
+    the current after the error steps past the trip, and after it steps back, and these two give the rate
+    and the knee: knee + r (1 - knee) = rate o_on t_on and (1 - r)(1 - knee) = rate o_off t_off, r = 1/sqrt(2)."""
+    values = {}
+    trips = {"down": [], "up": []}
+    loads = (LIGHT_LOAD, NOMINAL_LOAD, HEAVY_LOAD)
+    for name in ("100ua", "1ma", "10ma"):
+        table = read_table(folder / f"pushpull_trip_{name}.txt")
+        fb, current = _column(table, "v-sweep", "pushpull_trip"), _column(table, "i(vppgate)", "pushpull_trip")
+        trips["down"].append(_trip(fb, current, PUSHPULL_ON))
+        trips["up"].append(_trip(fb, current, -PUSHPULL_ON))
+    for side in ("down", "up"):
+        error = [REFERENCE - value - offset for value in trips[side]]
+        slope = fitted_slope(loads, error)
+        values[f"pushpull_trip_{side}"] = sum(e - slope * i for e, i in zip(error, loads)) / len(error)
+        values[f"pushpull_trip_{side}_load"] = slope
+        values[f"pushpull_trip_{side}_1ma"] = error[1]
+    if not values["pushpull_trip_up"] < 0 < values["pushpull_trip_down"]:
+        raise BlockError("the push-pull's trips do not lie either side of the amplifier's operating point")
+
+    # permit: the free pull-down over the held one, on the limit's grid
+    down, = _gate_sweep(folder, "pushpull_down", supply, ("i(vppgate)",))
+    up, = _gate_sweep(folder, "pushpull_up", supply, ("i(vppgate)",))
+    up = [-value for value in up]
+    if min(len(down), len(up)) < 2 or max(down) <= 0 or max(up) <= 0:
+        raise BlockError("the push-pull's gate sweeps carry no current")
+    grid = [step * LIMIT_STEP for step in range(round(LIMIT_TOP / LIMIT_STEP) + 1)]
+    columns = []
+    for output in LIMIT_OUTPUTS:
+        free, passed = _gate_sweep(folder, f"pushpull_permit_{_label(output)}", supply, ("i(vppgate)", "i(vout)"))
+        if len(free) != len(down):
+            raise BlockError("the push-pull's sweeps differ in length")
+        rows = [row for row in range(len(down)) if down[row] > 0.5 * max(down)]
+        pairs = sorted((passed[row], min(max(free[row] / down[row], 0.0), 1.0)) for row in rows)
+        if pairs[-1][0] < LIMIT_TOP:
+            raise BlockError(f"the permit sweep at {output} V reaches only {pairs[-1][0] * 1e3:.1f} mA")
+        if pairs[0][1] < 0.9 or pairs[-1][1] > 0.1:
+            raise BlockError(f"the permit at {output} V does not fall from on to off over the limit's grid")
+        columns.append([interpolate([p for p, _ in pairs], [r for _, r in pairs], max(at, pairs[0][0]))
+                        for at in grid])
+    tables = {"pushpull_permit": [list(row) for row in zip(*columns)]}
+    values["pushpull_permit_0v0"] = crossing(grid, columns[0], 0.5)
+    values["pushpull_permit_1v2"] = crossing(grid, columns[-1], 0.5)
+
+    # swing and return at the 1 mA gate
+    gate = printed(log, "gate_1ma")
+    table = read_table(folder / "pushpull_swing.txt")
+    time, fb = _column(table, "time", "pushpull_swing"), _column(table, "v(fb)", "pushpull_swing")
+    current = _column(table, "i(vppgate)", "pushpull_swing")
+    rest = fb[0]
+    half = math.sqrt(0.5)
+    for side, (start, stop) in PUSHPULL_STEPS.items():
+        level = interpolate(time, fb, (start + stop) / 2)
+        trip = trips[side][1]
+        final, rise, fall = _swing(time, current, start, stop)
+        if (final > 0) != (side == "down"):
+            raise BlockError(f"the push-pull's {side} step drives the wrong side")
+        overdrive, back = abs(level - trip), abs(rest - trip)
+        if (level - trip) * (rest - trip) >= 0:
+            raise BlockError(f"the {side} step does not cross its trip")
+        rate = 1 / (overdrive * rise + back * fall)
+        knee = 1 - rate * back * fall / (1 - half)
+        if not 0 <= knee < 0.9:
+            raise BlockError(f"the push-pull's {side} knee reads {knee:.3f}")
+        values[f"pushpull_{side}_rate"] = rate
+        values[f"pushpull_{side}_knee"] = knee
+        values[f"pushpull_{side}_on"] = rise
+        values[f"pushpull_{side}_off"] = fall
+        values[f"pushpull_{side}_swing_current"] = abs(final)
+
+        # the sweep's current against the gate, scaled to the swing's at the 1 mA gate
+        sweep = down if side == "down" else up
+        at = interpolate([GATE_STEP * row for row in range(len(sweep))], sweep, supply - gate)
+        if at <= 0:
+            raise BlockError(f"the push-pull's {side} sweep carries nothing at the 1 mA gate")
+        tables[f"pushpull_{side}"] = [max(value, 0.0) * abs(final) / at for value in sweep]
+    values["pushpull_points"] = len(down)
+    values["pushpull_gate_step"] = GATE_STEP
+    return values, tables
+
+
 def bias_parameters(folder, start=1e-6):
     table = read_table(folder / "bias.txt")
     time, current = _column(table, "time", "bias"), [-value for value in _column(table, "i(vbias)", "bias")]
@@ -610,16 +809,22 @@ def parameters(folder, logs, supply, bench):
     values.update(grid)
     zero, zero_table = zero_parameters(folder, logs["zero"], supply)
     values.update(zero)
+    pushpull, pushpull_tables = pushpull_parameters(folder, logs["pushpull"], supply, amplifier["offset"])
+    values.update(pushpull)
     values.update(bias_parameters(folder))
     values.update(controller_parameters(folder))
     ratios, resistance = divider_parameters(logs["divider"])
     values["divider_res"] = resistance
     return values, {"pass_current": pass_table, "limit_lift": limit_table, "zero_current": [[i] for i in zero_table],
-                    "divider_ratio": [[r] for r in ratios]}
+                    "pushpull_down": [[i] for i in pushpull_tables["pushpull_down"]],
+                    "pushpull_up": [[i] for i in pushpull_tables["pushpull_up"]],
+                    "pushpull_permit": pushpull_tables["pushpull_permit"], "divider_ratio": [[r] for r in ratios]}
 
 
 # figures of the block runs that the model does not read
-REPORTED = {"bias_current", *(f"zero_conductance_{name}" for name in ZERO_LOADS)}
+REPORTED = {"bias_current", *(f"zero_conductance_{name}" for name in ZERO_LOADS),
+            "pushpull_trip_down_1ma", "pushpull_trip_up_1ma", "pushpull_permit_0v0", "pushpull_permit_1v2",
+            *(f"pushpull_{side}_{name}" for side in ("down", "up") for name in ("on", "off", "swing_current"))}
 
 
 def write_parameters(path, values, tables, title):

@@ -22,7 +22,7 @@ module paurex_model (
     localparam int MaxGate    = 512;
     localparam int MaxOutput  = 8;
     localparam int MaxLimit   = 256;
-    localparam int Parameters = 34;
+    localparam int Parameters = 44;
 
     // amplifier
     real gm = 0.0, ro = 0.0, cnode = 0.0, mirror_tau = 0.0, offset = 0.0, node_zero = 0.0;
@@ -35,6 +35,15 @@ module paurex_model (
     real zero_capacitance = 0.0, zero_plate = -1.0, zero_slope = 0.0, zero_gate_step = 0.0, zero_threshold = 0.0;
     int  zero_points = 0;
     real zero_log [MaxGate];
+    // push-pull driver: trips against the error and their shift with the pass current, each node's rate and
+    // knee, the pull currents by row of source-gate voltage, and the permit on the limit's grid
+    real pushpull_trip_down = 0.0, pushpull_trip_down_load = 0.0, pushpull_trip_up = 0.0, pushpull_trip_up_load = 0.0;
+    real pushpull_down_rate = 0.0, pushpull_down_knee = -1.0, pushpull_up_rate = 0.0, pushpull_up_knee = -1.0;
+    real pushpull_gate_step = 0.0;
+    int  pushpull_points = 0, pushpull_rows = 0, permit_rows = 0;
+    real pushpull_down [MaxGate];
+    real pushpull_up [MaxGate];
+    real pushpull_permit [MaxLimit][MaxOutput];
     // divider, bias, output
     real divider_ratio [16];
     real divider_res = 0.0, bias_tau = 0.0, cout = 0.0, esr = -1.0;
@@ -47,8 +56,9 @@ module paurex_model (
     int  limit_points = 0, limit_outputs = 0;
     real limit_lift [MaxLimit][MaxOutput];
 
-    // states; vzero is the far plate less the node
-    real vcap, node, gate, bias, itrans, vzero;
+    // states; vzero is the far plate less the node, and the driver's nodes run from their rail (0) to their
+    // clamp (1)
+    real vcap, node, gate, bias, itrans, vzero, pulldown_node, pullup_node;
 
     // parameter file
     string path;
@@ -65,12 +75,15 @@ module paurex_model (
             $fatal(1, "paurex_model: cannot open %0s", path);
         loaded = 0;
         zero_rows = 0;
+        pushpull_rows = 0;
+        permit_rows = 0;
         for (row = 0; row < 16; row = row + 1)
             divider_ratio[row] = 0.0;
         while ($fscanf(fd, "%s", name) == 1) begin
             if (name == "#") begin
                 count = $fgets(comment, fd);
             end else if (name == "pass_current" || name == "limit_lift" || name == "zero_current"
+                         || name == "pushpull_down" || name == "pushpull_up" || name == "pushpull_permit"
                          || name == "divider_ratio") begin
                 count = $fscanf(fd, "%d %d %f", row, column, value);
                 if (count != 3)
@@ -83,6 +96,18 @@ module paurex_model (
                             $fatal(1, "paurex_model: zero_current %0d is not positive", row);
                         zero_log[row] = $ln(value);
                         zero_rows = zero_rows + 1;
+                    end
+                    "pushpull_down": begin
+                        pushpull_down[row] = value;
+                        pushpull_rows = pushpull_rows + 1;
+                    end
+                    "pushpull_up": begin
+                        pushpull_up[row] = value;
+                        pushpull_rows = pushpull_rows + 1;
+                    end
+                    "pushpull_permit": begin
+                        pushpull_permit[row][column] = value;
+                        permit_rows = permit_rows + 1;
                     end
                     default:         divider_ratio[row] = value;
                 endcase
@@ -125,6 +150,16 @@ module paurex_model (
                     "zero_gate_step":     zero_gate_step = value;
                     "zero_points":        zero_points = int'(value);
                     "zero_threshold":     zero_threshold = value;
+                    "pushpull_trip_down":      pushpull_trip_down = value;
+                    "pushpull_trip_down_load": pushpull_trip_down_load = value;
+                    "pushpull_trip_up":        pushpull_trip_up = value;
+                    "pushpull_trip_up_load":   pushpull_trip_up_load = value;
+                    "pushpull_down_rate":      pushpull_down_rate = value;
+                    "pushpull_down_knee":      pushpull_down_knee = value;
+                    "pushpull_up_rate":        pushpull_up_rate = value;
+                    "pushpull_up_knee":        pushpull_up_knee = value;
+                    "pushpull_gate_step":      pushpull_gate_step = value;
+                    "pushpull_points":         pushpull_points = int'(value);
                     default:              $fatal(1, "paurex_model: unknown parameter %0s", name);
                 endcase
                 loaded = loaded + 1;
@@ -133,7 +168,9 @@ module paurex_model (
         $fclose(fd);
         if (loaded != Parameters || pass_points < 2 || pass_points > MaxGate || pass_outputs < 2
                 || pass_outputs > MaxOutput || limit_points < 2 || limit_points > MaxLimit || limit_outputs < 2
-                || limit_outputs > MaxOutput || zero_points < 2 || zero_points > MaxGate || zero_rows != zero_points)
+                || limit_outputs > MaxOutput || zero_points < 2 || zero_points > MaxGate || zero_rows != zero_points
+                || pushpull_points < 2 || pushpull_points > MaxGate || pushpull_rows != 2 * pushpull_points
+                || permit_rows != limit_points * limit_outputs)
             $fatal(1, "paurex_model: %0s holds %0d values against %0d, or a grid out of range", path, loaded,
                    Parameters);
         if (gm <= 0.0 || ro <= 0.0 || cnode <= 0.0 || mirror_tau <= 0.0 || isink <= 0.0 || isource <= 0.0
@@ -142,7 +179,10 @@ module paurex_model (
                 || pass_gate_step <= 0.0 || pass_output_step <= 0.0 || limit_current_step <= 0.0
                 || limit_output_step <= 0.0 || pass_current[pass_points - 1][pass_outputs - 1] <= 0.0
                 || zero_capacitance <= 0.0 || zero_plate < 0.0 || zero_slope <= 0.0 || zero_gate_step <= 0.0
-                || zero_threshold <= 0.0)
+                || zero_threshold <= 0.0 || !(pushpull_trip_up < 0.0 && pushpull_trip_down > 0.0)
+                || pushpull_down_rate <= 0.0 || pushpull_up_rate <= 0.0 || pushpull_gate_step <= 0.0
+                || !(pushpull_down_knee >= 0.0 && pushpull_down_knee < 1.0)
+                || !(pushpull_up_knee >= 0.0 && pushpull_up_knee < 1.0))
             $fatal(1, "paurex_model: %0s holds a value of the wrong sign", path);
         for (row = 0; row < 16; row = row + 1)
             if (!(divider_ratio[row] > 0.0 && divider_ratio[row] < 1.0))
@@ -189,12 +229,44 @@ module paurex_model (
         return $exp(zero_log[i] + (x - i) * (zero_log[i + 1] - zero_log[i]));
     endfunction
 
+    // pull current of the driver with its node at the clamp, pull-up or pull-down, held at the grid's edges
+    function automatic real lookup_pushpull(input bit upper, input real source_gate);
+        real x;
+        int  i;
+        x = clip(source_gate / pushpull_gate_step, 0.0, pushpull_points - 1.001);
+        i = int'($floor(x));
+        if (upper)
+            return pushpull_up[i] + (x - i) * (pushpull_up[i + 1] - pushpull_up[i]);
+        return pushpull_down[i] + (x - i) * (pushpull_down[i + 1] - pushpull_down[i]);
+    endfunction
+
+    // share of the pull-down that permit lets through, held at the grid's edges
+    function automatic real lookup_permit(input real current, input real output_voltage);
+        real x, y;
+        int  i, j;
+        x = clip(current / limit_current_step, 0.0, limit_points - 1.001);
+        y = clip(output_voltage / limit_output_step, 0.0, limit_outputs - 1.001);
+        i = int'($floor(x));
+        j = int'($floor(y));
+        return blend(pushpull_permit[i][j], pushpull_permit[i + 1][j], pushpull_permit[i][j + 1],
+                     pushpull_permit[i + 1][j + 1], x - i, y - j);
+    endfunction
+
+    // drive of a node: its output device turns on past the knee and its current rises as the square of the
+    // travel beyond it
+    function automatic real drive(input real travel, input real knee);
+        real beyond;
+        beyond = clip((travel - knee) / (1.0 - knee), 0.0, 1.0);
+        return beyond * beyond;
+    endfunction
+
     function automatic real clip(input real x, input real low, input real high);
         return x < low ? low : (x > high ? high : x);
     endfunction
 
     // one step
     real output_voltage, feedback, reference, error, current, lift, driver, supply, zero_current, node_current, zero_rate, next_node;
+    real pulldown_current, pullup_current;
 
     initial begin
         vcap = 0.0;
@@ -203,6 +275,8 @@ module paurex_model (
         bias = 0.0;
         itrans = 0.0;
         vzero = 0.0;
+        pulldown_node = 0.0;
+        pullup_node = 0.0;
         vout = 0.0;
         ipass = 0.0;
     end
@@ -218,6 +292,12 @@ module paurex_model (
             node = supply;
             gate = supply;
             itrans = 0.0;
+        end
+
+        // push-pull driver off: its nodes held at their rails
+        if (!(en_amp && en_ctl)) begin
+            pulldown_node = 0.0;
+            pullup_node = 0.0;
         end
 
         // pass device and limit at the present gate and output
@@ -269,7 +349,20 @@ module paurex_model (
 
             // source-follower driver: pull-up current source, pull-down device with its ceiling
             driver = clip(bias * driver_up + driver_gm * (gate - node - driver_shift), 0.0, bias * driver_ceiling);
-            gate = clip(gate + Step / cgate * (bias * driver_up - driver + lift), 0.0, supply);
+
+            // push-pull driver: each node integrates the error past its trip, which moves with the pass
+            // current, and the pull-down is cut by permit once the limit's sense shows its current
+            if (en_ctl) begin
+                pulldown_node = clip(pulldown_node + Step * pushpull_down_rate
+                                     * (error - pushpull_trip_down - pushpull_trip_down_load * ipass), 0.0, 1.0);
+                pullup_node = clip(pullup_node + Step * pushpull_up_rate
+                                   * (pushpull_trip_up + pushpull_trip_up_load * ipass - error), 0.0, 1.0);
+            end
+            pulldown_current = drive(pulldown_node, pushpull_down_knee) * lookup_pushpull(1'b0, supply - gate)
+                       * lookup_permit(ipass, vout);
+            pullup_current = drive(pullup_node, pushpull_up_knee) * lookup_pushpull(1'b1, supply - gate);
+
+            gate = clip(gate + Step / cgate * (bias * driver_up - driver + lift - pulldown_current + pullup_current), 0.0, supply);
         end else
             vzero = vzero + Step / (zero_capacitance + zero_plate) * zero_current;
     end

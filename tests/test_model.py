@@ -22,16 +22,14 @@ REFERENCE = modelblocks.REFERENCE
 def write_table(path, columns):
     """A table as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
     names, rows = [], []
-    for name, values in columns.items():
-        if any(isinstance(value, complex) for value in values):
-            names += [name, name]
-        else:
-            names.append(name)
+    complex_columns = {name: any(isinstance(value, complex) for value in values) for name, values in columns.items()}
+    for name in columns:
+        names += [name, name] if complex_columns[name] else [name]
     for index in range(len(next(iter(columns.values())))):
         row = []
-        for values in columns.values():
+        for name, values in columns.items():
             value = values[index]
-            row += [value.real, value.imag] if any(isinstance(v, complex) for v in values) else [value]
+            row += [value.real, value.imag] if complex_columns[name] else [value]
         rows.append(" ".join(f"{value:.12e}" for value in row))
     Path(path).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
@@ -346,6 +344,158 @@ def test_zero_garbled_log_fails(tmp_path):
         modelblocks.zero_parameters(tmp_path, log, ZERO["supply"])
 
 
+# push-pull driver
+
+PUSHPULL = {"offset": 3e-3, "trip_down": 5e-3, "trip_up": -4.8e-3, "down_load": 0.12, "up_load": 0.14,
+            "down_rate": 1.9e8, "down_knee": 0.25, "up_rate": 1.2e8, "up_knee": 0.15, "down": 156e-6, "up": 169e-6,
+            "supply": 3.3, "gate_1ma": 2.6}
+
+
+def pushpull_pass(source_gate):
+    return 0.02 * max(source_gate - 0.4, 0.0) ** 2
+
+
+def pushpull_permit(current, output):
+    """The share that permit passes, falling from 1 to 0 about 23 mA at 0 V and 33 mA at 1.2 V."""
+    threshold = 23e-3 + 10e-3 * output / 1.2
+    return 1 / (1 + math.exp((current - threshold) / 0.5e-3))
+
+
+def pushpull_swing(start_level, overdrive, rate, knee, duration, step=5e-9):
+    """The driver's current share along a hold, as the model integrates it."""
+    level, shares = start_level, []
+    for _ in range(round(duration / step)):
+        level = clip(level + step * rate * overdrive, 0.0, 1.0)
+        shares.append(clip((level - knee) / (1 - knee), 0.0, 1.0) ** 2)
+    return shares, level
+
+
+def pushpull_folder(folder, **change):
+    values = dict(PUSHPULL, **change)
+    supply, offset = values["supply"], values["offset"]
+
+    def fb_trip(side, load):
+        return REFERENCE - offset - values[f"trip_{side}"] - values[f"{side}_load"] * load
+
+    def driver(fb, load):
+        # a linear edge 0.2 mV wide at each trip, where the current passes the level that marks it
+        level = modelblocks.PUSHPULL_ON
+        down = clip((fb_trip("down", load) - fb) / 0.2e-3 + level / values["down"], 0.0, 1.0) * values["down"]
+        up = clip((fb - fb_trip("up", load)) / 0.2e-3 + level / values["up"], 0.0, 1.0) * values["up"]
+        return down - up
+
+    fb = [REFERENCE - modelblocks.PUSHPULL_SPAN + index * modelblocks.PUSHPULL_SWEEP_STEP for index in range(801)]
+    for name, load in modelblocks.ZERO_LOADS.items():
+        write_table(folder / f"pushpull_trip_{name}.txt", {"v-sweep": fb, "i(vppgate)": [driver(f, load) for f in fb]})
+
+    gate = [index * modelblocks.GATE_STEP for index in range(round(supply / modelblocks.GATE_STEP) + 1)]
+    held = [2e-4 * (1 - math.exp(-g / 0.3)) for g in gate]
+    write_table(folder / "pushpull_down.txt", {"v-sweep": gate, "i(vppgate)": held})
+    write_table(folder / "pushpull_up.txt", {"v-sweep": gate,
+                                            "i(vppgate)": [-3e-4 * (1 - math.exp(-(supply - g) / 0.3)) for g in gate]})
+    for output in modelblocks.LIMIT_OUTPUTS:
+        current = [pushpull_pass(supply - g) for g in gate]
+        write_table(folder / f"pushpull_permit_{modelblocks._label(output)}.txt",
+                    {"v-sweep": gate, "i(vppgate)": [h * pushpull_permit(i, output) for h, i in zip(held, current)],
+                     "i(vout)": current})
+
+    # swing: rest midway between the 1 mA trips, then 4 mV past each, and back
+    down_fb, up_fb = fb_trip("down", 1e-3), fb_trip("up", 1e-3)
+    rest = (down_fb + up_fb) / 2
+    step, edge = 5e-9, modelblocks.PUSHPULL_EDGE
+    time = [index * step for index in range(round(modelblocks.PUSHPULL_STOP / step) + 1)]
+    fb_wave, current = [rest] * len(time), [0.0] * len(time)
+    for side, (start, stop) in modelblocks.PUSHPULL_STEPS.items():
+        trip, sign = (down_fb, 1) if side == "down" else (up_fb, -1)
+        rate, knee = values[f"{side}_rate"], values[f"{side}_knee"]
+        on, reached = pushpull_swing(0.0, 4e-3, rate, knee, stop - start, step)
+        off, _ = pushpull_swing(reached, -abs(rest - trip), rate, knee, 9e-6, step)
+        first = round((start + edge / 2) / step)
+        for index in range(round((start + edge) / step), round(stop / step) + 1):
+            fb_wave[index] = trip - sign * 4e-3
+        for index, share in enumerate(on[:round((stop - start) / step)] + off):
+            current[first + index] = sign * values[side] * share
+    write_table(folder / "pushpull_swing.txt", {"time": time, "v(fb)": fb_wave, "i(vppgate)": current})
+    return f"gate_1ma = {values['gate_1ma']:.9e}\n"
+
+
+def test_pushpull_known_answer(tmp_path):
+    log = pushpull_folder(tmp_path)
+    found, tables = modelblocks.pushpull_parameters(tmp_path, log, PUSHPULL["supply"], PUSHPULL["offset"])
+    assert found["pushpull_trip_down"] == pytest.approx(5e-3, abs=0.02e-3)
+    assert found["pushpull_trip_up"] == pytest.approx(-4.8e-3, abs=0.02e-3)
+    assert found["pushpull_trip_down_load"] == pytest.approx(0.12, rel=0.02)
+    assert found["pushpull_trip_up_load"] == pytest.approx(0.14, rel=0.02)
+    assert found["pushpull_down_rate"] == pytest.approx(1.9e8, rel=0.03)
+    assert found["pushpull_down_knee"] == pytest.approx(0.25, abs=0.02)
+    assert found["pushpull_up_rate"] == pytest.approx(1.2e8, rel=0.03)
+    assert found["pushpull_up_knee"] == pytest.approx(0.15, abs=0.02)
+    assert found["pushpull_permit_0v0"] == pytest.approx(23e-3, abs=0.2e-3)
+    assert found["pushpull_permit_1v2"] == pytest.approx(33e-3, abs=0.2e-3)
+    assert found["pushpull_points"] == 331
+    # tables by row of source-gate voltage, scaled to the swing's current at the 1 mA gate
+    row = round((PUSHPULL["supply"] - PUSHPULL["gate_1ma"]) / modelblocks.GATE_STEP)
+    assert tables["pushpull_down"][row] == pytest.approx(156e-6, rel=0.01)
+    assert tables["pushpull_up"][row] == pytest.approx(169e-6, rel=0.01)
+    assert tables["pushpull_up"][0] == pytest.approx(0.0, abs=1e-9)
+    assert tables["pushpull_down"][100] / tables["pushpull_down"][row] == pytest.approx(
+        (1 - math.exp(-2.3 / 0.3)) / (1 - math.exp(-2.6 / 0.3)), rel=1e-3)
+    # permit rows of 1 mA, columns at the limit's outputs
+    assert tables["pushpull_permit"][10][0] == pytest.approx(1.0, abs=1e-3)
+    assert tables["pushpull_permit"][28][0] == pytest.approx(0.0, abs=1e-3)
+    assert tables["pushpull_permit"][28][4] == pytest.approx(1.0, abs=1e-2)
+
+
+def test_pushpull_trips_must_straddle_the_operating_point(tmp_path):
+    log = pushpull_folder(tmp_path, trip_up=1e-3)
+    with pytest.raises(modelblocks.BlockError, match="either side"):
+        modelblocks.pushpull_parameters(tmp_path, log, PUSHPULL["supply"], PUSHPULL["offset"])
+
+
+def test_pushpull_driver_that_never_trips_fails(tmp_path):
+    log = pushpull_folder(tmp_path)
+    table = modelblocks.read_table(tmp_path / "pushpull_trip_1ma.txt")
+    write_table(tmp_path / "pushpull_trip_1ma.txt", {"v-sweep": table["v-sweep"], "i(vppgate)": [0.0] * 801})
+    with pytest.raises(modelblocks.BlockError, match="does not pass"):
+        modelblocks.pushpull_parameters(tmp_path, log, PUSHPULL["supply"], PUSHPULL["offset"])
+
+
+def test_pushpull_permit_must_cut(tmp_path):
+    log = pushpull_folder(tmp_path)
+    table = modelblocks.read_table(tmp_path / "pushpull_down.txt")
+    permit = modelblocks.read_table(tmp_path / "pushpull_permit_0v6.txt")
+    write_table(tmp_path / "pushpull_permit_0v6.txt", {"v-sweep": table["v-sweep"], "i(vppgate)": table["i(vppgate)"],
+                                                       "i(vout)": permit["i(vout)"]})
+    with pytest.raises(modelblocks.BlockError, match="does not fall"):
+        modelblocks.pushpull_parameters(tmp_path, log, PUSHPULL["supply"], PUSHPULL["offset"])
+
+
+def test_pushpull_missing_run_fails(tmp_path):
+    log = pushpull_folder(tmp_path)
+    (tmp_path / "pushpull_swing.txt").unlink()
+    with pytest.raises(model.MeasureError, match="missing"):
+        modelblocks.pushpull_parameters(tmp_path, log, PUSHPULL["supply"], PUSHPULL["offset"])
+
+
+def test_pushpull_garbled_log_fails(tmp_path):
+    pushpull_folder(tmp_path)
+    with pytest.raises(modelblocks.BlockError, match="gate_1ma"):
+        modelblocks.pushpull_parameters(tmp_path, "gate_1ma = 2.6x\n", PUSHPULL["supply"], PUSHPULL["offset"])
+
+
+def test_pushpull_deck_holds_the_driver_like_the_regulator():
+    for make in (modelblocks.amplifier_deck, modelblocks.zero_deck, modelblocks.controller_deck):
+        assert "xpushpull vdd 0 fbgp fbgn gate ibias ilim ctl_on ctl_off pushpull" in make("* tt", "cells.spice")
+    lines = modelblocks.pushpull_deck("* tt", "cells.spice").splitlines()
+    assert "xpushpull vdd 0 fbgp fbgn ppgate ibias ilim ctl_on ctl_off pushpull" in lines
+    assert "vppgate gate ppgate 0" in lines
+    # the permit's sweeps run with permit free, after the held pull-down
+    held = lines.index("wrdata pushpull_down.txt i(vppgate)")
+    free = lines.index("alter rpermit = 1e12", held)
+    assert all(lines.index(f"wrdata pushpull_permit_{modelblocks._label(output)}.txt i(vppgate) i(vout)") > free
+               for output in modelblocks.LIMIT_OUTPUTS)
+
+
 def test_node_is_read_with_the_far_plate_following():
     text = modelblocks.amplifier_deck("* tt", "cells.spice")
     lines = text.splitlines()
@@ -407,10 +557,15 @@ def params_text(tmp_path):
               "limit_output_step": 1.2, "limit_points": 81, "limit_outputs": 2, "bias_tau": 0.5e-6,
               "arc_ratio": 0.4, "load_term": 0.04, "ctl_offset": 0.3e-3, "divider_res": 240e3,
               "zero_capacitance": 7.35e-12, "zero_plate": 45e-15, "zero_slope": 1.5, "zero_gate_step": 0.01,
-              "zero_points": 331, "zero_threshold": 25e-3}
+              "zero_points": 331, "zero_threshold": 25e-3, "pushpull_trip_down": 5e-3, "pushpull_trip_down_load": 0.12,
+              "pushpull_trip_up": -5e-3, "pushpull_trip_up_load": 0.14, "pushpull_down_rate": 1.9e8,
+              "pushpull_down_knee": 0.25, "pushpull_up_rate": 1.2e8, "pushpull_up_knee": 0.15,
+              "pushpull_gate_step": 0.01, "pushpull_points": 331}
     tables = {"pass_current": [[0.02 * max(0.1 * row - 0.6, 0.0) ** 2] * 2 for row in range(34)],
               "limit_lift": [[0.0, 0.0] for _ in range(81)],
               "zero_current": [[1e-15 + 1e-6 * max(0.01 * row - 0.6, 0.0) ** 2] for row in range(331)],
+              "pushpull_down": [[150e-6] for _ in range(331)], "pushpull_up": [[170e-6] for _ in range(331)],
+              "pushpull_permit": [[1.0 if row < 25 else 0.0] * 2 for row in range(81)],
               "divider_ratio": [[0.5] for _ in range(16)]}
     return values, tables
 
@@ -471,7 +626,8 @@ def test_model_steady_state_and_step(model_build):
 
 
 @pytest.mark.parametrize("edit", ["drop", "garble", "unknown", "drop_zero", "garble_zero", "drop_row",
-                                  "negative_row"])
+                                  "negative_row", "drop_pushpull", "garble_pushpull", "drop_pushpull_row",
+                                  "drop_permit_row", "swapped_trips", "knee_past_clamp"])
 def test_model_refuses_bad_parameters(model_build, edit):
     values, tables = params_text(model_build)
     modelblocks.write_parameters(model_build / "good.txt", values, tables, "test parameters")
@@ -491,8 +647,20 @@ def test_model_refuses_bad_parameters(model_build, edit):
         lines[zero] = "zero_slope 1.5x"
     elif edit == "drop_row":
         del lines[row]
-    else:
+    elif edit == "negative_row":
         lines[row] = "zero_current 200 0 -1e-9"
+    elif edit == "drop_pushpull":
+        lines = [line for line in lines if not line.startswith("pushpull_up_knee ")]
+    elif edit == "garble_pushpull":
+        lines = [line if not line.startswith("pushpull_down_rate ") else "pushpull_down_rate 1.9e8x" for line in lines]
+    elif edit == "drop_pushpull_row":
+        lines = [line for line in lines if not line.startswith("pushpull_down 100 ")]
+    elif edit == "drop_permit_row":
+        lines = [line for line in lines if not line.startswith("pushpull_permit 40 1 ")]
+    elif edit == "swapped_trips":
+        lines = [line if not line.startswith("pushpull_trip_up ") else "pushpull_trip_up 5e-3" for line in lines]
+    else:
+        lines = [line if not line.startswith("pushpull_down_knee ") else "pushpull_down_knee 1" for line in lines]
     (model_build / "bad.txt").write_text("\n".join(lines) + "\n")
     done = run_model(model_build, "bad.txt", [(0.0, 1e-3), (10e-6, 1e-3)])
     assert done.returncode != 0
@@ -609,3 +777,94 @@ def test_far_plate_capacitance_leaves_the_wake_alone(model_build, tmp_path):
         peaks.append(modelblocks.read_table(model_build / "trace.txt")["v(vout)"][0])
     assert peaks[0] > 1.19
     assert peaks[1] == pytest.approx(peaks[0], abs=0.1e-3)
+
+
+# the model's push-pull driver against its equations
+
+PUSHPULL_BENCH = """`timescale 1ns / 1ps
+module pushpull_drive;
+    real vdd, vref, iload, vout, ipass, crossed;
+    logic en_bias, en_amp, en_ctl;
+    logic [3:0] trim;
+    paurex_model dut (.vdd(vdd), .vref(vref), .iload(iload), .en_bias(en_bias), .en_amp(en_amp),
+                      .en_ctl(en_ctl), .trim(trim), .vout(vout), .ipass(ipass));
+    initial begin
+        vdd = 3.3;
+        vref = 0.0;
+        iload = LOAD;
+        trim = 4'd8;
+        en_bias = 1'b1;
+        en_amp = 1'b1;
+        en_ctl = ENABLE;
+        crossed = -1.0;
+        #2000;
+        vref = ERROR;
+        while (crossed < 0.0 && $realtime < 2000 + DURATION) begin
+            #1;
+            if (dut.pulldown_current + dut.pullup_current >= 0.5 * HALF)
+                crossed = $realtime - 2000;
+        end
+        #(DURATION);
+        $display("%.9e %.9e %.9e %.9e %.9e %.9e", dut.error, dut.pulldown_current, dut.pullup_current,
+                 dut.pulldown_node, dut.pullup_node, crossed * 1e-9);
+        $finish;
+    end
+endmodule
+"""
+
+
+def pushpull_drive(folder, error, load=1e-3, enable=True, duration=20e3):
+    """The model with its loop open: the pass current is held at the load, so the output stays at 0 V and
+    the error is the reference. Returns the error, the pull-down and pull-up currents, the two nodes and
+    the time that the current took to reach half of the table's."""
+    values, tables = params_text(folder)
+    values.update({"offset": 0.0, "arc_ratio": 0.0, "load_term": 0.0, "ctl_offset": 0.0})
+    tables["pass_current"] = [[load, load] for _ in range(34)]
+    modelblocks.write_parameters(folder / "params.txt", values, tables, "test parameters")
+    half = 150e-6 if error > 0 else 170e-6
+    bench = PUSHPULL_BENCH.replace("LOAD", f"{load:g}").replace("ENABLE", "1'b1" if enable else "1'b0")
+    bench = bench.replace("ERROR", f"{error:g}").replace("DURATION", f"{duration:.1f}").replace("HALF", f"{half:g}")
+    (folder / "pushpull_drive.sv").write_text(bench)
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "pushpull_drive.vvp"), str(model.MODEL),
+                    str(folder / "pushpull_drive.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", "pushpull_drive.vvp", "+model_params=params.txt"], cwd=folder,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [line.split() for line in done.stdout.splitlines() if line[:1].isdigit() or line.startswith("-")]
+    assert len(rows) == 1
+    return [float(word) for word in rows[0]]
+
+
+def test_pushpull_pulls_down_past_its_trip(model_build, tmp_path):
+    error, down, up, node, _, crossed = pushpull_drive(tmp_path, 6e-3)
+    assert error == pytest.approx(6e-3, rel=1e-9)
+    assert (down, up, node) == (pytest.approx(150e-6, rel=1e-9), 0.0, 1.0)
+    # from its rail to half the current: knee + (1 - knee) / sqrt(2) at the rate times the overdrive
+    overdrive = 6e-3 - 5e-3 - 0.12 * 1e-3
+    expected = (0.25 + 0.75 * math.sqrt(0.5)) / (1.9e8 * overdrive)
+    assert crossed == pytest.approx(expected, rel=0.01)
+
+
+def test_pushpull_pulls_up_past_its_trip(model_build, tmp_path):
+    _, down, up, _, node, crossed = pushpull_drive(tmp_path, -6e-3)
+    assert (down, up, node) == (0.0, pytest.approx(170e-6, rel=1e-9), 1.0)
+    overdrive = 6e-3 - 5e-3 + 0.14 * 1e-3
+    assert crossed == pytest.approx((0.15 + 0.85 * math.sqrt(0.5)) / (1.2e8 * overdrive), rel=0.01)
+
+
+@pytest.mark.parametrize("error", [5.05e-3, -4.8e-3])
+def test_pushpull_rests_inside_its_trips(model_build, tmp_path, error):
+    # both just inside the trips, which the pass current of 1 mA moves up by 0.12 and 0.14 mV
+    _, down, up, down_node, up_node, _ = pushpull_drive(tmp_path, error)
+    assert (down, up, down_node, up_node) == (0.0, 0.0, 0.0, 0.0)
+
+
+def test_pushpull_permit_cuts_the_pull_down(model_build, tmp_path):
+    _, down, _, node, _, _ = pushpull_drive(tmp_path, 20e-3, load=30e-3)
+    assert node == 1.0
+    assert down == 0.0
+
+
+def test_pushpull_is_off_with_the_controller(model_build, tmp_path):
+    _, down, up, down_node, up_node, _ = pushpull_drive(tmp_path, 20e-3, enable=False, duration=5e3)
+    assert (down, up, down_node, up_node) == (0.0, 0.0, 0.0, 0.0)
