@@ -59,6 +59,7 @@ SWITCH_LEVEL = 0.5
 # push-pull driver: fb swept this far either side of vrefp for its trips, which are read where its current
 # passes the first level; its swing is taken this far past the 1 mA trips, and its tables at the full
 # error, where both sides stay on up to the top of the limit's grid
+PUSHPULL_KNEE_SLACK = 0.15
 PUSHPULL_SPAN = 20e-3
 PUSHPULL_SWEEP_STEP = 0.05e-3
 PUSHPULL_ON = 10e-6
@@ -744,6 +745,11 @@ def pushpull_parameters(folder, log, supply, offset):
             raise BlockError(f"the {side} step does not cross its trip")
         rate = 1 / (overdrive * rise + back * fall)
         knee = 1 - rate * back * fall / (1 - half)
+        # a knee a little below 0 is the fit's own error near a drive that starts at once: the knee is
+        # then 0, and the rate is the geometric mean of the two that each time gives alone
+        if -PUSHPULL_KNEE_SLACK <= knee < 0:
+            knee = 0.0
+            rate = math.sqrt(half / (overdrive * rise) * (1 - half) / (back * fall))
         if not 0 <= knee < 0.9:
             raise BlockError(f"the push-pull's {side} knee reads {knee:.3f}")
         values[f"pushpull_{side}_rate"] = rate

@@ -1,7 +1,7 @@
 Design review of the Paurex plan
 ================================
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Cases R20 to R26 came from a review of the first whole regulator, which read every cell, bench and waveform at the three corners and ran further load, line, ESR and wake cases at four crossings of the ranges. Cases R27 and R28 were met while the amplifier and the controller were drawn. Cases R29 to R33 came from a review of the signed-off regulator, and R34 to R38 from a review of the plan for the next stage by hand calculation; R34 and R37 belong to the push-pull driver and the capless variant, which are not built yet. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``). Figures of the regulator are from ``signoff run`` on a clone of commit 1af99a3, with the amplifier and the controller simulated from their extracted layout and the other blocks from the schematic, unless a figure says otherwise.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. The table keeps each fault that they could show, with its failing case, severity, the fix now in the design or the reason for none, and the run that covers it. Cases R17 to R19 came from a second reading of the plan and were checked by simulation where the design exists. Cases R20 to R26 came from a review of the first whole regulator, which read every cell, bench and waveform at the three corners and ran further load, line, ESR and wake cases at four crossings of the ranges. Cases R27 and R28 were met while the amplifier and the controller were drawn. Cases R29 to R33 came from a review of the signed-off regulator, and R34 to R38 from a review of the plan for the next stage by hand calculation; R37 belongs to the capless variant, which is not built yet. Runs name their bench in the sign-off configuration (``signoff/paurex.toml``). Figures of the regulator are from ``signoff run`` on a clone of commit 1af99a3, with the amplifier and the controller simulated from their extracted layout and the other blocks from the schematic, unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,11 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - Both entries left the open items; the README gives 10.0 to 29.5 uA (2.95 times) and 10.2 to 31.2 uA (3.05 times).
      - the open items that CI prints.
+   * - R34
+     - The push-pull driver's pull-down overrides the current limit. The limit lifts the gate and wins only against the amplifier's 10 uA pull-down ceiling; a pull-down of a hundred microamperes that turns on with the output low would fight it in every overload and move the limit about tenfold.
+     - high
+     - permit, a copy of the limit's sense diode against a copy of the bias, opens the pull-down above 17 to 23 mA of pass current in regulation and about two thirds of that with the output low, under the limit at every corner. With permit's gate tied to vdd in a scratch copy the onset moved from 44.7 to 124 mA at tt and from 39.5 to 171 mA at ss_cold (onset, schematic driver). Design note "Push-pull driver at the pass gate".
+     - limit and onset with the driver enabled at every corner (rows limit_onset, limit_load_step, limit_overload, limit_phase_margin); wake with the driver in the regulator (stretch row wake_inrush).
    * - R35
      - A fixed series resistor with the node capacitance cannot cover 1 to 2.2 uF and 0.01 to 1 ohm over the load range: it needs about a nanofarad on the node.
      - medium

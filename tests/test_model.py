@@ -370,7 +370,8 @@ def pushpull_swing(start_level, overdrive, rate, knee, duration, step=5e-9):
     return shares, level
 
 
-def pushpull_folder(folder, **change):
+def pushpull_folder(folder, return_rate=1.0, **change):
+    """Block runs of a driver whose nodes come back at return_rate times the rate at which they swing out."""
     values = dict(PUSHPULL, **change)
     supply, offset = values["supply"], values["offset"]
 
@@ -409,7 +410,7 @@ def pushpull_folder(folder, **change):
         trip, sign = (down_fb, 1) if side == "down" else (up_fb, -1)
         rate, knee = values[f"{side}_rate"], values[f"{side}_knee"]
         on, reached = pushpull_swing(0.0, 4e-3, rate, knee, stop - start, step)
-        off, _ = pushpull_swing(reached, -abs(rest - trip), rate, knee, 9e-6, step)
+        off, _ = pushpull_swing(reached, -abs(rest - trip), return_rate * rate, knee, 9e-6, step)
         first = round((start + edge / 2) / step)
         for index in range(round((start + edge) / step), round(stop / step) + 1):
             fb_wave[index] = trip - sign * 4e-3
@@ -444,6 +445,23 @@ def test_pushpull_known_answer(tmp_path):
     assert tables["pushpull_permit"][10][0] == pytest.approx(1.0, abs=1e-3)
     assert tables["pushpull_permit"][28][0] == pytest.approx(0.0, abs=1e-3)
     assert tables["pushpull_permit"][28][4] == pytest.approx(1.0, abs=1e-2)
+
+
+@pytest.mark.parametrize("return_rate", [0.9, 0.85])
+def test_pushpull_knee_just_below_zero_is_zero(tmp_path, return_rate):
+    log = pushpull_folder(tmp_path, return_rate=return_rate, down_knee=0.0, up_knee=0.0)
+    found, _ = modelblocks.pushpull_parameters(tmp_path, log, PUSHPULL["supply"], PUSHPULL["offset"])
+    assert found["pushpull_down_knee"] == 0.0
+    assert found["pushpull_up_knee"] == 0.0
+    # between the rate of the swing out and the slower one of the return
+    assert return_rate * 1.9e8 * 0.97 < found["pushpull_down_rate"] < 1.9e8 * 1.03
+    assert found["pushpull_down_rate"] == pytest.approx(1.9e8 * math.sqrt(return_rate), rel=0.04)
+
+
+def test_pushpull_knee_far_below_zero_fails(tmp_path):
+    log = pushpull_folder(tmp_path, return_rate=0.4, down_knee=0.0, up_knee=0.0)
+    with pytest.raises(modelblocks.BlockError, match="knee"):
+        modelblocks.pushpull_parameters(tmp_path, log, PUSHPULL["supply"], PUSHPULL["offset"])
 
 
 def test_pushpull_trips_must_straddle_the_operating_point(tmp_path):
