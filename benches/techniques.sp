@@ -34,7 +34,7 @@ renctl ctls en_ctl 1k
 vpp pps 0 pwl(0 {dvdd} 1u {dvdd} 1.001u {dvdd*pp_kept})
 renpp pps en_pp 1k
 
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(xpushpull.dn)=0 v(xpushpull.up)={vdd} v(xpushpull.permit)={vdd}
 
 .control
 set wr_singlescale

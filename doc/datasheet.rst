@@ -45,13 +45,13 @@ With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 5.2 mV undershoot i
 Controller and push-pull driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The push-pull driver acts on the pass gate directly. It takes copies of the currents in the amplifier's two feedback devices and pulls the gate down once the fbgp copy exceeds 9/8 of the fbgn copy, or up once the fbgn copy exceeds 8/7 of the fbgp copy, so it stays off near balance and acts only on a large error. It is enabled with the controller by en_ctl, and the product cannot hold one off without the other.
+The push-pull driver acts on the pass gate directly. It takes copies of the currents in the amplifier's two feedback devices and pulls the gate down once the fbgp copy exceeds 40/32 of the fbgn copy, or up once the fbgn copy exceeds 32/26 of the fbgp copy. The pull-down then sinks 92 to 282 uA and the pull-up sources 109 to 268 uA with the output held 20 mV off, and each lets go within 1.9 us of the error falling to 2 mV. At rest it draws 0.6 to 1.5 uA. The trips lie at 8.4 to 15.6 mV of output error low and 11.2 to 15.3 mV high, beyond the errors of the specified load step at every corner, because a driver that acts within them takes turns with the amplifier on the gate (design note "Push-pull driver at the pass gate"). It therefore stays off through the specified step, and acts on larger errors. Above 17 to 23 mA of pass current it opens its pull-down, so that the current limit stays in command. It is enabled with the controller by en_ctl, and the product cannot hold one off without the other.
 
 The techniques bench builds the regulator from its blocks, with the driver on a level shifter of its own, and runs the load step of the step bench four times: with both techniques, with the controller alone, with the driver alone and with neither. A block that is held off is enabled for the operating point and taken low 1 us into the run, as in the stepctl bench. The design of "Low-Dropout Regulators With Adaptive Reference Control and Dynamic Push-Pull Techniques for Enhancing Transient Performance" (sections III-B and IV) reports 31% less undershoot with both on a step from 1 to 100 mA in 0.1 us, which the row techniques_undershoot_reduction gives as an aim. The row undershoot_both_against_none requires that the undershoot with both on does not exceed that with neither, with 10 mohm of ESR at every corner.
 
 .. include:: datasheet/techniques.rst
 
-The controller gives nearly all of the gain. At tt, ff_hot and ff_cold_slowrc the push-pull driver moves the undershoot by less than 0.01 mV, with the controller or without it. It acts only at ss_cold, where it takes the undershoot without the controller from 11.18 to 10.00 mV at 0.3 ohm. With the controller and 0.01 ohm it raises the undershoot there from 6.62 to 6.86 mV, and the output dips a second time about 15 us after the step, once the driver has let go, so it settles to 1 mV in 22.4 us against 14.0 us with the controller alone. Both together meet the reference design's 31% at every corner and ESR except ff_hot with 0.01 ohm (26.0%). These figures come from ``signoff sim signoff/paurex.toml techniques --corner tt,ss_cold,ff_hot,ff_cold_slowrc --at esr=0.3,0.01`` on commit 2777f22, extracted core.
+The controller gives all of the gain, including the load regulation (0.30 to 0.33 mV/mA without it, 0.11 to 0.12 mV/mA with it), and the driver moves no figure by more than 0.03 mV or 0.1 us. Both together meet the reference design's 31% at every corner and ESR except ff_hot with 10 mohm (26.0%).
 
 Pins
 ----

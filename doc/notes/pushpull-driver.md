@@ -29,3 +29,7 @@ The current limit lifts the gate with five times its excess current against the 
 ## A second operating point
 
 With mismatch on, sample 9 at tt found an operating point at 10 mA with vout near 0.2 V, the fb follower cut off, dn at its clamp and permit low; without the driver the same sample solved normally. The loop bench now starts the driver's nodes at their rails with a nodeset, as the regulator starts them, and feeds its load through a sink that needs some output voltage, as the wake bench does. All 20 samples then solve normally (loop, tt, 20 samples). The solution is one of the DC solver's, and no transient has been run into it.
+
+## Larger steps
+
+A copy of the techniques deck with the step raised to 15 and 20 mA, run by hand with both techniques and with the controller alone (tt, ss_cold and ff_hot, schematic driver, extracted amplifier and controller, commit f5c4c84 with the deck's nodeset), shows where the driver starts to act. With 15 mA it stays off at all three corners. With 20 mA it acts at ss_cold alone and takes the undershoot from 11.23 to 11.00 mV, while settling to within 1 mV takes 3.2 us against 3.7 us. Errors that reach its trips come from events outside the specified load range, such as a load beyond the limit's onset or a supply step.
