@@ -32,4 +32,4 @@ With mismatch on, sample 9 at tt found an operating point at 10 mA with vout nea
 
 ## Larger steps
 
-A copy of the techniques deck with the step raised to 15 and 20 mA, run by hand with both techniques and with the controller alone (tt, ss_cold and ff_hot, schematic driver, extracted amplifier and controller, commit f5c4c84 with the deck's nodeset), shows where the driver starts to act. With 15 mA it stays off at all three corners. With 20 mA it acts at ss_cold alone and takes the undershoot from 11.23 to 11.00 mV, while settling to within 1 mV takes 3.2 us against 3.7 us. Errors that reach its trips come from events outside the specified load range, such as a load beyond the limit's onset or a supply step.
+A copy of the techniques deck with the step raised to 15 and 20 mA, run by hand with both techniques and with the controller alone (tt, ss_cold and ff_hot, schematic driver, extracted amplifier and controller, commit 79376b3), shows where the driver starts to act. With 15 mA it stays off at all three corners. With 20 mA it acts at ss_cold alone and takes the undershoot from 11.23 to 11.00 mV, while settling to within 1 mV takes 3.2 us against 3.7 us. Errors that reach its trips come from events outside the specified load range, such as a load beyond the limit's onset or a supply step.
