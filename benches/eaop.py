@@ -103,8 +103,9 @@ def make_deck(header, netlist, top, found, models):
              f".include {BENCHES / 'supplies.inc'}", f".include {BENCHES / 'enabled.inc'}",
              f".param iload={LOADS['heavy']:g}",
              "xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex",
-             "iload vout 0 {iload}", "",
-             "* an ideal 10 mA sink has a second operating point with vout below ground, held by the junctions",
+             "* a sink that needs some output voltage: with an ideal one, which has a second operating point with",
+             "* vout below ground, the operating point at 10 mA failed at ss_cold and 3.6 V once the push-pull driver was in",
+             "bload vout 0 i={iload*tanh(v(vout)/0.05)}", "",
              ".nodeset v(vout)=1.2", ""]
     return "\n".join(lines + control(found, models) + [".end"]) + "\n"
 

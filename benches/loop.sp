@@ -32,7 +32,10 @@ set wr_singlescale
 set wr_vecnames
 * the push-pull driver's output gates at the operating point, to show it off
 op
-wrdata drive_light.txt v(xpushpull.dn) v(xpushpull.up) v(vdd)
+let dn = v(xpushpull.dn)
+let up = v(xpushpull.up)
+let supply = v(vdd)
+wrdata drive_light.txt dn up supply
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 10 100meg
@@ -45,7 +48,10 @@ wrdata light_i.txt i(vprobe)
 alterparam iload=10m
 reset
 op
-wrdata drive_heavy.txt v(xpushpull.dn) v(xpushpull.up) v(vdd)
+let dn = v(xpushpull.dn)
+let up = v(xpushpull.up)
+let supply = v(vdd)
+wrdata drive_heavy.txt dn up supply
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 10 100meg

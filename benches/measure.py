@@ -117,16 +117,18 @@ def loop_margins(folder, name):
 def pushpull_drive(folder, name):
     """Larger of the push-pull driver's pull-down gate voltage and pull-up source-gate voltage at one load's operating point."""
     table = read_table(folder / f"drive_{name}.txt")
-    for column in ("v(xpushpull.dn)", "v(xpushpull.up)", "v(vdd)"):
+    for column in ("dn", "up", "supply"):
         if column not in table:
             raise MeasureError(f"drive_{name}.txt: no column {column}")
-    return max(table["v(xpushpull.dn)"][0], table["v(vdd)"][0] - table["v(xpushpull.up)"][0])
+    return max(table["dn"][0], table["supply"][0] - table["up"][0])
 
 
 def loop(folder):
-    figures = {**loop_margins(folder, "light"), **loop_margins(folder, "heavy")}
-    figures["pushpull_drive_v"] = max(pushpull_drive(folder, "light"), pushpull_drive(folder, "heavy"))
-    return figures
+    return {**loop_margins(folder, "light"), **loop_margins(folder, "heavy"), **drive(folder)}
+
+
+def drive(folder):
+    return {"pushpull_drive_v": max(pushpull_drive(folder, "light"), pushpull_drive(folder, "heavy"))}
 
 
 def loopterm(folder):
@@ -584,7 +586,7 @@ def techniques(folder):
     return figures
 
 
-BENCHES = {"loop": loop, "loopterm": loopterm, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "dropout": dropout, "limit": limit, "fvf": fvf, "pushpull": pushpull, "techniques": techniques}
+BENCHES = {"loop": loop, "loopterm": loopterm, "step": step, "stepctl": stepctl, "arc": arc, "loadreg": loadreg, "wake": wake, "onset": onset, "dropout": dropout, "limit": limit, "fvf": fvf, "pushpull": pushpull, "drive": drive, "techniques": techniques}
 
 
 def main(argv):

@@ -39,17 +39,19 @@ renpp pps en_pp 1k
 .control
 set wr_singlescale
 set wr_vecnames
+* 50 ns steps at most and 250 us: against the step bench's 20 ns and 300 us the figures move by under
+* 0.01 mV at tt and ss_cold, in well under half the time
 
 * both on
 save v(vout) i(vload)
-tran 5n 300u 0 20n
+tran 5n 250u 0 50n
 wrdata both.txt v(vout) i(vload)
 
 * controller only
 alterparam pp_kept=0
 reset
 save v(vout) i(vload)
-tran 5n 300u 0 20n
+tran 5n 250u 0 50n
 wrdata controller.txt v(vout) i(vload)
 
 * push-pull only
@@ -57,14 +59,14 @@ alterparam ctl_kept=0
 alterparam pp_kept=1
 reset
 save v(vout) i(vload)
-tran 5n 300u 0 20n
+tran 5n 250u 0 50n
 wrdata pushpull.txt v(vout) i(vload)
 
 * both off
 alterparam pp_kept=0
 reset
 save v(vout) i(vload)
-tran 5n 300u 0 20n
+tran 5n 250u 0 50n
 wrdata none.txt v(vout) i(vload)
 .endc
 .end

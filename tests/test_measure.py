@@ -720,8 +720,7 @@ def write_tian_runs(folder, name, loop_gain, frequency):
 
 
 def write_drive(folder, name, down, up, supply=3.3):
-    (folder / f"drive_{name}.txt").write_text(
-        f"vdd v(xpushpull.dn) v(xpushpull.up) v(vdd)\n{supply} {down} {up} {supply}\n")
+    (folder / f"drive_{name}.txt").write_text(f"vdd dn up supply\n{supply} {down} {up} {supply}\n")
 
 
 def test_loop_reads_each_load_from_its_own_runs(tmp_path):
@@ -749,6 +748,12 @@ def test_loop_takes_the_larger_push_pull_drive(tmp_path, light, heavy, expected)
     assert measure.loop(tmp_path)["pushpull_drive_v"] == pytest.approx(expected, abs=1e-9)
 
 
+def test_drive_reads_the_operating_points_alone(tmp_path):
+    write_drive(tmp_path, "light", 0.3, 3.28)
+    write_drive(tmp_path, "heavy", 0.05, 3.1)
+    assert measure.drive(tmp_path) == {"pushpull_drive_v": pytest.approx(0.3, abs=1e-9)}
+
+
 def test_loop_fails_without_the_push_pull_operating_point(tmp_path):
     frequency = grid(10, 1e8, 40)
     for name in ("light", "heavy"):
@@ -756,7 +761,7 @@ def test_loop_fails_without_the_push_pull_operating_point(tmp_path):
     write_drive(tmp_path, "light", 0.08, 3.22)
     with pytest.raises(MeasureError):
         measure.loop(tmp_path)
-    (tmp_path / "drive_heavy.txt").write_text("vdd v(xpushpull.dn) v(vdd)\n3.3 0.08 3.3\n")
+    (tmp_path / "drive_heavy.txt").write_text("vdd dn supply\n3.3 0.08 3.3\n")
     with pytest.raises(MeasureError):
         measure.loop(tmp_path)
 
