@@ -18,7 +18,9 @@ OWN_ROWS = ["ready_error", "ready_error_light", "load_regulation_supply", "quies
             "dc_sweep_regulation", "dropout_supply", "dropout", "phase_margin_light_any_capacitor",
             "phase_margin_heavy_any_capacitor", "undershoot_ceramic", "overshoot_ceramic",
             "phase_margin_without_load_term", "phase_margin_double_load_term", "noise_density_light",
-            "noise_density_heavy", "noise_rms_light", "noise_rms_heavy"]
+            "noise_density_heavy", "noise_rms_light", "noise_rms_heavy", "pushpull_rest", "pushpull_off_small_signal",
+            "pushpull_pulldown", "pushpull_pullup", "pushpull_release_down", "pushpull_release_up", "pushpull_trip_down",
+            "pushpull_trip_up", "undershoot_both_against_none"]
 
 # what each bench's figures are computed from
 SOURCES = {"model": "model and extracted core", "sequencer": "RTL with the model", "flow": "routed sequencer"}

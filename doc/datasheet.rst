@@ -3,12 +3,12 @@ Paurex 1.2 V low-dropout regulator
 
 Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready once the output has settled. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 5 mV, against the 40 mV that the specification allows, with a ceramic capacitor as with the specified 0.3 ohm ESR.
 
-All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic or the extracted core. "Extracted core" means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias and level shifters from their schematics, which carry estimated wire loads. No figure comes from silicon.
+All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic or the extracted core. "Extracted core" means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias, level shifters and push-pull driver from their schematics, which carry estimated wire loads. No figure comes from silicon.
 
 Design
 ------
 
-The regulator has five analog blocks and the level shifters on vdd, built from the kit's 3.3 V devices, and a sequencer on dvdd.
+The regulator has six analog blocks and the level shifters on vdd, built from the kit's 3.3 V devices, and a sequencer on dvdd.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +26,8 @@ The regulator has five analog blocks and the level shifters on vdd, built from t
      - 240 k rppd string from vout with 16 taps around 0.6 V, selected by trim[3:0] through a tree of NMOS switches that carry no DC current.
    * - bias
      - Beta-multiplier bias of 1.92 uA at tt with a start-up that acts whenever the bias is enabled. Its resistor is rppd in series with rsil, whose temperature coefficient offsets the fall of mobility, so the current holds within 2% from -40 to 85 C at tt (design note "Quiescent current at 85 C") and the quiescent current peaks at the fast resistor corner rather than at 85 C.
+   * - pushpull
+     - Dynamic push-pull driver at the pass gate, enabled with the controller. It stays off through the specified load step and pulls the gate down or up once the output error passes its trips (below).
    * - lvlshift
      - Level shifter from dvdd to vdd swing, one for each enable and trim bit, which resolves to off when dvdd is absent.
    * - sequencer
@@ -45,13 +47,13 @@ With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 5.2 mV undershoot i
 Controller and push-pull driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The push-pull driver acts on the pass gate directly. It takes copies of the currents in the amplifier's two feedback devices and pulls the gate down once the fbgp copy exceeds 40/32 of the fbgn copy, or up once the fbgn copy exceeds 32/26 of the fbgp copy. The pull-down then sinks 92 to 282 uA and the pull-up sources 109 to 268 uA with the output held 20 mV off, and each lets go within 1.9 us of the error falling to 2 mV. At rest it draws 0.6 to 1.5 uA. The trips lie at 8.4 to 15.6 mV of output error low and 11.2 to 15.3 mV high, beyond the errors of the specified load step at every corner, because a driver that acts within them takes turns with the amplifier on the gate (design note "Push-pull driver at the pass gate"). It therefore stays off through the specified step, and acts on larger errors. Above 17 to 23 mA of pass current it opens its pull-down, so that the current limit stays in command. It is enabled with the controller by en_ctl, and the product cannot hold one off without the other.
+The push-pull driver acts on the pass gate directly. It takes copies of the currents in the amplifier's two feedback devices and pulls the gate down once the fbgp copy exceeds 40/32 of the fbgn copy, or up once the fbgn copy exceeds 32/26 of the fbgp copy. With the output held 20 mV off, the pull-down then sinks 92 to 282 uA and the pull-up sources 109 to 228 uA, and each lets go within 1.9 us of the error falling to 2 mV. At rest it draws 0.63 to 1.54 uA. The trips lie at 8.4 to 15.0 mV of output error low and 11.2 to 15.2 mV high, beyond the errors of the specified load step at every corner, because a driver that acts within them takes turns with the amplifier on the gate (design note "Push-pull driver at the pass gate"). It therefore stays off through the specified step, and acts on larger errors, such as those near dropout. Above 17 to 23 mA of pass current it opens its pull-down, so that the current limit stays in command. It is enabled with the controller by en_ctl, and the product cannot hold one off without the other. These figures come from the pushpull bench in the CI run of commit b10c07f, extracted core with the schematic driver.
 
 The techniques bench builds the regulator from its blocks, with the driver on a level shifter of its own, and runs the load step of the step bench four times: with both techniques, with the controller alone, with the driver alone and with neither. A block that is held off is enabled for the operating point and taken low 1 us into the run, as in the stepctl bench. The design of "Low-Dropout Regulators With Adaptive Reference Control and Dynamic Push-Pull Techniques for Enhancing Transient Performance" (sections III-B and IV) reports 31% less undershoot with both on a step from 1 to 100 mA in 0.1 us, which the row techniques_undershoot_reduction gives as an aim. The row undershoot_both_against_none requires that the undershoot with both on does not exceed that with neither, with 10 mohm of ESR at every corner.
 
 .. include:: datasheet/techniques.rst
 
-The controller gives all of the gain, including the load regulation (0.30 to 0.33 mV/mA without it, 0.11 to 0.12 mV/mA with it), and the driver moves no figure by more than 0.03 mV or 0.1 us. Both together meet the reference design's 31% at every corner and ESR except ff_hot with 10 mohm (26.0%).
+The controller gives all of the gain, including the load regulation (0.30 to 0.33 mV/mA without it, 0.11 to 0.12 mV/mA with it), and the driver moves the undershoot and overshoot by at most 5 uV and the settling by at most 0.09 us. Both together meet the reference design's 31% at every corner and ESR except ff_hot with 10 mohm (26.0%).
 
 Pins
 ----
@@ -441,6 +443,8 @@ Real-number model
      - iz = Isat(vdd - vg) - Isat(vdd - vg - s (vdd - vz)) flows through xmz into the far plate vz, iz = Cz d(vz - vn)/dt + Cp dvz/dt, and Cz d(vz - vn)/dt enters the node, with Cp the far plate's own capacitance to ground, Isat a table of xmz's saturation current against the source-gate voltage and s its slope factor; iz = 0 while ipass is above the switch's threshold
    * - Driver
      - the pull-down device carries Iup + gd (vg - vn - vshift), between 0 and its ceiling; Cg dvg/dt = Iup - pull-down + limit
+   * - Push-pull driver
+     - dxd/dt = rd (e - ed - kd ipass) and dxu/dt = ru (eu + ku ipass - e), each clipped to 0 (rail) and 1 (clamp), with e = vrefp - fb - vos; the pull-down Id(vdd - vg) permit(ipass, vout) and the pull-up Iu(vdd - vg) each scale with ((x - knee)/(1 - knee))^2 past its knee and enter the gate's equation; both nodes sit at 0 unless en_amp and en_ctl are high
    * - Pass device
      - ipass from a table of drain current against source-gate voltage and output voltage, from a DC sweep
    * - Current limit
@@ -450,12 +454,12 @@ Real-number model
    * - Power-down
      - en_amp low parks the node and the gate at vdd
 
-The model bench takes every parameter from block runs at the corner, through the same models and netlists as the sign-off: the pass device's DC sweep at three output voltages, the amplifier with the pass device as its load (its transconductance with the node held, its open-loop gain and node pole from an AC run, the driver's currents, the gate capacitance at 10 MHz and the limit's gate current), the controller with fb forced, the divider at all 16 codes and the bias start-up into the amplifier's input. A linearised pass device would miss the undershoot by a factor of several, because the pass current grows exponentially in weak inversion at light load. The bench then simulates the model and the transistors on the same load steps, 0.1 to 10 mA and 1 to 10 mA. The model's undershoot and overshoot lie within the errors given in the electrical characteristics. The zero's parameters come from a DC sweep of xmz's saturation current against the gate with the far plate held, its conductance about vdd, the capacitor from an AC run and the switch's threshold from a sweep of the pass current; design note "The model's load-tracking zero" gives the runs and the two forms of xmz that failed first. The keeper that holds the zero's nodes while the switch is open, 8.4 to 9.3 Mohm, is left out.
+The model bench takes every parameter from block runs at the corner, through the same models and netlists as the sign-off: the pass device's DC sweep at three output voltages, the amplifier with the pass device as its load (its transconductance with the node held, its open-loop gain and node pole from an AC run, the driver's currents, the gate capacitance at 10 MHz and the limit's gate current), the controller with fb forced, the divider at all 16 codes and the bias start-up into the amplifier's input. A linearised pass device would miss the undershoot by a factor of several, because the pass current grows exponentially in weak inversion at light load. The bench then simulates the model and the transistors on the same load steps, 0.1 to 10 mA and 1 to 10 mA. The model's undershoot and overshoot lie within the errors given in the electrical characteristics. The zero's parameters come from a DC sweep of xmz's saturation current against the gate with the far plate held, its conductance about vdd, the capacitor from an AC run and the switch's threshold from a sweep of the pass current; design note "The model's load-tracking zero" gives the runs and the two forms of xmz that failed first. The push-pull driver's trips come from a sweep of fb at three loads with the gate held, its currents from sweeps of the gate with the error past the trips, the permit's cut on the limit's grid, and the rate and knee of each node from a step past each trip and back (design note "The model's push-pull driver"). The bench repeats the 0.1 to 10 mA step with 10 mohm of ESR. The keeper that holds the zero's nodes while the switch is open, 8.4 to 9.3 Mohm, is left out.
 
 Layout
 ------
 
-The amplifier and the reference controller are drawn with their input pair, feedback devices, mirrors and taps in common centroid. The amplifier covers 23443 um2, of which the zero's 70 by 70 um MIM capacitor beside the block and the 50 um long keeper take most of the growth from 9285 um2, and the controller 8024 um2 (their sign-offs in the CI run of commit 9bd07f4). Both pass DRC with the kit's deck and LVS against their schematics (their own sign-off configurations). The pass device, divider, bias and level shifters are not drawn yet.
+The amplifier and the reference controller are drawn with their input pair, feedback devices, mirrors and taps in common centroid. The amplifier covers 23443 um2, of which the zero's 70 by 70 um MIM capacitor beside the block and the 50 um long keeper take most of the growth from 9285 um2, and the controller 8024 um2 (their sign-offs in the CI run of commit 9bd07f4). Both pass DRC with the kit's deck and LVS against their schematics (their own sign-off configurations). The pass device, divider, bias, level shifters and push-pull driver are not drawn yet.
 
 .. figure:: layout_ea.png
 

@@ -181,7 +181,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The push-pull driver's pull-down overrides the current limit. The limit lifts the gate and wins only against the amplifier's 10 uA pull-down ceiling; a pull-down of a hundred microamperes that turns on with the output low would fight it in every overload and move the limit about tenfold.
      - high
      - permit, a copy of the limit's sense diode against a copy of the bias, opens the pull-down above 17 to 23 mA of pass current in regulation and about two thirds of that with the output low, under the limit at every corner. With permit's gate tied to vdd in a scratch copy the onset moved from 44.7 to 124 mA at tt and from 39.5 to 171 mA at ss_cold (onset, schematic driver). Design note "Push-pull driver at the pass gate".
-     - limit and onset with the driver enabled at every corner (rows limit_onset, limit_load_step, limit_overload, limit_phase_margin); wake with the driver in the regulator (stretch row wake_inrush).
+     - limit and onset with the driver enabled at every corner (rows limit_onset, at least 34.0 mA, limit_load_step, at most 0.144 mA, limit_overload, under 0.001 mA, and limit_phase_margin, at least 85.4 degrees); wake with the driver in the regulator (stretch row wake_inrush, 34.1 to 54.9 mA); CI run of commit b10c07f.
    * - R35
      - A fixed series resistor with the node capacitance cannot cover 1 to 2.2 uF and 0.01 to 1 ohm over the load range: it needs about a nanofarad on the node.
      - medium

@@ -29,7 +29,7 @@ With r = 1/sqrt(2), the step out gives knee + r (1 - knee) = rate o_on t_on and 
 
 ## Parameters
 
-From the model bench at each corner, extracted amplifier and controller, schematic driver, on the circuit of commit f5c4c84 with the knee rule below (`signoff sim signoff/paurex.toml model --corner tt,ss_cold,ff_hot,ff_cold_slowrc -j 4`).
+From the model bench at each corner in the CI run of commit b10c07f, extracted amplifier and controller, schematic driver.
 
 | Parameter | tt | ss_cold | ff_hot | ff_cold_slowrc |
 |---|---|---|---|---|
