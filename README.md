@@ -138,7 +138,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 
 The loop has a zero of its own at the amplifier node, which follows the pass device's transconductance (design note "Compensation for any output capacitor"), so both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF (`doc/esr.rst`, `make esr` on commit 7b72b4e, extracted core). The least margin there is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold. The crossover at 10 mA lies near 210 kHz with the specified capacitor (loop at tt), against 0.8 MHz before the zero, so the step settles to within 1 mV in 14 to 17 us instead of 0.7 us, while the undershoot rises from 4.6 to 6.0 mV at worst. The controller now removes about half of the undershoot: with it disabled the undershoot is 9.60 mV at tt, 11.18 mV at ss_cold and 8.66 mV at ff_hot, against 5.20, 5.98 and 5.19 mV with it enabled (stepctl, `make datasheet` on commit 7b72b4e, extracted core). The controller's load term costs 4 to 5 degrees of the 10 mA margin with 10 mohm (loopterm).
 
-The push-pull driver at the pass gate stays off through the specified step at every corner, because its trips lie at 8.4 to 15.0 mV of output error low and 11.2 to 15.2 mV high (pushpull). With trips near 7 mV it took turns with the amplifier on the gate at ss_cold and slowed the settling from 14 to 22 us (design note "Push-pull driver at the pass gate"). The comparison of the two techniques at every corner with 0.3 ohm and 10 mohm (techniques, table in the datasheet) shows the controller taking 26.0 to 47.4% off the undershoot, against the reference design's 31%, and the load regulation from 0.30 to 0.33 mV/mA down to 0.11 to 0.12 mV/mA, while the driver moves no figure by more than 5 uV or 0.09 us. Where the output error does reach its trips, it works: near dropout it takes the gate further down than the amplifier's driver can, so the dropout at 10 mA is 632 mV at ss_cold against 774 mV without it. The plan's 100 uA at 10 mV of error therefore holds only for the pull-down at ss_cold, which signoff/pending lists.
+The push-pull driver at the pass gate stays off through the specified step at every corner, because its trips lie at 8.4 to 15.0 mV of output error low and 11.2 to 15.2 mV high (pushpull). With trips near 7 mV it took turns with the amplifier on the gate at ss_cold and slowed the settling from 14 to 22 us (design note "Push-pull driver at the pass gate"). The comparison of the two techniques at every corner with 0.3 ohm and 10 mohm (techniques, table in the datasheet) shows the controller taking 26.0 to 47.4% off the undershoot, against the reference design's 31%, and the load regulation from 0.30 to 0.33 mV/mA down to 0.11 to 0.12 mV/mA, while the driver moves no figure by more than 5 uV or 0.09 us. Where the output error does reach its trips, it works: near dropout it takes the gate further down than the amplifier's driver can, so the dropout at 10 mA is 632 mV at ss_cold against 774 mV without it (dropout, against a scratch copy without the driver, design note "Push-pull driver at the pass gate"). The plan's 100 uA at 10 mV of error therefore holds only for the pull-down at ss_cold, which signoff/pending lists.
 
 The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The push-pull driver's pull-down opens above 17 to 23 mA of pass current, so the limit keeps these figures with the driver enabled. Without that cut the onset moved to 124 mA at tt (design review, finding R34). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.8 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.1 mA at ff_cold_slowrc (wake_inrush, with the driver in the regulator and enabled with the controller after the ramp). Above 18 to 32 mA of pass current a switch opens the zero, so the ramp lands within 2.4 mV of the final output by ready at 0.1 mA. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. The push-pull driver's devices stand before the divider in the netlist and shifted the divider's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 7b72b4e, extracted core, before the push-pull driver), and every row held there. It has not been run again since the driver was added. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
