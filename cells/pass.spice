@@ -6,8 +6,4 @@ xmp vout gate vdd vdd sg13_hv_pmos w=1500u l=0.45u ng=1000
 xmsen isen gate vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
 * second finger for the current limit, so the controller's sense stays clean
 xmlim ilim gate vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
-
-* wire estimates
-cwg gate vss 150f
-cwo vout vss 300f
 .ends pass
