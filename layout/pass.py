@@ -22,8 +22,9 @@ BREAK = 0.3
 SENSE_ROWS = {13: "isen", 11: "ilim"}
 CENTRE = 0.0
 
-# straps for the wake inrush at 85 C, 54.9 mA, and 61 mA in brackets, against the DC current densities
-# of the kit's tech LEF, which are averages and so hold a peak with room to spare. A row carries 1/25
+# straps for the wake inrush at 85 C, 54.9 mA (wake_inrush at ff_hot in the CI run of commit b10c07f,
+# schematic), and 61 mA in brackets, against the DC current densities of the kit's tech LEF, which are
+# averages and so hold a peak with room to spare. A row carries 1/25
 # of the current, 2.20 mA (2.44 mA), and a strip two fingers' share, 110 uA (122 uA).
 #   metal1 strips and stubs, 0.28 um at 1 mA/um: 0.28 mA, 2.5 (2.3) times a strip's current
 #   via1, two cuts a strip at 0.4 mA: 0.8 mA, 7.3 (6.6) times
@@ -41,8 +42,8 @@ CENTRE = 0.0
 # and a strip's vias, stub and contacts 16 ohm, shared by two fingers. The far fingers then lie
 # 23 mV (25.7 mV) below the vdd pin at the inrush and 4.2 mV at 10 mA, and as far above the vout pin.
 # At 10 mA the ilim finger's source lies 0.28 mV and the isen finger's 0.12 mV below the mean of the
-# pass fingers' sources, which at a finger's gm/Id of 4.4 to 5.1 /V (ratio bench, extracted layout)
-# raises the ratios by about 0.13% and 0.06%.
+# pass fingers' sources, which at a finger's gm/Id of 4.4 to 5.1 /V raises the ratios by about 0.13%
+# and 0.06% (gm/Id from signoff sim signoff/pass.toml ratio on commit 4c3a188, extracted layout).
 
 
 class Drawing:

@@ -1,0 +1,70 @@
+# Pass device layout
+
+`layout/pass.py` draws the pass device xmp and its two sense fingers xmsen and xmlim as 25 rows of 40 pmosHV fingers of 1.5 by 0.45 um, 4.6 um apart, in one NWell at vdd. Under each row lies a strip of ntap1 that ties the well and joins the row's source strips. A ring of ptap1 on vss surrounds the well. The block covers 59.3 by 122.3 um, 7256 um2.
+
+| Net | Drawn as |
+|---|---|
+| gate | a Metal1 bus above every row, joined at both row ends by a Metal1 trunk, the two trunks joined over the top by a Metal2 bar that carries the port |
+| vdd | a Metal2 strap under every row, on Via1 cuts to the well tie, fed at the left end from a TopMetal1 trunk whose top end is the port |
+| vout | a Metal2 strap over every row, on two Via1 cuts a drain strip, leaving at the right end into a TopMetal1 trunk whose bottom end is the port |
+| isen, ilim | a Metal3 line from the sense drain up (isen) or down (ilim) to the block's edge |
+| vss | the substrate ring |
+
+vout leaves the block at that one port, where the divider's top joins it in the macro. vdd enters each row at the opposite end from where vout leaves it, and the vdd port lies at the top while the vout port lies at the bottom, so every finger sees about the same length of strap in total.
+
+## Sense fingers
+
+xmsen lies at the middle of row 13 and xmlim at the middle of row 11, symmetric about row 12, the centre of the array. Each is a PCell of one finger between two pass fingers that are PCells of one finger too, with a diffusion break of 0.3 um on either side, all three with the source on the left. A sense finger therefore has its own drain, the same orientation as its neighbours and the same diffusion ends. The rest of each sense row is two PCells of 19 fingers. No dummy device is drawn.
+
+## Straps
+
+The straps are sized for the wake inrush at 85 C, 54.9 mA (wake_inrush at ff_hot in the CI run of commit b10c07f, schematic), and checked against 61 mA as well. The rules are the DC current densities of the kit's tech LEF, which are averages and hold a peak with room to spare. A row carries 1/25 of the current and a strip the share of two fingers.
+
+| Path | Drawn | Capacity | Margin at 54.9 mA | Margin at 61 mA |
+|---|---|---|---|---|
+| Metal1 strips and source stubs | 0.28 um at 1 mA/um | 0.28 mA a strip | 2.5 | 2.3 |
+| Via1 | two cuts a strip at 0.4 mA | 0.8 mA a strip | 7.3 | 6.6 |
+| Metal2 row straps | 2 um at 2 mA/um | 4 mA a row | 1.82 | 1.64 |
+| Via2 to Via4 at a row end | 24 cuts a level at 0.4 mA | 9.6 mA a row | 4.4 | 3.9 |
+| TopVia1 at a row end | 6 cuts at 1.4 mA | 8.4 mA a row | 3.8 | 3.4 |
+| TopMetal1 trunks | 6 um at 15 mA/um | 90 mA | 1.64 | 1.48 |
+
+The extraction carries capacitance only, so the strap resistance is estimated by hand from the kit's sheet and cut resistances (TopMetal1 0.021, Metal2 0.103 and Metal1 0.135 ohm/sq, 4 ohm a TopVia1, 20 ohm a Via1 to Via4 cut and 22 ohm a contact). From either port to the far fingers, the bottom row's right end for vdd and the top row's left end for vout, the trunk has 0.40 ohm, the vias at the row end 3.2 ohm and the row strap 2.3 ohm, and a strip's vias, stub and contacts add 16 ohm for its two fingers. The far fingers then sit 23 mV below the vdd port at 54.9 mA (25.7 mV at 61 mA) and 4.2 mV at 10 mA, and as far above the vout port.
+
+The sense ratio depends on the sources alone, because every drain is in saturation. At 10 mA the source of xmlim lies 0.28 mV and that of xmsen 0.12 mV below the mean of the pass fingers' sources, mostly from the trunk. With a finger's gm/Id of 4.72 /V at tt, 5.07 at ss_cold and 4.44 at ff_hot (`signoff sim signoff/pass.toml ratio` on commit 4c3a188, extracted layout), this raises the two ratios by about 0.13% and 0.06%. The wiring drops are thus far below the row's limits.
+
+## Sense ratio row
+
+The row pass_sense_ratio in `signoff/pass.toml` sets the gate through 1 k from a source that is swept below vdd, holds the three drains at 1.2 V, and reads both ratios where the pass current is 10 mA. Its figure is the ratio that lies further from 1000, and its limits are 950 to 1050.
+
+The limits come from what the two users of the sense current can bear. The current limit's onset in regulation must stay at least 20 mA and is 34.0 mA at its worst corner (onset at ff_cold_slowrc in the CI run of commit b10c07f), so it can lose 41% before the row fails, and a ratio 5% low moves it by about 5%. The controller's load term keeps at least 45 degrees both removed and doubled (loopterm in the same run), and its copies already divide by 72 to 86 instead of the 200 of W/L (design note "Load-sense division"). A bound of 5% leaves most of the onset's margin to the random mismatch of the single finger and of the limit's own mirrors, which this row does not simulate, and still catches a finger drawn too many or too few, which moves a ratio by 50% or 100%.
+
+| Corner | ratio, xmsen | ratio, xmlim |
+|---|---|---|
+| tt | 1000.0 | 1000.0 |
+| ss_cold | 1000.0 | 1000.0 |
+| ff_hot | 1000.1 | 1000.1 |
+
+These come from `signoff sim signoff/pass.toml ratio` on commit 4c3a188, extracted layout.
+
+## Wiring capacitance
+
+| Between | Extracted | Schematic estimate |
+|---|---|---|
+| gate and vdd | 321 fF | none |
+| gate and vout | 89 fF | none |
+| gate and vss | 23 fF | 150 fF |
+| vout and vdd | 435 fF | none |
+| vout and vss | 45 fF | 300 fF |
+
+The extracted values come from `make layout` on commit 4c3a188. The gate bus runs under the next row's vdd strap, and the vout strap covers the fingers, which gives most of the gate's capacitance to vdd and vout. The gate therefore carries about 430 fF of wiring against the estimate's 150 fF, on top of the device's own 2.5 pF.
+
+## First-cut DRC errors
+
+The first draft of the script, before commit 4c3a188, gave three kinds of error in the kit's deck (`signoff run signoff/pass.toml --only drc`).
+
+| Rule | Places | Cause | Fix |
+|---|---|---|---|
+| pSD.b | 4 | the four ptap1 strips of the ring were separate PCells 0.3 um apart, so their pSD lay closer than 0.31 um at the corners | a pSD box over each side strip reaches into the corners |
+| V1.c1 | 4 | the well tie began at the row's left edge, so its Metal1 ended 0.025 um from the via cuts of the first source strip of each sense row | the tie extends 0.5 um past both row ends |
+| TV1.d | 6 | the TopMetal1 trunks ended 0.185 um from the TopVia1 cuts of the last row at their far ends | the trunks extend 0.65 um further |
