@@ -51,13 +51,38 @@ These come from `signoff sim signoff/pass.toml ratio` on commit 4c3a188, extract
 
 | Between | Extracted | Schematic estimate |
 |---|---|---|
-| gate and vdd | 321 fF | none |
+| gate and vdd | 326 fF | none |
 | gate and vout | 89 fF | none |
-| gate and vss | 23 fF | 150 fF |
-| vout and vdd | 435 fF | none |
-| vout and vss | 45 fF | 300 fF |
+| gate and vss | 20 fF | 150 fF |
+| vout and vdd | 437 fF | none |
+| vout and vss | 44 fF | 300 fF |
 
 The extracted values come from `make layout` on commit 4c3a188. The gate bus runs under the next row's vdd strap, and the vout strap covers the fingers, which gives most of the gate's capacitance to vdd and vout. The gate therefore carries about 430 fF of wiring against the estimate's 150 fF, on top of the device's own 2.5 pF.
+
+In the regulator at tt the drawn device moves the loop and limit figures as follows. The schematic column is `signoff sim signoff/paurex.toml loop step onset limit wake --corner tt -j 2` on commit c203797, with the estimates, and the extracted column the same command on commit 4c3a188 with a [[cell]] entry for pass added to the configuration.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Phase margin at 0.1 mA, 1 uF, 0.3 ohm | 76.2 deg | 76.1 deg |
+| Phase margin at 10 mA, 1 uF, 0.3 ohm | 83.2 deg | 82.9 deg |
+| Phase margin at 0.1 mA, 1 uF, 0.01 ohm | 68.8 deg | 68.7 deg |
+| Phase margin at 10 mA, 1 uF, 0.01 ohm | 61.5 deg | 61.2 deg |
+| Phase margin at 10 mA, 2.2 uF, 0.01 ohm | 58.1 deg | 58.0 deg |
+| Phase margin at 10 mA, 1 uF, 1 ohm | 111.4 deg | 110.6 deg |
+| Undershoot, 0.1 to 10 mA | 5.22 mV | 5.23 mV |
+| Overshoot, 10 to 0.1 mA | 6.89 mV | 6.91 mV |
+| Onset of the current limit | 44.7 mA | 44.7 mA |
+| Current held by the 4 ohm overload | 32.0 mA | 32.0 mA |
+| Phase margin of the limit loop | 85.7 deg | 86.0 deg |
+| Crossover of the limit loop | 2.03 MHz | 1.85 MHz |
+| Wake-up inrush | 44.8 mA | 44.7 mA |
+| Enable to within 1% of the final output | 45.8 us | 45.9 us |
+
+The limit loop's crossover falls by 9%, as expected from its one slow pole at the gate, whose capacitance grows from about 2.65 to 2.93 pF. The other figures in the table move by less than 1 degree or 1%. The output error from ready onward at 0.1 mA grows from 0.04 to 0.22 mV, against its limit of 12 mV.
+
+## Planted fault
+
+The planted fault pass_sense_source_on_vout (`tests/faults/pass_sense_source_on_vout.patch`) draws the source strip of each sense finger on vout instead of vdd. LVS catches it, because vdd then lacks two source connections that vout has instead.
 
 ## First-cut DRC errors
 
