@@ -37,6 +37,4 @@ xhold kick enb vdd vdd sg13_hv_pmos w=0.5u l=200u
 * long, limits the start-up pulse to tens of uA
 xstart p kick vss vss sg13_hv_nmos w=0.5u l=2u
 
-* wire estimate, ibias run to the amplifier
-cwire ibias vss 20f
 .ends bias

@@ -99,6 +99,93 @@ def write_png(gds, png, width=900, height=700):
     view.save_image(str(png), width, height)
 
 
+
+class Rows(Block):
+    """Devices in rows, as layout/refctl.py draws them: every terminal has a metal 1 stub to a metal 2 track above
+    or below its row, and metal 3 trunks at the right join the tracks of each net."""
+
+    GATE_SPACE = 0.38
+    STUB = 0.29
+    CUT = 0.19
+    TRACK = 0.4
+    PITCH = 0.8
+
+    def __init__(self, name, ports):
+        super().__init__(name)
+        self.ports = ports
+        self.terminals = []
+        self.tracks = {}
+        self.trunk_x = {}
+
+    def terminal(self, x, edge, side, net):
+        self.terminals.append((x, edge, side, net))
+
+    def mos(self, kind, x, y, finger, length, strips, gates):
+        """A PCell of len(gates) fingers with a contact on top of every gate; returns the x after it."""
+        fingers = len(gates)
+        assert len(strips) == fingers + 1
+        self.place(kind, x, y, w=f"{round(finger * fingers, 3):g}u", l=f"{length:g}u", ng=fingers)
+        step = length + self.GATE_SPACE
+        for index, net in enumerate(strips):
+            self.terminal(x + 0.15 + index * step, y, "bottom", net)
+        for index, net in enumerate(gates):
+            left = x + 0.34 + index * step
+            middle = left + length / 2
+            top = y + finger
+            self.box(GATPOLY, left, top, left + length, top + 0.53)
+            self.box(CONT, middle - 0.08, top + 0.30, middle + 0.08, top + 0.46)
+            self.box(METAL[1], middle - 0.13, top + 0.25, middle + 0.13, top + 0.51)
+            self.terminal(middle, top + 0.38, "top", net)
+        return x + fingers * length + (fingers - 1) * self.GATE_SPACE + 0.68
+
+    def tap(self, kind, x, y, net):
+        self.place(kind, x, y, w="1u", l="1u")
+        self.terminal(x + 0.5, y + 0.1, "bottom", net)
+        return x + 1
+
+    def via(self, number, x, y):
+        half = self.CUT / 2
+        self.box(VIA[number], x - half, y - half, x + half, y + half)
+
+    def row(self, y, place, top_nets, bottom_nets):
+        """Devices on one base line, gate tracks above them and the other tracks below; returns the top track."""
+        start = len(self.terminals)
+        place(y)
+        placed = self.terminals[start:]
+        top = max([t[1] for t in placed if t[2] == "top"], default=y)
+        levels = {"top": {net: top + 0.9 + self.PITCH * index for index, net in enumerate(top_nets)},
+                  "bottom": {net: y - 1.2 - self.PITCH * index for index, net in enumerate(bottom_nets)}}
+        for x, edge, side, net in placed:
+            level = levels[side][net]
+            if side == "bottom":
+                self.box(METAL[1], x - self.STUB / 2, level - 0.145, x + self.STUB / 2, edge + 0.1)
+            else:
+                self.box(METAL[1], x - self.STUB / 2, edge, x + self.STUB / 2, level + 0.145)
+            self.via(1, x, level)
+            self.tracks.setdefault((net, level), []).append(x)
+        return max([top + 0.9 + self.PITCH * (len(top_nets) - 1)], default=top)
+
+    def trunks(self, right):
+        """Metal 3 trunks from x = right, ports first; a net on one track keeps it alone."""
+        nets = sorted({net for net, _ in self.tracks}, key=lambda net: (net not in self.ports, net))
+        for index, net in enumerate(nets):
+            levels = sorted(level for (name, level) in self.tracks if name == net)
+            trunk = right + index * self.PITCH
+            if len(levels) > 1 or net in self.ports:
+                for level in levels:
+                    self.box(METAL[2], min(self.tracks[(net, level)]) - 0.25, level - self.TRACK / 2,
+                             trunk + 0.25, level + self.TRACK / 2)
+                    self.via(2, trunk, level)
+                self.box(METAL[3], trunk - self.TRACK / 2, levels[0] - 0.25, trunk + self.TRACK / 2, levels[-1] + 0.25)
+                self.trunk_x[net] = (trunk, levels[0], levels[-1])
+            else:
+                xs = self.tracks[(net, levels[0])]
+                self.box(METAL[2], min(xs) - 0.25, levels[0] - self.TRACK / 2, max(xs) + 0.25, levels[0] + self.TRACK / 2)
+            if net not in self.ports:
+                self.net_label(net, 2, min(self.tracks[(net, levels[0])]), levels[0])
+        return right + len(nets) * self.PITCH
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: common.py LAYOUT.gds VIEW.png")
