@@ -8,10 +8,10 @@ from common import METAL, NWELL, THICKGATEOX, VIA, Rows  # noqa: E402
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
-# rsil in 11 equal units; each added pair of heads is 18 ohm, worth 1.337 um of body,
-# so the units are shortened by that much to keep the schematic's 2200 um in value
+# rsil in 11 equal units that sum to the schematic's 2200 um, which lvs compares after merging
+# the series units; the 10 added pairs of heads put 180 ohm, 0.26%, on the resistor
 RSIL_UNITS = 11
-RSIL_UNIT = 198.79
+RSIL_UNIT = 200
 RPPD = 74.95
 RESISTOR_WIDTH = 0.5
 RESISTOR_PITCH = 1.2
