@@ -4,7 +4,9 @@
 ngspice finds no operating point for the regulator once the amplifier's and controller's mirror fingers are
 separate devices (gmin and source stepping both fail, and the transient fallback ends unsettled), so fingers that
 share every terminal become one device of ng fingers, as the schematic writes them, with their junction areas
-and perimeters summed. Wiring capacitances and every other device are kept as Magic gives them.
+and perimeters summed. A merged device that answers to exactly one schematic device, by model, size and nets,
+takes that device's name, so that benches can probe it (@n.xdut.xbias.xout.nsg13_hv_nmos[ids]). Wiring
+capacitances and every other device are kept as Magic gives them.
 """
 
 import os
@@ -69,8 +71,38 @@ def subcircuit(text, name):
     raise ExtractError(f"no subcircuit {name}")
 
 
-def merge_fingers(body):
+def mos_words(line):
+    words = line.split()
+    if not words or words[0][0].lower() != "x" or len(words) < 6 or not words[5].lower().startswith("sg13_hv_"):
+        return None
+    return words
+
+
+def signature(model, length, width, gate, body_net, drain, source):
+    nets = (gate, body_net, frozenset((drain, source)))
+    return (model.lower(), round(length * 1e9), round(width * 1e9), *(
+        net.lower() if isinstance(net, str) else frozenset(name.lower() for name in net) for net in nets))
+
+
+def schematic_names(body):
+    """Names of the schematic's MOS devices by signature, for the signatures that exactly one device has."""
+    names = {}
+    for line in body:
+        words = mos_words(line)
+        if words is None:
+            continue
+        drain, gate, source, body_net, model = words[1:6]
+        sizes = dict(value(word) for word in words[6:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            continue
+        key = signature(model, sizes["l"], sizes["w"], gate, body_net, drain, source)
+        names[key] = None if key in names else words[0]
+    return {key: name for key, name in names.items() if name}
+
+
+def merge_fingers(body, names=None):
     """Body lines with the MOS fingers that share model, length, finger width and all terminals merged."""
+    names = names or {}
     groups, order, kept = {}, [], []
     for line in body:
         words = line.split()
@@ -99,11 +131,19 @@ def merge_fingers(body):
             group[f"p{here}"] += sizes.get(f"p{side}", 0.0)
 
     devices = []
+    counts = {}
+    for key in order:
+        model, length, width, gate, body_net, _ = key
+        group = groups[key]
+        signed = signature(model, length, width * group["fingers"], gate, body_net, group["drain"], group["source"])
+        counts[signed] = counts.get(signed, 0) + 1
     for index, key in enumerate(order):
         model, length, width, gate, body_net, _ = key
         group = groups[key]
+        signed = signature(model, length, width * group["fingers"], gate, body_net, group["drain"], group["source"])
+        name = names.get(signed) if counts[signed] == 1 else None
         devices.append(
-            f"XM{index} {group['drain']} {gate} {group['source']} {body_net} {model} "
+            f"{name or f'XM{index}'} {group['drain']} {gate} {group['source']} {body_net} {model} "
             f"w={width * group['fingers'] * 1e6:.6g}u l={length * 1e6:.6g}u ng={group['fingers']} "
             f"ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
             f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u")
@@ -112,7 +152,7 @@ def merge_fingers(body):
 
 def simulation_netlist(extracted, schematic, cell):
     """The extracted subcircuit with merged fingers and the schematic's port order."""
-    schematic_ports, _ = subcircuit(schematic, cell)
+    schematic_ports, schematic_body = subcircuit(schematic, cell)
     ports, body = subcircuit(extracted, cell)
     if missing := [port for port in schematic_ports if port.lower() not in {name.lower() for name in ports}]:
         raise ExtractError(f"the layout has no port {', '.join(missing)}")
@@ -121,7 +161,8 @@ def simulation_netlist(extracted, schematic, cell):
     # magic names an unlabelled net after a corner of it, with a '#' that is no spice name
     body = [re.sub(r"(?<![\w#])a_(\w+)#", r"a_\1", line) for line in body]
     lines = [f"* {cell}, extracted by Magic, parallel fingers merged by layout/extract.py",
-             f".subckt {cell} {' '.join(schematic_ports)}", *merge_fingers(body), f".ends {cell}"]
+             f".subckt {cell} {' '.join(schematic_ports)}", *merge_fingers(body, schematic_names(schematic_body)),
+             f".ends {cell}"]
     return "\n".join(lines) + "\n"
 
 

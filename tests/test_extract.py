@@ -36,8 +36,8 @@ def netlist():
 def test_fingers_sharing_every_terminal_become_one_device():
     lines = netlist().splitlines()
     assert lines[1] == ".subckt mirror vdd vss in out"
-    devices = [line for line in lines if line.startswith("XM")]
-    assert devices[0] == "XM0 in in vdd vdd sg13_hv_pmos w=16u l=0.55u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u"
+    devices = [line for line in lines if "sg13_hv_" in line]
+    assert devices[0] == "xm1 in in vdd vdd sg13_hv_pmos w=16u l=0.55u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u"
     assert devices[1].startswith("XM1 out in a_10_20 vdd sg13_hv_pmos w=8u l=0.55u ng=1 ad=1p as=2p pd=1u ps=2u")
     assert len(devices) == 2
 
@@ -47,15 +47,15 @@ def test_areas_follow_the_terminal_in_either_order_of_fingers():
                             "X0 in in vdd vdd sg13_hv_pmos ad=3.0p pd=8.38u as=1.0p ps=16.68u")
     for text, drain_area, source_area in ((MAGIC, 3.04, 5.44), (flipped, 4.52, 3.72)):
         merged = extract.simulation_netlist(text, SCHEMATIC, "mirror")
-        device = next(line for line in merged.splitlines() if line.startswith("XM0"))
+        device = next(line for line in merged.splitlines() if line.startswith("xm1 "))
         assert f"ad={drain_area:g}p as={source_area:g}p" in device
     # the same fingers listed with the other finger first
     swapped = MAGIC.replace("X0 in in vdd", "X9 in in vdd").replace("X1 vdd in in", "X0 vdd in in")
     lines = swapped.splitlines()
     lines[2], lines[3] = lines[3], lines[2]
     device = next(line for line in extract.simulation_netlist("\n".join(lines), SCHEMATIC, "mirror").splitlines()
-                  if line.startswith("XM0"))
-    assert device.startswith("XM0 vdd in in vdd sg13_hv_pmos w=16u l=0.55u ng=2 ad=5.44p as=3.04p")
+                  if line.startswith("xm1 "))
+    assert device.startswith("xm1 vdd in in vdd sg13_hv_pmos w=16u l=0.55u ng=2 ad=5.44p as=3.04p")
 
 
 def test_wiring_and_other_devices_are_kept():
@@ -65,6 +65,25 @@ def test_wiring_and_other_devices_are_kept():
     assert "X4 out vss vss rppd l=10u w=1u" in text
     assert "#" not in text.split("\n", 1)[1]
     assert "X3" not in text
+
+
+def test_merged_device_takes_its_schematic_name():
+    # xm2's source is on vdd in the schematic, so the drawn one on a_10_20 keeps its number
+    names = [line.split()[0] for line in netlist().splitlines() if "sg13_hv_" in line]
+    assert names == ["xm1", "XM1"]
+    fixed = MAGIC.replace("out in a_10_20# vdd", "out in vdd vdd")
+    names = [line.split()[0] for line in extract.simulation_netlist(fixed, SCHEMATIC, "mirror").splitlines()
+             if "sg13_hv_" in line]
+    assert names == ["xm1", "xm2"]
+
+
+def test_devices_that_share_a_signature_keep_their_numbers():
+    twins = SCHEMATIC.replace("xm2 out in vdd vdd sg13_hv_pmos w=8u l=0.55u",
+                              "xm2 out in vdd vdd sg13_hv_pmos w=8u l=0.55u\nxm3 vdd in out vdd sg13_hv_pmos w=8u l=0.55u")
+    fixed = MAGIC.replace("out in a_10_20# vdd", "out in vdd vdd")
+    names = [line.split()[0] for line in extract.simulation_netlist(fixed, twins, "mirror").splitlines()
+             if "sg13_hv_" in line]
+    assert names == ["xm1", "XM1"]
 
 
 def test_different_lengths_or_gates_stay_apart():
