@@ -52,10 +52,4 @@ xmn pd dn vss vss sg13_hv_nmos w=2.5u l=0.5u
 xmp pu up vdd vdd sg13_hv_pmos w=8u l=0.5u
 xmc gate vss pu vdd sg13_hv_pmos w=8u l=0.5u
 
-* wire estimates
-cwd dn vss 5f
-cwu up vss 5f
-cwn nd vss 5f
-cwp permit vss 3f
-cwg gate vss 20f
 .ends pushpull
