@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 # the klayout module with the kit's PCells
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUTS := ea refctl
+LAYOUTS := ea refctl divider lvlshift
 
 # crossings of the ranges: the short bench of each block, run by hand and never by CI
 CROSSINGS_CONFIG := crossings/paurex.toml

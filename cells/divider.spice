@@ -77,7 +77,4 @@ xsw2_3 octet1 t2 quad3 vss sg13_hv_nmos w=0.3u l=0.45u
 
 xsw3_0 fb t3b octet0 vss sg13_hv_nmos w=0.3u l=0.45u
 xsw3_1 fb t3 octet1 vss sg13_hv_nmos w=0.3u l=0.45u
-
-* wire estimate, fb run to the amplifier input
-cwirefb fb vss 10f
 .ends divider
