@@ -41,6 +41,13 @@ def extracted_cells(path):
             if cell.get("extracted")}
 
 
+def schematic_cells(path):
+    """Cells of a configuration's library, with everything it includes, that have no extraction."""
+    listed = [name for data in read_configs(path) for name in data.get("library", {}).get("cells", [])]
+    extracted = extracted_cells(path)
+    return [name for name in dict.fromkeys(listed) if name not in extracted]
+
+
 def read_values(path):
     if not path.is_file():
         raise TableError(f"{path}: missing, so the run made no table")
@@ -167,9 +174,13 @@ def render(config, folder, corners, order, lines, missed):
     if cells:
         names = sorted(cells)
         listed = ", ".join(f"{name} from ``{cells[name]}``" for name in names)
-        text += [f"The netlist column is the sign-off's word, which stays 'schematic' while any block has no layout. "
-                 f"In this run {listed} were simulated from their extracted layout, and every other block "
-                 f"from the schematic.", ""]
+        if schematic_cells(config):
+            text += [f"The netlist column is the sign-off's word, which stays 'schematic' while any block has no "
+                     f"layout. In this run {listed} were simulated from their extracted layout, and every other "
+                     f"block from the schematic.", ""]
+        else:
+            text += [f"The netlist column is the sign-off's word, 'configured' where every block has a layout. "
+                     f"In this run every block was simulated from its extracted layout: {listed}.", ""]
     text += [
             f"Benches with figures in this run: {', '.join(sorted({line[2] for line in lines if line[5] != 'none'}))}.", ""]
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from crossings.table import TableError, extracted_cells, read_configs  # noqa: E402
+from crossings.table import TableError, extracted_cells, read_configs, schematic_cells  # noqa: E402
 
 # paths whose changes alter a simulated figure
 SOURCES = ["benches", "cells", "layout", "rtl", "signoff", "datasheet", "Makefile"]
@@ -28,6 +28,8 @@ def netlist_text(path):
     if not cells:
         return "every block simulated from its schematic"
     names = sorted(cells)
+    if not schematic_cells(path):
+        return f"every block simulated from its extraction ({', '.join(cells[name] for name in names)})"
     return f"{' and '.join(names)} simulated from their extraction ({', '.join(cells[name] for name in names)}), " \
            "every other block from its schematic"
 

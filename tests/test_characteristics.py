@@ -128,7 +128,8 @@ def test_techniques_page_names_its_command_commit_and_netlists(tmp_path):
     text = (tmp_path / "out" / "techniques.rst").read_text()
     command = "signoff sim signoff/paurex.toml techniques --corner tt,ff_hot --at esr=0.3,0.01"
     assert f"``{command}`` at commit abc1234" in text
-    assert "ea and refctl simulated from their extraction" in text and "every other block from its schematic" in text
+    assert "every block simulated from its extraction (build/pex/bias.spice, build/pex/divider.spice, " in text
+    assert "every other block from its schematic" not in text
     assert not (tmp_path / "out" / "characteristics.rst").exists()
 
 

@@ -139,13 +139,25 @@ def test_unknown_corner_fails(tmp_path):
 def test_page_names_the_extracted_cells(tmp_path):
     config, folder = run_folder(tmp_path)
     base = tmp_path / "base.toml"
-    base.write_text('[[cell]]\nname = "ea"\nlayout = "build/gds/ea.gds"\nextracted = "build/pex/ea.spice"\n\n'
+    base.write_text('[library]\ncells = ["ea", "refctl", "pass"]\n\n'
+                    '[[cell]]\nname = "ea"\nlayout = "build/gds/ea.gds"\nextracted = "build/pex/ea.spice"\n\n'
                     '[[cell]]\nname = "pass"\nlayout = ""\n')
     Path(config).write_text(f'include = "{base}"\n' + CONFIG
                             + '\n[[cell]]\nname = "refctl"\nextracted = "build/pex/refctl.spice"\n')
     page = table.render(config, folder, *table.build(config, folder))
     assert "ea from ``build/pex/ea.spice``, refctl from ``build/pex/refctl.spice`` were simulated" in page
     assert "pass from" not in page
+    assert "every other block from the schematic" in page
+
+
+def test_page_says_every_block_once_all_are_extracted(tmp_path):
+    config, folder = run_folder(tmp_path)
+    Path(config).write_text(CONFIG + '\n[library]\ncells = ["ea", "refctl"]\n'
+                            + ''.join(f'\n[[cell]]\nname = "{name}"\nextracted = "build/pex/{name}.spice"\n'
+                                      for name in ("refctl", "ea")))
+    page = table.render(config, folder, *table.build(config, folder))
+    assert "every block was simulated from its extracted layout: ea from ``build/pex/ea.spice``, refctl from" in page
+    assert "every other block" not in page
 
 
 def test_page_without_extracted_cells_says_nothing_of_them(tmp_path):
