@@ -65,10 +65,11 @@ PUSHPULL_SWEEP_STEP = 0.05e-3
 PUSHPULL_ON = 10e-6
 PUSHPULL_OVERDRIVE = 4e-3
 PUSHPULL_FULL = 30e-3
-# fb steps to the overdrive at each time, with 100 ns edges, and back to the middle between the trips
-PUSHPULL_STEPS = {"down": (2e-6, 12e-6), "up": (22e-6, 32e-6)}
+# fb steps to the overdrive at each time, with 100 ns edges, and back to the middle between the trips;
+# the drawn driver's nodes carry about 0.25 pF of wiring and take up to 15 us to swing at ss_cold
+PUSHPULL_STEPS = {"down": (2e-6, 32e-6), "up": (52e-6, 82e-6)}
 PUSHPULL_EDGE = 100e-9
-PUSHPULL_STOP = 42e-6
+PUSHPULL_STOP = 102e-6
 
 
 class BlockError(Exception):

@@ -1,14 +1,22 @@
 """Kit set-up shared by the layout scripts: the SG13_dev PCells, layers, labels and views."""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
+
+# the kit's PCell library writes and removes its preprocessed modules under fixed names in the temporary
+# folder, so layouts built at the same time (the planted faults) removed each other's; each build has its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells-")
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 # layer, datatype
 ACTIV = (1, 0)
