@@ -46,9 +46,16 @@ main: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 	$(SIGNOFF) sim $(CONFIG) step --corner tt
 
+# the regulator's sign-off takes most of the time, so the blocks' own run beside it, each printed whole
+SIGNOFF_NAMES := $(notdir $(basename $(CONFIG))) $(filter-out $(notdir $(basename $(CONFIG))),$(notdir $(basename $(CONFIGS))))
+SIGNOFF_JOBS ?= 3
+
 test: build
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	$(MAKE) --no-print-directory -k -j $(SIGNOFF_JOBS) --output-sync=target $(SIGNOFF_NAMES:%=signoff-%)
+
+signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 crossings: build
 	status=0; \

@@ -21,7 +21,8 @@ xpushpull vdd 0 fbgp fbgn driver ibias ilim ctl_on ctl_off pushpull
 xdivider vout fb 0 t0 t0b t1 t1b t2 t2b t3 t3b divider
 vprobe driver load dc 0 ac 0
 iprobe 0 load dc 0 ac 0
-iload vout 0 {iload}
+* the loop bench's sink, which needs some output voltage
+bload vout 0 i={iload*tanh(v(vout)/0.05)}
 
 * the controller's own sense finger; at term 0 its input carries no current
 .if (term == 0)
@@ -33,7 +34,9 @@ xsense isenctl load vdd vdd sg13_hv_pmos w={term*1.5u} l=0.45u ng={term}
 xsinkcas isen ctl_on sinkd 0 sg13_hv_nmos w=4u l=0.5u
 xsink sinkd sinkd 0 0 sg13_hv_nmos w=20u l=1u ng=2
 
-.nodeset v(vout)=1.2
+* with an ideal sink and only vout set, the operating point at tt with 2.2 uF and no load term was found
+* by ngspice's transient fallback alone, with 44 dB of loop gain instead of about 90
+.nodeset v(vout)=1.2 v(xpushpull.dn)=0 v(xpushpull.up)={vdd} v(xpushpull.permit)={vdd}
 
 .control
 set wr_singlescale
