@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crossings.table import TableError, list_table, load_config, read_values  # noqa: E402
-from datasheet.project import ProjectError, netlist_text  # noqa: E402
+from datasheet.project import ProjectError, netlist_text, transistors_text  # noqa: E402
 
 CONFIG = "signoff/paurex.toml"
 LIMITS = "signoff/paurex.limits.toml"
@@ -22,12 +22,11 @@ OWN_ROWS = ["ready_error", "ready_error_light", "load_regulation_supply", "quies
             "pushpull_pulldown", "pushpull_pullup", "pushpull_release_down", "pushpull_release_up", "pushpull_trip_down",
             "pushpull_trip_up", "undershoot_both_against_none"]
 
-# what each bench's figures are computed from
-SOURCES = {"model": "model and extracted core", "sequencer": "RTL with the model", "flow": "routed sequencer"}
+# what each bench's figures are computed from, other than transistors
+SOURCES = {"sequencer": "RTL with the model", "flow": "routed sequencer"}
 
 # the sign-off files these rows under tt, but no process corner of the regulator bears on them
 WHERE = {"sequencer": "model at tt", "flow": "slow and fast Liberty"}
-TRANSISTORS = "extracted core"
 
 # the techniques bench's cases and the figures of each, by row
 TECHNIQUE_CASES = {"both": "both", "controller": "controller only", "pushpull": "push-pull only", "none": "neither"}
@@ -77,6 +76,8 @@ def characteristics(config, values, locked):
     names = [name for name in rows if name in locked] + [name for name in OWN_ROWS if name not in locked]
     if missing := [name for name in names if name not in rows]:
         raise TableError(f"rows not in {config}: {', '.join(missing)}")
+    transistors = transistors_text(config)
+    sources = dict(SOURCES, model=f"model and {transistors}")
     lines = []
     for name in names:
         row = rows[name]
@@ -84,7 +85,7 @@ def characteristics(config, values, locked):
         bench = row["figure"].split(".")[0]
         least, typical, greatest, worst = spread(found, row)
         lines.append([row.get("about", name), number(least), number(typical), number(greatest), row.get("unit", ""),
-                      limit_text(row), WHERE.get(bench, worst), SOURCES.get(bench, TRANSISTORS)])
+                      limit_text(row), WHERE.get(bench, worst), sources.get(bench, transistors)])
     return lines
 
 

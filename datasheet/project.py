@@ -34,6 +34,18 @@ def netlist_text(path):
            "every other block from its schematic"
 
 
+def transistors_text(path):
+    """The datasheet's short word for the netlists of a transistor-level figure."""
+    cells = extracted_cells(path)
+    if not cells:
+        return "schematic"
+    if not schematic_cells(path):
+        return "extracted blocks"
+    if set(cells) == {"ea", "refctl"}:
+        return "extracted core"
+    return f"extracted {' and '.join(sorted(cells))}"
+
+
 def source_commit():
     """Short hash of the checkout, marked when the sources differ from it."""
     def git(*args):

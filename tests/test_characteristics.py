@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from crossings.table import TableError  # noqa: E402
-from datasheet import characteristics  # noqa: E402
+from datasheet import characteristics, project  # noqa: E402
 
 
 def line(row, where, value):
@@ -136,3 +136,29 @@ def test_techniques_page_names_its_command_commit_and_netlists(tmp_path):
 def test_techniques_page_without_values_fails(tmp_path):
     assert characteristics.main(["characteristics.py", "--techniques", str(tmp_path), "abc1234", str(tmp_path)]) == 1
     assert not (tmp_path / "techniques.rst").exists()
+
+
+def config_with_cells(folder, extracted):
+    path = folder / "cells.toml"
+    path.write_text('[library]\ncells = ["ea", "refctl", "pass"]\n'
+                    + ''.join(f'\n[[cell]]\nname = "{name}"\nextracted = "build/pex/{name}.spice"\n'
+                              for name in extracted))
+    return path
+
+
+@pytest.mark.parametrize("extracted, word", [
+    ((), "schematic"),
+    (("refctl", "ea"), "extracted core"),
+    (("pass", "ea"), "extracted ea and pass"),
+    (("pass", "refctl", "ea"), "extracted blocks"),
+])
+def test_transistor_figures_name_their_netlists(tmp_path, extracted, word):
+    assert project.transistors_text(config_with_cells(tmp_path, extracted)) == word
+
+
+def test_characteristics_name_the_extracted_blocks():
+    locked = ["undershoot", "model_agreement"]
+    values = [line(name, "tt", 1.0) for name in locked + characteristics.OWN_ROWS]
+    lines = characteristics.characteristics(characteristics.CONFIG, values, locked)
+    assert lines[0][-1] == "extracted blocks"
+    assert lines[1][-1] == "model and extracted blocks"
