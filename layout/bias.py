@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import METAL, NWELL, THICKGATEOX, VIA, Rows  # noqa: E402
+from common import METAL, NWELL, VIA, Rows  # noqa: E402
 
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
@@ -92,14 +92,8 @@ ROWS = [
     (pmos, ["p", "en", "enb"], ["vdd", "n1", "p", "kick"]),
 ]
 
-y = 0
-bases = {}
-for place, top_nets, bottom_nets in ROWS:
-    y += 1.2 + block.PITCH * (len(bottom_nets) - 1)
-    bases[place] = y
-    top = block.row(y, place, top_nets, bottom_nets)
-    # keep the nmos row clear of the nwell
-    y = top + (6 if place is nmos else 1.6)
+# keep the nmos row clear of the nwell
+bases = block.stack(ROWS, lambda place: 6 if place is nmos else 1.6)
 
 pmos_base = bases[pmos]
 pmos_right = max(x for x, _, side, _ in block.terminals if side == "bottom") + 3
@@ -108,8 +102,7 @@ block.box(NWELL, -4, pmos_base - 2.5, pmos_right, pmos_base + 5.5)
 right = max(x for xs in block.tracks.values() for x in xs) + 3
 trunks_end = block.trunks(right)
 
-left, bottom, right_edge, top_edge = block.bbox_um()
-block.box(THICKGATEOX, left - 0.5, bottom - 0.5, right_edge + 0.5, top_edge + 0.5)
+right_edge = block.cover_thick_oxide()[2]
 
 for net in PORTS:
     trunk, low, _ = block.trunk_x[net]

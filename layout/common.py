@@ -85,6 +85,19 @@ class Block:
         """A text label only, which names an inner net without making it a port."""
         self.text(TEXT[metal], name, x, y)
 
+    def cover_thick_oxide(self):
+        """ThickGateOx over the whole block, 0.5 um beyond its shapes; returns the box of the shapes."""
+        left, bottom, right, top = self.bbox_um()
+        self.box(THICKGATEOX, left - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
+        return left, bottom, right, top
+
+    def label_inner_nets(self, tracks, ports):
+        """A Metal2 label on the lowest track of every net that is not a port, for probes and for reading the
+        extraction."""
+        for (net, level), xs in sorted(tracks.items()):
+            if net not in ports and level == min(other for name, other in tracks if name == net):
+                self.net_label(net, 2, min(xs), level)
+
     def bbox_um(self):
         box = self.top.bbox()
         return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
@@ -108,11 +121,62 @@ def write_png(gds, png, width=900, height=700):
 
 
 
+GATE_SPACE = 0.38
+
+
+def place_mos(block, terminals, kind, x, y, finger, length, strips, gates):
+    """A PCell of len(gates) fingers with a contact on top of every gate; its terminals are appended as
+    (x, edge, side, net), and the x after it is returned."""
+    fingers = len(gates)
+    assert len(strips) == fingers + 1
+    block.place(kind, x, y, w=f"{round(finger * fingers, 3):g}u", l=f"{length:g}u", ng=fingers)
+    step = length + GATE_SPACE
+    for index, net in enumerate(strips):
+        terminals.append((x + 0.15 + index * step, y, "bottom", net))
+    for index, net in enumerate(gates):
+        left = x + 0.34 + index * step
+        middle = left + length / 2
+        top = y + finger
+        block.box(GATPOLY, left, top, left + length, top + 0.53)
+        block.box(CONT, middle - 0.08, top + 0.30, middle + 0.08, top + 0.46)
+        block.box(METAL[1], middle - 0.13, top + 0.25, middle + 0.13, top + 0.51)
+        terminals.append((middle, top + 0.38, "top", net))
+    return x + fingers * length + (fingers - 1) * GATE_SPACE + 0.68
+
+
+def place_row(block, terminals, tracks, y, place, top_nets, bottom_nets, pitch=0.8, top_gap=0.9, bottom_gap=1.2,
+              stub=0.29, cut=0.19):
+    """Devices placed on one base line by place(y), a Metal2 track above them for each of top_nets and below for
+    each of bottom_nets, and a Metal1 stub from every terminal to a Via1 on its track; tracks gathers the x of
+    every via by (net, level). Returns the level of the top track."""
+    start = len(terminals)
+    place(y)
+    placed = terminals[start:]
+    top = max([t[1] for t in placed if t[2] == "top"], default=y)
+    levels = {"top": {net: top + top_gap + pitch * index for index, net in enumerate(top_nets)},
+              "bottom": {net: y - bottom_gap - pitch * index for index, net in enumerate(bottom_nets)}}
+    for x, edge, side, net in placed:
+        level = levels[side][net]
+        if side == "bottom":
+            block.box(METAL[1], x - stub / 2, level - 0.145, x + stub / 2, edge + 0.1)
+        else:
+            block.box(METAL[1], x - stub / 2, edge, x + stub / 2, level + 0.145)
+        block.box(VIA[1], x - cut / 2, level - cut / 2, x + cut / 2, level + cut / 2)
+        tracks.setdefault((net, level), []).append(x)
+    return top + top_gap + pitch * (len(top_nets) - 1)
+
+
+def place_tap(block, terminals, kind, x, y, net):
+    """A 1 by 1 um tap, its terminal appended; returns the x after it."""
+    block.place(kind, x, y, w="1u", l="1u")
+    terminals.append((x + 0.5, y + 0.1, "bottom", net))
+    return x + 1
+
+
 class Rows(Block):
     """Devices in rows, as layout/refctl.py draws them: every terminal has a metal 1 stub to a metal 2 track above
     or below its row, and metal 3 trunks at the right join the tracks of each net."""
 
-    GATE_SPACE = 0.38
     STUB = 0.29
     CUT = 0.19
     TRACK = 0.4
@@ -130,26 +194,22 @@ class Rows(Block):
 
     def mos(self, kind, x, y, finger, length, strips, gates):
         """A PCell of len(gates) fingers with a contact on top of every gate; returns the x after it."""
-        fingers = len(gates)
-        assert len(strips) == fingers + 1
-        self.place(kind, x, y, w=f"{round(finger * fingers, 3):g}u", l=f"{length:g}u", ng=fingers)
-        step = length + self.GATE_SPACE
-        for index, net in enumerate(strips):
-            self.terminal(x + 0.15 + index * step, y, "bottom", net)
-        for index, net in enumerate(gates):
-            left = x + 0.34 + index * step
-            middle = left + length / 2
-            top = y + finger
-            self.box(GATPOLY, left, top, left + length, top + 0.53)
-            self.box(CONT, middle - 0.08, top + 0.30, middle + 0.08, top + 0.46)
-            self.box(METAL[1], middle - 0.13, top + 0.25, middle + 0.13, top + 0.51)
-            self.terminal(middle, top + 0.38, "top", net)
-        return x + fingers * length + (fingers - 1) * self.GATE_SPACE + 0.68
+        return place_mos(self, self.terminals, kind, x, y, finger, length, strips, gates)
 
     def tap(self, kind, x, y, net):
-        self.place(kind, x, y, w="1u", l="1u")
-        self.terminal(x + 0.5, y + 0.1, "bottom", net)
-        return x + 1
+        return place_tap(self, self.terminals, kind, x, y, net)
+
+    def stack(self, rows, clearance):
+        """Rows of (place, top nets, bottom nets) upward from y = 0, each clearance(place) above the last one's
+        top track; returns the base line of each row."""
+        y = 0
+        bases = {}
+        for place, top_nets, bottom_nets in rows:
+            y += 1.2 + self.PITCH * (len(bottom_nets) - 1)
+            bases[place] = y
+            top = self.row(y, place, top_nets, bottom_nets)
+            y = top + clearance(place)
+        return bases
 
     def via(self, number, x, y):
         half = self.CUT / 2
@@ -157,21 +217,8 @@ class Rows(Block):
 
     def row(self, y, place, top_nets, bottom_nets):
         """Devices on one base line, gate tracks above them and the other tracks below; returns the top track."""
-        start = len(self.terminals)
-        place(y)
-        placed = self.terminals[start:]
-        top = max([t[1] for t in placed if t[2] == "top"], default=y)
-        levels = {"top": {net: top + 0.9 + self.PITCH * index for index, net in enumerate(top_nets)},
-                  "bottom": {net: y - 1.2 - self.PITCH * index for index, net in enumerate(bottom_nets)}}
-        for x, edge, side, net in placed:
-            level = levels[side][net]
-            if side == "bottom":
-                self.box(METAL[1], x - self.STUB / 2, level - 0.145, x + self.STUB / 2, edge + 0.1)
-            else:
-                self.box(METAL[1], x - self.STUB / 2, edge, x + self.STUB / 2, level + 0.145)
-            self.via(1, x, level)
-            self.tracks.setdefault((net, level), []).append(x)
-        return max([top + 0.9 + self.PITCH * (len(top_nets) - 1)], default=top)
+        return place_row(self, self.terminals, self.tracks, y, place, top_nets, bottom_nets, self.PITCH,
+                         stub=self.STUB, cut=self.CUT)
 
     def trunks(self, right):
         """Metal 3 trunks from x = right, ports first; a net on one track keeps it alone."""

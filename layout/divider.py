@@ -2,9 +2,8 @@
 
 import sys
 
-from common import CONT, GATPOLY, METAL, THICKGATEOX, VIA, Block
+from common import GATE_SPACE, METAL, VIA, Block, place_mos, place_tap
 
-GATE_SPACE = 0.38
 STUB = 0.29
 CUT = 0.19
 TRACK = 0.4
@@ -24,22 +23,8 @@ tracks = {}
 
 
 def mos(x, y, strips, gates):
-    """One nmosHV PCell of minimum switches, a contact on top of every gate."""
-    fingers = len(gates)
-    width, length = 0.3, 0.45
-    block.place("nmosHV", x, y, w=f"{width * fingers:g}u", l=f"{length:g}u", ng=fingers)
-    step = length + GATE_SPACE
-    for index, net in enumerate(strips):
-        terminals.append((x + 0.15 + index * step, y, "bottom", net))
-    for index, net in enumerate(gates):
-        left = x + 0.34 + index * step
-        middle = left + length / 2
-        top = y + width
-        block.box(GATPOLY, left, top, left + length, top + 0.53)
-        block.box(CONT, middle - 0.08, top + 0.30, middle + 0.08, top + 0.46)
-        block.box(METAL[1], middle - 0.13, top + 0.25, middle + 0.13, top + 0.51)
-        terminals.append((middle, top + 0.38, "top", net))
-    return x + fingers * length + (fingers - 1) * GATE_SPACE + 0.68
+    """One nmosHV PCell of minimum switches."""
+    return place_mos(block, terminals, "nmosHV", x, y, 0.3, 0.45, strips, gates)
 
 
 def resistor(x, y, width, length, bottom, top):
@@ -50,9 +35,7 @@ def resistor(x, y, width, length, bottom, top):
 
 
 def tap(x, y, net):
-    block.place("ptap1", x, y, w="1u", l="1u")
-    terminals.append((x + 0.5, y + 0.1, "bottom", net))
-    return x + 1
+    return place_tap(block, terminals, "ptap1", x, y, net)
 
 
 def via(number, x, y):
@@ -184,12 +167,8 @@ for (net, level), xs in tracks.items():
     if net not in TRUNKED:
         block.box(METAL[2], min(xs) - 0.25, level - TRACK / 2, max(xs) + 0.25, level + TRACK / 2)
 
-# inner nets carry their names, for probes and for reading the extraction
-for (net, level), xs in sorted(tracks.items()):
-    if net not in PORTS and level == min(other for name, other in tracks if name == net):
-        block.net_label(net, 2, min(xs), level)
+block.label_inner_nets(tracks, PORTS)
 
 # thick oxide over everything
-left, bottom, right_edge, top_edge = block.bbox_um()
-block.box(THICKGATEOX, left - 0.5, bottom - 0.5, right_edge + 0.5, top_edge + 0.5)
+block.cover_thick_oxide()
 block.write(sys.argv[1])

@@ -2,12 +2,11 @@
 
 import sys
 
-from common import CONT, GATPOLY, METAL, NWELL, THICKGATEOX, VIA, Block
+from common import METAL, NWELL, VIA, Block, place_mos, place_row, place_tap
 
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
-GATE_SPACE = 0.38
 STUB = 0.29
 CUT = 0.19
 TRACK = 0.3
@@ -22,28 +21,11 @@ wells = {}
 
 
 def mos(kind, x, y, finger, length, strips, gates):
-    """A PCell of len(gates) fingers, with a contact on top of every gate."""
-    fingers = len(gates)
-    assert len(strips) == fingers + 1
-    block.place(kind, x, y, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
-    step = length + GATE_SPACE
-    for index, net in enumerate(strips):
-        terminals.append((x + 0.15 + index * step, y, "bottom", net))
-    for index, net in enumerate(gates):
-        left = x + 0.34 + index * step
-        middle = left + length / 2
-        top = y + finger
-        block.box(GATPOLY, left, top, left + length, top + 0.53)
-        block.box(CONT, middle - 0.08, top + 0.30, middle + 0.08, top + 0.46)
-        block.box(METAL[1], middle - 0.13, top + 0.25, middle + 0.13, top + 0.51)
-        terminals.append((middle, top + 0.38, "top", net))
-    return x + fingers * length + (fingers - 1) * GATE_SPACE + 0.68
+    return place_mos(block, terminals, kind, x, y, finger, length, strips, gates)
 
 
 def tap(kind, x, y, net):
-    block.place(kind, x, y, w="1u", l="1u")
-    terminals.append((x + 0.5, y + 0.1, "bottom", net))
-    return x + 1
+    return place_tap(block, terminals, kind, x, y, net)
 
 
 def well(net, x1, y1, x2, y2):
@@ -56,22 +38,7 @@ def via(number, x, y):
 
 
 def row(y, place, top_nets, bottom_nets):
-    """Devices on one base line, gate tracks above them and the other tracks below, each stub ending on a via."""
-    start = len(terminals)
-    place(y)
-    placed = terminals[start:]
-    top = max([t[1] for t in placed if t[2] == "top"], default=y)
-    levels = {"top": {net: top + 0.8 + PITCH * index for index, net in enumerate(top_nets)},
-              "bottom": {net: y - 1.0 - PITCH * index for index, net in enumerate(bottom_nets)}}
-    for x, edge, side, net in placed:
-        level = levels[side][net]
-        if side == "bottom":
-            block.box(METAL[1], x - STUB / 2, level - 0.145, x + STUB / 2, edge + 0.1)
-        else:
-            block.box(METAL[1], x - STUB / 2, edge, x + STUB / 2, level + 0.145)
-        via(1, x, level)
-        tracks.setdefault((net, level), []).append(x)
-    return top + 0.8 + PITCH * (len(top_nets) - 1)
+    return place_row(block, terminals, tracks, y, place, top_nets, bottom_nets, PITCH, top_gap=0.8, bottom_gap=1.0, stub=STUB, cut=CUT)
 
 
 # nmos: input inverter with the default pull-down, latch pull-downs, output pull-downs
@@ -148,12 +115,8 @@ for index, net in enumerate(nets):
         block.port(net, 3, trunk - TRACK / 2, low, trunk + TRACK / 2, low + 1.0)
     block.box(METAL[3], trunk - TRACK / 2, low, trunk + TRACK / 2, high)
 
-# inner nets carry their names, for probes and for reading the extraction
-for (net, level), xs in sorted(tracks.items()):
-    if net not in PORTS and level == min(other for name, other in tracks if name == net):
-        block.net_label(net, 2, min(xs), level)
+block.label_inner_nets(tracks, PORTS)
 
 # thick oxide over everything
-left, bottom, right_edge, top_edge = block.bbox_um()
-block.box(THICKGATEOX, left - 0.5, bottom - 0.5, right_edge + 0.5, top_edge + 0.5)
+block.cover_thick_oxide()
 block.write(sys.argv[1])

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import METAL, NWELL, THICKGATEOX, Rows  # noqa: E402
+from common import METAL, NWELL, Rows  # noqa: E402
 
 PORTS = ["vdd", "vss", "fbgp", "fbgn", "gate", "ibias", "ilim", "en", "enb"]
 
@@ -87,14 +87,8 @@ ROWS = [
 ]
 ROWS += [(mirror_row(pattern), ["nd", "vss"], ["vss", "nd", "dn", "usink"]) for pattern in MIRROR]
 
-y = 0
-bases = {}
-for place, top_nets, bottom_nets in ROWS:
-    y += 1.2 + block.PITCH * (len(bottom_nets) - 1)
-    bases[place] = y
-    top = block.row(y, place, top_nets, bottom_nets)
-    # keep the nmos rows clear of the nwell
-    y = top + (4 if place is pmos else 1.6)
+# keep the nmos rows clear of the nwell
+bases = block.stack(ROWS, lambda place: 4 if place is pmos else 1.6)
 
 # one well over both pmos rows
 pmos_right = max(x for x, _, side, _ in block.terminals if side == "bottom") + 3
@@ -113,6 +107,5 @@ for net in PORTS:
     else:
         block.port(net, 3, trunk - block.TRACK / 2, low - 0.25, trunk + block.TRACK / 2, low + 1.5)
 
-left, bottom, right_edge, top_edge = block.bbox_um()
-block.box(THICKGATEOX, left - 0.5, bottom - 0.5, right_edge + 0.5, top_edge + 0.5)
+block.cover_thick_oxide()
 block.write(sys.argv[1])

@@ -2,9 +2,8 @@
 
 import sys
 
-from common import CONT, GATPOLY, METAL, NWELL, THICKGATEOX, VIA, Block
+from common import METAL, NWELL, VIA, Block, place_mos, place_row, place_tap
 
-GATE_SPACE = 0.38
 STUB = 0.29
 CUT = 0.19
 TRACK = 0.4
@@ -17,28 +16,11 @@ tracks = {}
 
 
 def mos(kind, x, y, finger, length, strips, gates):
-    """A PCell of len(gates) fingers, with a contact on top of every gate."""
-    fingers = len(gates)
-    assert len(strips) == fingers + 1
-    block.place(kind, x, y, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
-    step = length + GATE_SPACE
-    for index, net in enumerate(strips):
-        terminals.append((x + 0.15 + index * step, y, "bottom", net))
-    for index, net in enumerate(gates):
-        left = x + 0.34 + index * step
-        middle = left + length / 2
-        top = y + finger
-        block.box(GATPOLY, left, top, left + length, top + 0.53)
-        block.box(CONT, middle - 0.08, top + 0.30, middle + 0.08, top + 0.46)
-        block.box(METAL[1], middle - 0.13, top + 0.25, middle + 0.13, top + 0.51)
-        terminals.append((middle, top + 0.38, "top", net))
-    return x + fingers * length + (fingers - 1) * GATE_SPACE + 0.68
+    return place_mos(block, terminals, kind, x, y, finger, length, strips, gates)
 
 
 def tap(kind, x, y, net):
-    block.place(kind, x, y, w="1u", l="1u")
-    terminals.append((x + 0.5, y + 0.1, "bottom", net))
-    return x + 1
+    return place_tap(block, terminals, kind, x, y, net)
 
 
 def via(number, x, y):
@@ -46,22 +28,7 @@ def via(number, x, y):
 
 
 def row(y, place, top_nets, bottom_nets):
-    """Devices on one base line, gate tracks above them and the other tracks below, each stub ending on a via."""
-    start = len(terminals)
-    place(y)
-    placed = terminals[start:]
-    top = max([t[1] for t in placed if t[2] == "top"], default=y)
-    levels = {"top": {net: top + 0.9 + PITCH * index for index, net in enumerate(top_nets)},
-              "bottom": {net: y - 1.2 - PITCH * index for index, net in enumerate(bottom_nets)}}
-    for x, edge, side, net in placed:
-        level = levels[side][net]
-        if side == "bottom":
-            block.box(METAL[1], x - STUB / 2, level - 0.145, x + STUB / 2, edge + 0.1)
-        else:
-            block.box(METAL[1], x - STUB / 2, edge, x + STUB / 2, level + 0.145)
-        via(1, x, level)
-        tracks.setdefault((net, level), []).append(x)
-    return max([top + 0.9 + PITCH * (len(top_nets) - 1)], default=top)
+    return place_row(block, terminals, tracks, y, place, top_nets, bottom_nets, PITCH, stub=STUB, cut=CUT)
 
 
 # taps of the feedback devices: pairs around a shared drain, in common centroid, a dummy at each end
@@ -162,6 +129,5 @@ for index, net in enumerate(nets):
         block.box(METAL[2], min(xs) - 0.25, levels[0] - TRACK / 2, max(xs) + 0.25, levels[0] + TRACK / 2)
 
 # thick oxide over everything
-left, bottom, right_edge, top_edge = block.bbox_um()
-block.box(THICKGATEOX, left - 0.5, bottom - 0.5, right_edge + 0.5, top_edge + 0.5)
+block.cover_thick_oxide()
 block.write(sys.argv[1])
