@@ -4,6 +4,9 @@ dcsweep: a plain DC sweep of the load and an AC run, started as the datasheet te
 .include enabled.inc
 xdut vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
 iload vout 0 0.1m
+* the front end's sink for the AC run's operating point, off through the sweep
+.param acload=0
+bload vout 0 i={acload*tanh(v(vout)/0.05)}
 
 .control
 set wr_singlescale
@@ -15,8 +18,11 @@ let vout_10ma = v(vout)[length(v(vout)) - 1]
 let vout_error_10ma_mv = 1e3 * (vout_10ma - 1.2025)
 print vout_error_10ma_mv
 
-* supply rejection at 10 mA from its own operating point
-alter iload dc=10m
+* supply rejection at 10 mA from its own operating point; with the ideal sink at 10 mA that point was
+* found by ngspice's transient fallback at tt, with the output following the supply
+alterparam acload=10m
+reset
+alter iload dc=0
 alter vvdd acmag=1
 ac dec 10 100 10k
 meas ac vout_1k find vm(vout) at=1k

@@ -23,3 +23,9 @@ With rshunt, the sweep reached every point at every corner whatever the other op
 With the sequencer in the netlist, an operating point at tt with en and rst_n held high has every enable low and vout at 0 V, because the sequencer counts clock cycles (the wake bench's netlist with the clock held low, ngspice alone).
 
 Fix: the datasheet's section "Simulating the macro" states the aids. rshunt=1e12 is required with the extracted core, the enables of the analog netlist are driven high directly, and an operating point at a fixed load uses a load whose current falls to zero with the output. The dcsweep bench runs the plain sweep of an ideal load and an AC run at 10 mA at every corner under the sign-off options, with a row on the output at 10 mA. The floating resistor bodies remain in the extracted netlists, and rshunt stays required until the extraction ties their capacitance to the resistor ends.
+
+## The AC run with every block extracted
+
+With every block extracted, the dcsweep bench's AC run at 10 mA, whose ideal sink was altered from the sweep's 0.1 mA, found its operating point at tt only through ngspice's transient fallback, after gmin and source stepping had failed. In that point the output followed the supply, and the bench printed 0.55 dB of supply rejection at 1 kHz (`signoff run signoff/paurex.toml` on commit b7b436d), against 86.6 dB with the extracted core in the CI run of commit 9bd07f4. The DC sweep itself still reached every point.
+
+Fix: the AC run now draws its 10 mA through the front end's sink, i = I tanh(v(vout)/50 mV), set by a parameter and a reset after the sweep, with the ideal sink at zero. Every corner then finds its operating point without the fallback, and the rejection at 1 kHz reads 86.7 dB at tt, 102.9 dB at ss_cold, 80.9 dB at ff_hot and 105.2 dB at ff_cold_slowrc (`signoff sim signoff/paurex.toml dcsweep` at the four corners). The datasheet's recipe for an AC run follows.
