@@ -3,7 +3,7 @@ Paurex 1.2 V low-dropout regulator
 
 Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready once the output has settled. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 5 mV, against the 40 mV that the specification allows, with a ceramic capacitor as with the specified 0.3 ohm ESR.
 
-All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic or the extracted core. "Extracted core" means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias, level shifters and push-pull driver from their schematics, which carry estimated wire loads. No figure comes from silicon.
+All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic or the extracted core. "Extracted blocks" means that every block of the regulator was simulated from its extracted layout, with its wiring capacitance. "Extracted core", in runs made before the other blocks were drawn, means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias, level shifters and push-pull driver from their schematics with estimated wire loads. No figure comes from silicon.
 
 Design
 ------
@@ -40,14 +40,14 @@ A plain regulator's amplifier sees only the error at its input, so during a fast
 
    vrefp = vref + ((vrefp - fb) 2K/Rd + IL/N) Rf
 
-The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 in this design (0.398 to 0.403 over the corners, 0.432 at worst over 20 mismatch samples). It raises the amplifier's effective transconductance by 1/(1 - 0.4), about 1.7 times, while the divider's negative feedback keeps the whole loop stable, since 0.40 stays below the 0.5 that the design allows. The second term raises vrefp with the load and takes back part of the droop that the finite loop gain leaves at heavy load. It adds 39 mV to vrefp for each ampere of pass current at tt, 0.39 mV at 10 mA (model bench at tt, extracted core), because the controller's copy divides the sensed current by less than the plan's 200 at low currents. Both ends of Rf are driven with the same signed current, so the reference pin carries no standing current. Power-down opens the controller's own legs and never touches the gates that it shares with the amplifier.
+The first term is positive feedback with a loop gain of 2K Rf/Rd, which is 0.40 in this design (0.398 to 0.403 over the corners, 0.429 at worst over 20 mismatch samples). It raises the amplifier's effective transconductance by 1/(1 - 0.4), about 1.7 times, while the divider's negative feedback keeps the whole loop stable, since 0.40 stays below the 0.5 that the design allows. The second term raises vrefp with the load and takes back part of the droop that the finite loop gain leaves at heavy load. It adds 39 mV to vrefp for each ampere of pass current at tt, 0.39 mV at 10 mA (model bench at tt, extracted core), because the controller's copy divides the sensed current by less than the plan's 200 at low currents. Both ends of Rf are driven with the same signed current, so the reference pin carries no standing current. Power-down opens the controller's own legs and never touches the gates that it shares with the amplifier.
 
 With the 0.3 ohm ESR of the specified capacitor, 3 mV of the 5.2 mV undershoot is the ESR's drop, which no controller removes. The controller takes the undershoot from 9.60 to 5.20 mV at tt, from 11.18 to 5.98 mV at ss_cold and from 8.66 to 5.19 mV at ff_hot, and the overshoot from 10.69 to 6.87 mV at tt (stepctl, ``make datasheet`` on commit 7b72b4e, extracted core; figure below). Its share has grown since the loop gained its own zero, which puts the 10 mA crossover near 200 kHz: the controller's gain of 1/(1 - 0.4) then acts on the whole of the slower loop's response.
 
 Controller and push-pull driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The push-pull driver acts on the pass gate directly. It takes copies of the currents in the amplifier's two feedback devices and pulls the gate down once the fbgp copy exceeds 40/32 of the fbgn copy, or up once the fbgn copy exceeds 32/26 of the fbgp copy. With the output held 20 mV off, the pull-down then sinks 92 to 282 uA and the pull-up sources 109 to 228 uA, and each lets go within 1.9 us of the error falling to 2 mV. At rest it draws 0.63 to 1.54 uA. The trips lie at 8.4 to 15.0 mV of output error low and 11.2 to 15.2 mV high, beyond the errors of the specified load step at every corner, because a driver that acts within them takes turns with the amplifier on the gate (design note "Push-pull driver at the pass gate"). It therefore stays off through the specified step, and acts on larger errors, such as those near dropout. Above 17 to 23 mA of pass current it opens its pull-down, so that the current limit stays in command. It is enabled with the controller by en_ctl, and the product cannot hold one off without the other. These figures come from the pushpull bench in the CI run of commit b10c07f, extracted core with the schematic driver.
+The push-pull driver acts on the pass gate directly. It takes copies of the currents in the amplifier's two feedback devices and pulls the gate down once the fbgp copy exceeds 40/32 of the fbgn copy, or up once the fbgn copy exceeds 32/26 of the fbgp copy. At rest it draws 0.61 to 1.53 uA. Its trips lie at 6.2 to 11.7 mV of output error low and 8.5 to 11.6 mV high at DC, and at 13.2 to 18.6 mV low and 15.0 to 18.5 mV high on a ramp of 0.5 mV/us, beyond the errors of the specified load step at every corner, because a driver that acts within them takes turns with the amplifier on the gate (design note "Push-pull driver at the pass gate"). With the output held 20 mV off, the pull-down then sinks 47 to 228 uA and the pull-up sources 70 to 140 uA. The drawn driver's nodes carry 0.1 to 0.25 pF of wiring and are discharged only by the mirror's imbalance of about 75 nA, so each lets go 2.7 to 10 us after the error falls to 2 mV, against 0.6 to 1.9 us for the schematic with estimated wire loads (design note "Layout of the push-pull driver"). It stays off through the specified step, and acts on larger errors, such as those near dropout. Above 17 to 23 mA of pass current it opens its pull-down, so that the current limit stays in command. It is enabled with the controller by en_ctl, and the product cannot hold one off without the other. These figures come from the pushpull and model benches in ``signoff run signoff/paurex.toml`` on commit b7b436d, extracted blocks.
 
 The techniques bench builds the regulator from its blocks, with the driver on a level shifter of its own, and runs the load step of the step bench four times: with both techniques, with the controller alone, with the driver alone and with neither. A block that is held off is enabled for the operating point and taken low 1 us into the run, as in the stepctl bench. The design of "Low-Dropout Regulators With Adaptive Reference Control and Dynamic Push-Pull Techniques for Enhancing Transient Performance" (sections III-B and IV) reports 31% less undershoot with both on a step from 1 to 100 mA in 0.1 us, which the row techniques_undershoot_reduction gives as an aim. The row undershoot_both_against_none requires that the undershoot with both on does not exceed that with neither, with 10 mohm of ESR at every corner.
 
@@ -180,19 +180,19 @@ The output is specified from a supply of 2.7 V. With the supply falling from its
      - Lowest supply (V)
      - Dropout (mV)
    * - tt
-     - 1.726
-     - 539
+     - 1.677
+     - 466
    * - ss_cold
-     - 1.960
-     - 774
+     - 1.840
+     - 631
    * - ff_hot
-     - 1.495
-     - 307
+     - 1.537
+     - 325
    * - ff_cold_slowrc
-     - 1.681
-     - 495
+     - 1.582
+     - 372
 
-The figures come from the dropout bench in the CI run of commit 9bd07f4 (``signoff run signoff/paurex.toml``, extracted core), which sweeps the supply down in 10 mV steps into the front end's load and reports them as the rows dropout_supply and dropout. The dropout is set by the driver's lowest gate level rather than by the size of the pass device. The driver's source follower holds the pass gate above about 0.60 V at tt, so the pass device's gate drive is the supply less 0.60 V. Once that drive no longer carries the load, the output falls steeply, at tt from 1.14 V at a supply of 1.63 V to 0.04 V at 1.61 V, and it returns as the supply rises again (the same deck at tt with the pass gate saved and a second sweep upward from 1.5 V, run by hand with ngspice).
+The figures come from the dropout bench in ``signoff run signoff/paurex.toml`` on commit b7b436d, extracted blocks, which sweeps the supply down in 10 mV steps into the front end's load and reports them as the rows dropout_supply and dropout. The dropout is set by the lowest gate level that the drivers reach rather than by the size of the pass device. Before the push-pull driver was added, the amplifier's source follower held the pass gate above about 0.60 V at tt, so the pass device's gate drive was the supply less 0.60 V. Once that drive no longer carried the load, the output fell steeply, at tt from 1.14 V at a supply of 1.63 V to 0.04 V at 1.61 V, and it returned as the supply rose again (the same deck at tt with the pass gate saved and a second sweep upward from 1.5 V, run by hand with ngspice on the circuit of that time). As the output error reaches its trip, the push-pull driver takes the gate further down. Against the dropout bench of that circuit (CI run of commit 9bd07f4, extracted core: 539, 774, 307 and 495 mV), the dropout is now lower at tt, ss_cold and ff_cold_slowrc and 18 mV higher at ff_hot, where the comparison also holds the drawn blocks' wiring and was not traced further.
 
 Electrical characteristics
 --------------------------
@@ -247,17 +247,17 @@ The output noise is taken from ngspice's small-signal noise analysis of the whol
      - Four corners
      - Unit
    * - Noise density at 1 kHz
-     - 574
-     - 574
-     - 541 to 596
+     - 573
+     - 572
+     - 540 to 594
      - nV/sqrt(Hz)
    * - Noise from 10 Hz to 100 kHz, rms
-     - 71.8
+     - 71.9
      - 78.2
-     - 67.9 to 81.3
+     - 68.0 to 81.3
      - uV
 
-The figures come from the CI run of commit 9bd07f4 (``signoff run signoff/paurex.toml``) with the extracted core (noise bench, rows noise_density_light, noise_density_heavy, noise_rms_light and noise_rms_heavy). The rms figures are ngspice's own totals over a sweep from 10 Hz to 100 kHz. In the same run a deck with one rppd and one rsil resistor alone gives a noise density squared of 1.000 times 4kTR for each at every corner (rnoise), so the kit's poly resistors make their thermal noise in this simulator.
+The figures come from ``signoff run signoff/paurex.toml`` on commit b7b436d with the extracted blocks (noise bench, rows noise_density_light, noise_density_heavy, noise_rms_light and noise_rms_heavy). The rms figures are ngspice's own totals over a sweep from 10 Hz to 100 kHz. In the same run a deck with one rppd and one rsil resistor alone gives a noise density squared of 1.000 times 4kTR for each at every corner (rnoise), so the kit's poly resistors make their thermal noise in this simulator.
 
 In the curve below, the density falls as 1/sqrt(f) up to about 10 kHz, which is flicker noise, and it is the same at both loads. It flattens near 200 nV/sqrt(Hz) up to the loop's crossover, then falls, above 50 kHz at 0.1 mA and above 200 kHz at 10 mA.
 
@@ -334,12 +334,12 @@ The current limit senses the pass current through its own sense finger and lifts
 Reference pin
 ~~~~~~~~~~~~~
 
-The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt (refctl alone, its own sign-off, extracted layout), and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 11 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
+The reference pin carries only the difference of the controller's two ends. Without mismatch this is 48 nA at tt (refctl alone, its own sign-off, extracted layout), and over 20 mismatch samples at 1 mA it lies between the values in the electrical characteristics, which exceed the plan's aim of 100 nA in 13 of the 20 samples. A reference source of 5 k turns 500 nA into 2.5 mV at vref, about 5 mV at vout, within the reach of the trim.
 
 Simulating the macro
 --------------------
 
-The regulator's netlist is the subcircuit paurex in ``cells/paurex.spice``, with ea and refctl from their extraction (``build/pex/ea.spice`` and ``build/pex/refctl.spice``, written by ``make layout``) and the other blocks from their schematics in ``cells/``. The sequencer is a separate digital block, so en, rst_n, clk and ready are not pins of paurex.
+The regulator's netlist is the subcircuit paurex in ``cells/paurex.spice``, with every block from its extraction (``build/pex/NAME.spice``, written by ``make layout``), or from its schematic in ``cells/`` for a run without the layouts. The sequencer is a separate digital block, so en, rst_n, clk and ready are not pins of paurex.
 
 .. list-table::
    :header-rows: 1
@@ -378,25 +378,29 @@ The aids below were tried on the load sweep, on the operating point at a fixed l
    * - ``.options rshunt=1e12``
      - Required. The extraction keeps the body of each rppd resistor of Rd (five units, in ea) and Rf (in refctl) as a node of its own, tied to the rest only through capacitance, so the DC matrix is singular without a conductance from every node to ground. Without it no operating point of the load sweep was found at any corner, and ngspice's transient fallback either stopped with "timestep too small" or gave an output near 0.3 V. With the schematics of ea and refctl the sweep converges without any option.
    * - A load that cannot pull vout below ground
-     - Needed for an operating point at a fixed light load with reltol at 1e-4, as at the start of a transient. With an ideal 1 mA sink at ss, -40 C and 3.6 V with slow passives, Newton iteration, gmin stepping and source stepping failed, and the transient fallback settled with vout near -4 V (-3.97 to -3.99 V), with or without a nodeset and with the schematics too. The front end's sink, i = I tanh(v(vout)/50 mV), found the right point there. A DC sweep that starts at 0.1 mA, and an AC run at 10 mA, found the right points with an ideal sink.
+     - Needed for an operating point at a fixed light load with reltol at 1e-4, as at the start of a transient. With an ideal 1 mA sink at ss, -40 C and 3.6 V with slow passives, Newton iteration, gmin stepping and source stepping failed, and the transient fallback settled with vout near -4 V (-3.97 to -3.99 V), with or without a nodeset and with the schematics too. The front end's sink, i = I tanh(v(vout)/50 mV), found the right point there. A DC sweep that starts at 0.1 mA found the right points with an ideal sink. With every block extracted, an AC run at 10 mA with the ideal sink took its operating point from the transient fallback at tt, with the output following the supply (0.55 dB of supply rejection at 1 kHz), and found the right point with the front end's sink (dcsweep at tt, extracted blocks).
    * - ``.nodeset v(vout)=1.2``
      - Not needed. It changed no result in these runs, with either load.
 
-The sign-off runs every analysis with ``method=gear reltol=1e-4 itl1=500 rshunt=1e12``. Of these the DC sweep and the AC run need rshunt alone. reltol=1e-4 is the option under which an ideal sink can lose the operating point, and method=gear acts on transients only. A DC sweep of the load and an AC run at 10 mA are then started as follows, with the sources of the benches' supplies.inc and enabled.inc::
+The sign-off runs every analysis with ``method=gear reltol=1e-4 itl1=500 rshunt=1e12``. Of these the DC sweep and the AC run need rshunt alone, the AC run with the front end's sink. reltol=1e-4 is the option under which an ideal sink can lose the operating point, and method=gear acts on transients only. A DC sweep of the load and an AC run at 10 mA are then started as follows, with the sources of the benches' supplies.inc and enabled.inc::
 
    .options rshunt=1e12
+   .param acload=0
    xreg vdd dvdd 0 vref vout en_bias en_amp en_ctl trim0 trim1 trim2 trim3 paurex
    iload vout 0 0.1m
+   bload vout 0 i={acload*tanh(v(vout)/0.05)}
    .control
    dc iload 0.1m 10m 0.1m
-   alter iload dc=10m
+   alterparam acload=10m
+   reset
+   alter iload dc=0
    alter vvdd acmag=1
    ac dec 10 100 10k
    .endc
 
 For an operating point at a fixed load, the ideal sink is replaced by a sink whose current falls to zero with the output, such as ``bload vout 0 i={1m*tanh(v(vout)/0.05)}`` for 1 mA, as in the wake and dropout benches.
 
-The dcsweep bench is this netlist, with the options supplied by the sign-off. Its row dc_sweep_regulation holds the output at 10 mA within 37.5 mV of the code-8 target of 1.2025 V at every corner, like the specification's regulation row. It reached all 100 points of the sweep and the AC run's operating point at every corner.
+The dcsweep bench is this netlist, with the options supplied by the sign-off. Its row dc_sweep_regulation holds the output at 10 mA within 37.5 mV of the code-8 target of 1.2025 V at every corner, like the specification's regulation row. It reached all 100 points of the sweep and the AC run's operating point at every corner without the transient fallback.
 
 .. list-table::
    :header-rows: 1
@@ -406,19 +410,19 @@ The dcsweep bench is this netlist, with the options supplied by the sign-off. It
      - Output error at 10 mA (mV)
      - Supply rejection at 1 kHz (dB)
    * - tt
-     - -3.33
-     - 86.6
+     - -3.32
+     - 86.7
    * - ss_cold
-     - -4.91
-     - 102.3
+     - -4.90
+     - 102.9
    * - ff_hot
      - -2.14
      - 80.9
    * - ff_cold_slowrc
-     - -4.13
-     - 104.8
+     - -4.12
+     - 105.2
 
-The figures come from the dcsweep bench in the CI run of commit 9bd07f4 (``signoff run signoff/paurex.toml``), extracted core.
+The figures come from the dcsweep bench, ``signoff sim signoff/paurex.toml dcsweep`` at the four corners, extracted blocks, on the commit that gave the AC run the front end's sink; the output errors are those of ``signoff run signoff/paurex.toml`` on commit b7b436d, whose DC sweep is the same.
 
 Real-number model
 -----------------
@@ -459,7 +463,30 @@ The model bench takes every parameter from block runs at the corner, through the
 Layout
 ------
 
-The amplifier and the reference controller are drawn with their input pair, feedback devices, mirrors and taps in common centroid. The amplifier covers 23443 um2, of which the zero's 70 by 70 um MIM capacitor beside the block and the 50 um long keeper take most of the growth from 9285 um2, and the controller 8024 um2 (their sign-offs in the CI run of commit 9bd07f4). Both pass DRC with the kit's deck and LVS against their schematics (their own sign-off configurations). The pass device, divider, bias, level shifters and push-pull driver are not drawn yet.
+Every block is drawn. The amplifier's input pair, feedback devices and mirrors, the controller's taps and the push-pull driver's taps and mirror are in common centroid. The pass device places its two sense fingers at the middle of the array, each between pass fingers of the same orientation, and its vdd and vout straps carry the wake-up inrush at 85 C with a least margin of 1.64 against the kit's current densities. The divider interleaves its upper and lower units with a dummy at each end, and the bias draws its resistor as straight units in series. The blocks are not yet joined into one macro, so the routing between them is not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Block
+     - Area (um2)
+   * - ea, amplifier with its zero capacitor
+     - 23443
+   * - refctl, reference controller
+     - 8024
+   * - pass, pass device with two sense fingers
+     - 7256
+   * - divider
+     - 10853
+   * - bias
+     - 12765
+   * - lvlshift, one level shifter (seven placed)
+     - 776
+   * - pushpull, push-pull driver
+     - 18823
+
+Each block passes DRC with the kit's deck and LVS against its schematic in its own sign-off configuration (`signoff run` of each on commit 8d1f11f).
 
 .. figure:: layout_ea.png
 
@@ -468,3 +495,23 @@ The amplifier and the reference controller are drawn with their input pair, feed
 .. figure:: layout_refctl.png
 
    Reference controller refctl (``make layout-views``).
+
+.. figure:: layout_pass.png
+
+   Pass device pass (``make layout-views``).
+
+.. figure:: layout_divider.png
+
+   Divider (``make layout-views``).
+
+.. figure:: layout_bias.png
+
+   Bias (``make layout-views``).
+
+.. figure:: layout_lvlshift.png
+
+   Level shifter lvlshift (``make layout-views``).
+
+.. figure:: layout_pushpull.png
+
+   Push-pull driver pushpull (``make layout-views``).

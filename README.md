@@ -49,39 +49,58 @@ rst_n must be held low while vdd and dvdd ramp, because the sequencer counts fro
 
 ## Layout
 
-The amplifier and the reference controller are drawn by two short klayout scripts, `layout/ea.py` and `layout/refctl.py`, which place the kit's PCells and route them by hand-written paths; `layout/common.py` holds what both use. Each block lies in one row of PMOS and one of NMOS about a channel of Metal3 tracks. The amplifier's input pair (ABBA), its two follower feedback devices with the output mirrors that copy them (C D A B C D D C B A D C, with dummies at both ends), and the controller's taps onto both ends of Rf and its NMOS copies are in common centroid. The amplifier's load-tracking zero capacitor (xcz, 7.35 pF) is drawn as one 70 by 70 um MIM beside the block, with its bottom plate on zc, so that the plate's capacitance to the substrate stays off the amplifier's node whenever xmz holds zc. The zero's keeper xmk, a PMOS of 0.5 by 50 um, lies in the same vdd row. The amplifier covers 23443 um2, against 9285 um2 before the zero, mostly for that capacitor and the keeper, and the controller 8024 um2. `make layout` writes build/gds/ea.gds and build/gds/refctl.gds and their netlists for simulation, build/pex/ea.spice and build/pex/refctl.spice: Magic's flat extraction with wiring capacitance, in which the parallel fingers of a device are merged into one device of ng fingers as the schematic writes them (`layout/extract.py`; with the fingers apart ngspice lost the operating point, design note "Operating point with the fingers of the drawn blocks apart"). GDS and netlists are built, never committed. `doc/layout_ea.png` and `doc/layout_refctl.png` show both layouts (`make layout-views`).
+Every leaf of the regulator is drawn by a short klayout script in `layout/`, one a block, which places the kit's PCells and routes them by hand-written paths; `layout/common.py` holds what they share. `make layout` writes each block's GDS into build/gds/ and its netlist for simulation into build/pex/: Magic's flat extraction with wiring capacitance, in which the parallel fingers of a device are merged into one device of ng fingers as the schematic writes them (`layout/extract.py`; with the fingers apart ngspice lost the operating point, design note "Operating point with the fingers of the drawn blocks apart"). GDS and netlists are built, never committed, and `doc/layout_*.png` show the seven layouts (`make layout-views`).
 
-Each drawn block has its own sign-off, `signoff/ea.toml` and `signoff/refctl.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction. Both end in SIGNOFF PASS. The rows and areas come from `signoff run` on each in `.ci/run` on a clean clone of commit 9bd07f4, from the extracted layout:
+| Block | Area | Drawn as | Matching |
+|---|---|---|---|
+| ea | 23443 um2 | one row of PMOS and one of NMOS about a channel of Metal3 tracks, the zero's 7.35 pF as one 70 by 70 um MIM beside it, with its bottom plate on zc so that the plate's capacitance to the substrate stays off the amplifier's node, and the keeper xmk (0.5 by 50 um) in the vdd row | input pair ABBA; the two follower feedback devices and the output mirrors that copy them C D A B C D D C B A D C, dummies at both ends |
+| refctl | 8024 um2 | four rows of taps, cascodes, copies and switches | taps onto both ends of Rf in common centroid, each NMOS copy's fingers either side of its diode (design note "Layout of the reference controller") |
+| pass | 7256 um2 | 25 rows of 40 fingers of 1.5 by 0.45 um in one NWell, Metal2 straps for vdd and vout on every row and TopMetal1 trunks, sized for the wake inrush at 85 C | the two sense fingers at the middle of rows 11 and 13, about row 12, the array's centre, each between pass fingers of the same orientation and diffusion ends (design note "Pass device layout") |
+| divider | 10853 um2 | the rppd string along one row, the tap steps at its centre and the tree of switches in a row below, centred under the steps | upper and lower units interleaved (upper at positions 0, 3, 4, 7, 8, 11, 12 and 15, lower between), with a dummy unit at each end |
+| bias | 12765 um2 | the rppd unit and 11 rsil units of 0.5 by 200 um as straight units in series, the NMOS and PMOS rows and the 10 by 10 um kick capacitor beside the core | xn2's fingers either side of xn1 and xout (design note "Layout of the bias") |
+| lvlshift | 776 um2 | one NMOS row and the PMOS devices in a dvdd well and a vdd well, with the 3 by 3 um MIM that lifts the latch with vdd over the vdd row; the regulator places it seven times | none; its default without dvdd rests on the unequal pull-ups of the latch (0.5 by 3 against 0.5 by 10 um) and on that MIM (design note "Level shifter default without dvdd") |
+| pushpull | 18823 um2 | ten rows, with the taps in the bottom row towards the amplifier's mirrors | the three taps in common centroid with dummies, and the mirror as one 7 by 7 grid of pairs whose three groups share a centroid (design note "Layout of the push-pull driver") |
+
+The pass device's straps are sized for the wake inrush at 85 C, 54.9 mA, and checked at 61 mA. The least margin against the kit's DC current densities is 1.64 at 54.9 mA, in the TopMetal1 trunks, and the far fingers sit about 23 mV from the ports at the inrush and 4.2 mV at 10 mA (hand estimate, design note "Pass device layout").
+
+The extraction carries wiring capacitance, not wiring resistance. The strap resistance of the pass device is estimated by hand in its design note, and a one-off run of the regulator at tt with the pass device extracted with its resistance is compared there with the capacitance-only netlist.
+
+Each drawn block has its own sign-off, `signoff/NAME.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction; the pass device's row has the wiring capacitance and the merged fingers of build/pex/pass.spice. All seven end in SIGNOFF PASS. The rows and areas come from `signoff run` on each on commit 8d1f11f, from the extracted layout:
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | ea | transconductance of the mirrors, the plan's 2K/Rd | 68 to 92 uS | 84.5 uS | 78.6 uS | 91.9 uS |
 | refctl | standing current in the reference pin, no mismatch | within 100 nA | 48 nA | 43 nA | 58 nA |
+| pass | pass current over a sense finger's, the one further from 1000, 10 mA, drains at 1.2 V | 950 to 1050 | 1000.0 | 1000.0 | 1000.1 |
+| divider | fb at code 8 with the output at 1.2025 V, half a trim step either way | 598.75 to 601.25 mV | 599.97 mV | 599.98 mV | 599.97 mV |
+| bias | bias current into the amplifier's input diode, 50 us after the enable | 1.2 to 2.5 uA | 1.91 uA | 1.65 uA | 2.34 uA |
+| lvlshift | distance of both outputs from their rails, dvdd 1.08 V | at most 10 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV |
+| pushpull | driver's current at rest in the regulator, 0.1 and 10 mA | at most 2 uA | 1.16 uA | 0.94 uA | 1.54 uA |
 
-The planted fault ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`) draws one unit of the input pair onto the other side's drain, and LVS catches it.
+Two planted layout faults patch a block's script and rebuild the layouts: ea_pair_cross_drain (`tests/faults/ea_pair_cross_drain.patch`) draws one unit of the input pair onto the other side's drain, and pass_sense_source_on_vout (`tests/faults/pass_sense_source_on_vout.patch`) draws the source strips of both sense fingers on vout instead of vdd; LVS catches both. The planted faults limit_sense_two_fingers, bias_resistor_half_length and pushpull_ratio_below_one patch a schematic and its layout together and rebuild the layouts too.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b10c07f, which ended in SIGNOFF PASS for signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml in 24.0 minutes on 8 cores. The amplifier and the controller were simulated from their extracted layout (the merged netlists above), and the pass device, divider, bias, level shifters and push-pull driver from the schematic. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
+The figures below come from `signoff run signoff/paurex.toml` on commit b7b436d, which ended in SIGNOFF PASS in 19.8 minutes on 8 cores. Every block of the regulator was simulated from its extracted layout, the merged netlists above with their wiring capacitance; the sign-off's table names these netlists "configured". Figures from earlier runs that say "extracted core" had the amplifier and the controller extracted and the other blocks as schematics with estimated wire loads. The bench loopterm draws its load through the front end's sink since its operating point was found wrong with an ideal one (design note "Operating point of the loopterm bench"). The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, slow resistors and capacitors), ff_hot (3.6 V, 85 C, fast resistors and capacitors) and ff_cold_slowrc (fast devices with slow resistors and capacitors, 3.6 V, -40 C), a crossing of the ranges that the project adds as a corner because the current limit once failed there. Each gives the worst value over the corners that its row covers, the corner where it occurs, and the bench that made it.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 5.98 mV | ss_cold | step |
-| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 7.59 mV | ss_cold | step |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 40 mV | 5.97 mV | ss_cold | step |
+| Overshoot, 10 to 0.1 mA in 100 ns | at most 40 mV | 7.64 mV | ss_cold | step |
 | Settling to 1% after the heavy step (stretch) | at most 5 us | 0 us, the output never leaves the 1% band | every corner | step |
-| Phase margin at 0.1 mA | at least 45 deg | 73.7 deg | ff_cold_slowrc | loop |
-| Phase margin at 10 mA | at least 45 deg | 80.7 deg | ss_cold | loop |
+| Phase margin at 0.1 mA | at least 45 deg | 73.1 deg | ff_cold_slowrc | loop |
+| Phase margin at 10 mA | at least 45 deg | 79.4 deg | ss_cold | loop |
 | Adaptive-reference ratio 2K Rf/Rd | at most 0.5 | 0.403 | ss_cold | arc |
 | Load regulation, 0.1 to 10 mA | within 0.5 mV/mA | 0.122 mV/mA | ff_hot | loadreg |
-| Error after trim, 20 mismatch samples | at most 10 mV | 5.57 mV | tt, sample 19 | trim |
-| Error before trim, 20 mismatch samples (stretch) | reported | 1.3 to 17.1 mV | tt | trim |
+| Error after trim, 20 mismatch samples | at most 10 mV | 5.22 mV | tt, sample 5 | trim |
+| Error before trim, 20 mismatch samples (stretch) | reported | 1.0 to 12.6 mV | tt | trim |
 | Supply rejection at 1 kHz and 10 mA (stretch) | at least 50 dB | 80.9 dB | ff_hot | psrr |
-| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | -0.50 mV at tt, -2.11 mV at ss_cold | tt, ss_cold | wake |
-| Enable to within 1% of the final output, 1 mA | at most 150 us | 56.2 us | ff_cold_slowrc | wake |
-| Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.61 uA | ff_cold_slowrc | startup |
-| Quiescent current, no load | at most 60 uA at tt | 48.3 uA (58.5 uA at ff_hot) | tt | idle |
+| Output error after wake-up, code 8, 1 mA | within 10 mV at tt, 37.5 mV elsewhere | -0.50 mV at tt, -2.10 mV at ss_cold | tt, ss_cold | wake |
+| Enable to within 1% of the final output, 1 mA | at most 150 us | 56.6 us | ff_cold_slowrc | wake |
+| Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.60 uA | ff_cold_slowrc | startup |
+| Quiescent current, no load | at most 60 uA at tt | 48.1 uA (58.3 uA at ff_hot) | tt | idle |
 | Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
-| Model undershoot against the transistors | at most 15% at tt | 2.12% (5.11 against 5.22 mV) | tt | model |
+| Model undershoot against the transistors | at most 15% at tt | 3.65% (5.11 against 5.30 mV) | tt | model |
 | Sequencer bench and reset test | no failure, no unknown output | 0 failures, 0 unknowns | RTL, model at tt | sequencer |
 | Sequencer flow: route violations, setup and hold slack, 5% derate | none, at least 0 ns | 0, 4.10 ns, 0.134 ns | slow and fast | flow |
 
@@ -89,58 +108,58 @@ The project adds rows of its own for faults found in the reviews and while drawi
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Phase margin at 0.1 mA, 0.01 and 1 ohm of ESR with 1 and 2.2 uF | at least 45 deg | 65.3 deg | ff_cold_slowrc, 1 uF, 0.01 ohm | loop |
-| Phase margin at 10 mA, 0.01 and 1 ohm of ESR with 1 and 2.2 uF | at least 45 deg | 54.8 deg | ss_cold, 2.2 uF, 0.01 ohm | loop |
-| Undershoot, 0.1 to 10 mA, 1 uF with 10 mohm | at most 40 mV | 6.62 mV | ss_cold | step |
-| Overshoot, 10 to 0.1 mA, 1 uF with 10 mohm | at most 40 mV | 8.49 mV | ss_cold | step |
-| Phase margin at 10 mA and 10 mohm, load term removed (stretch) | reported | 58.9 to 66.7 deg | ss_cold, 2.2 uF | loopterm |
-| Phase margin at 10 mA and 10 mohm, load term doubled (stretch) | reported | 51.4 to 59.3 deg | ss_cold, 2.2 uF | loopterm |
+| Phase margin at 0.1 mA, 0.01 and 1 ohm of ESR with 1 and 2.2 uF | at least 45 deg | 64.8 deg | ff_cold_slowrc, 1 uF, 0.01 ohm | loop |
+| Phase margin at 10 mA, 0.01 and 1 ohm of ESR with 1 and 2.2 uF | at least 45 deg | 54.2 deg | ss_cold, 2.2 uF, 0.01 ohm | loop |
+| Undershoot, 0.1 to 10 mA, 1 uF with 10 mohm | at most 40 mV | 6.72 mV | ss_cold | step |
+| Overshoot, 10 to 0.1 mA, 1 uF with 10 mohm | at most 40 mV | 8.58 mV | ss_cold | step |
+| Phase margin at 10 mA and 10 mohm, load term removed (stretch) | reported | 58.3 to 65.4 deg | ss_cold, 2.2 uF | loopterm |
+| Phase margin at 10 mA and 10 mohm, load term doubled (stretch) | reported | 50.8 to 58.0 deg | ss_cold, 2.2 uF | loopterm |
 | Least Vds - Vdsat in the amplifier, at 2.7 and 3.6 V | at least 150 mV | 173 mV | ff_hot, 3.6 V | eaop |
 | Load regulation at both supply ends | within 0.5 mV/mA | 0.122 mV/mA | ff_hot, 3.6 V | loadreg |
-| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 2.41 mV | ff_hot, 0.1 mA | wake |
-| Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.10 mA | ff_hot | wake |
+| Output error from ready onward, 0.1 and 1 mA | within 12 mV | 3.86 mV | ff_hot, 0.1 mA | wake |
+| Supply current peak-to-peak while the output ramps from 30% to 70% | at most 3 mA | 0.09 mA | ff_hot | wake |
 | ready while vdd ramps with rst_n low | at most 100 mV | 0.005 mV | ff_hot | startup |
-| Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.61 uA | ff_cold_slowrc | restart |
+| Bias current after its core was held near zero current with the enables high | at least 0.5 uA | 1.60 uA | ff_cold_slowrc | restart |
 | Bias current while the restart bench holds its core | at most 0.5 uA | 0.179 uA | ff_hot | restart |
 | Power-down current with the amplifier node started at 0 V | at most 1 uA | 0.006 uA | ff_hot | parked |
 | Output while vdd rises to 3.6 V without dvdd | at most 50 mV | 0.002 mV | ff_hot | nodvdd |
-| Supply current while vdd is up without dvdd | at most 1 uA | 0.046 uA | ff_hot | nodvdd |
-| Load at which the output has fallen 1% | at least 20 mA | 34.0 mA | ff_cold_slowrc | onset |
-| Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | 0.144 mA | ff_hot | limit |
+| Supply current while vdd is up without dvdd | at most 1 uA | 0.048 uA | ff_hot | nodvdd |
+| Load at which the output has fallen 1% | at least 20 mA | 33.9 mA | ff_cold_slowrc | onset |
+| Supply current peak-to-peak after a resistive step to 10.5 mA | at most 0.5 mA | 0.143 mA | ff_hot | limit |
 | Supply current peak-to-peak with a 4 ohm overload on the limit | at most 0.5 mA | under 0.001 mA | ff_cold_slowrc | limit |
-| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 85.4 deg | ff_cold_slowrc | limit |
-| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.11% | ss_cold | fvf |
+| Phase margin of the limit loop at the 4 ohm overload | at least 45 deg | 85.6 deg | ff_cold_slowrc | limit |
+| Follower-loop overshoot after a 1 mV step on either input | at most 10% | 0.089% | ss_cold | fvf |
 | Follower-loop swings across the final value | none | none | every corner | fvf |
-| Error before trim, every one of 20 mismatch samples | at most 30 mV | 17.1 mV | tt, sample 14 | trim |
-| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.417 | tt, sample 7 | arc |
-| Output error at 10 mA after one plain DC sweep of an ideal load | within 37.5 mV | -4.91 mV | ss_cold | dcsweep |
+| Error before trim, every one of 20 mismatch samples | at most 30 mV | 12.6 mV | tt, sample 9 | trim |
+| Adaptive-reference ratio, every one of 20 mismatch samples | at most 0.5 | 0.429 | tt, sample 10 | arc |
+| Output error at 10 mA after one plain DC sweep of an ideal load | within 37.5 mV | -4.90 mV | ss_cold | dcsweep |
 | Thermal noise of one rppd and one rsil resistor over 4kTR | 0.9 to 1.1 | 1.000 | every corner | rnoise |
-| Model undershoot against the transistors, 1 to 10 mA | at most 15% | 5.00% | ff_hot | model |
-| Model overshoot against the transistors, 10 to 0.1 mA | at most 15% | 5.82% | ff_hot | model |
-| Model undershoot against the transistors at every corner (stretch) | at most 15% | 8.16% | ff_hot | model |
-| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -341 to 402 nA, 11 outside | tt | refpin |
+| Model undershoot against the transistors, 1 to 10 mA | at most 15% | 7.37% | ff_hot | model |
+| Model overshoot against the transistors, 10 to 0.1 mA | at most 15% | 6.23% | ff_hot | model |
+| Model undershoot against the transistors at every corner (stretch) | at most 15% | 8.95% | ff_hot | model |
+| Reference pin current at 1 mA, 20 mismatch samples (stretch aim) | within 100 nA | -350 to 619 nA, 13 outside | tt | refpin |
 | Amplifier gain before the adaptive reference (stretch aim) | at least 46 dB | 48.1 dB | ff_cold_slowrc | loadreg |
 | Settling to within 1 mV after the heavy step (reported) | no limit | 16.5 us | ff_hot | step |
-| Output noise density at 1 kHz, 0.1 and 10 mA (reported) | no limit | 574 nV/sqrt(Hz) at tt, 541 to 596 over the corners | ff_hot | noise |
-| Output noise from 10 Hz to 100 kHz, 0.1 and 10 mA (reported) | no limit | 71.8 and 78.3 uV at tt, 68.0 to 81.4 over the corners | ff_hot, 10 mA | noise |
+| Output noise density at 1 kHz, 0.1 and 10 mA (reported) | no limit | 573 nV/sqrt(Hz) at tt, 540 to 594 over the corners | ff_hot | noise |
+| Output noise from 10 Hz to 100 kHz, 0.1 and 10 mA (reported) | no limit | 71.9 and 78.2 uV at tt, 68.0 to 81.3 over the corners | ff_hot, 10 mA | noise |
 | Lowest supply at 10 mA with the output within 1% of its value at 2.7 V (reported) | no limit | 1.68 V at tt, 1.54 to 1.84 V | ss_cold | dropout |
-| Dropout at that supply (reported) | no limit | 467 mV at tt, 326 to 632 mV | ss_cold | dropout |
-| Push-pull driver's current at rest, 0.1 and 10 mA | at most 2 uA | 1.54 uA | ff_hot | pushpull |
+| Dropout at that supply (reported) | no limit | 466 mV at tt, 325 to 631 mV | ss_cold | dropout |
+| Push-pull driver's current at rest, 0.1 and 10 mA | at most 2 uA | 1.53 uA | ff_hot | pushpull |
 | Push-pull output gate drive at the loop bench's operating points | at most 0.3 V | 0.073 V | ff_hot | loop |
-| The same, every one of 20 mismatch samples | at most 0.3 V | 0.111 V | tt, sample 10 | drive |
-| Undershoot with 10 mohm, both techniques held off less both on | at least 0 | 2.26 mV | ff_hot | techniques |
-| Push-pull current held 20 mV off, pull-down and pull-up (stretch aim) | at least 100 uA | 92.1 uA and 109 uA | ff_hot | pushpull |
-| Push-pull current 10 mV off, pull-down and pull-up (stretch aim) | at least 100 uA | 121 uA pull-down at ss_cold, 14.8 uA at ff_cold_slowrc, under 0.04 uA elsewhere | tt | pushpull |
-| Push-pull release after the error falls from 20 to 2 mV (stretch aim) | at most 2 us | 1.41 us down, 1.91 us up | ff_cold_slowrc | pushpull |
-| Push-pull trips (reported) | no limit | 8.4 to 15.0 mV low, 11.2 to 15.2 mV high | ss_cold low, ff_cold_slowrc high | pushpull |
-| Undershoot taken off by both techniques (stretch aim) | at least 31% | 26.0%, 32.8 to 47.4% elsewhere | ff_hot, 10 mohm | techniques |
-| Model undershoot and overshoot against the transistors with 10 mohm (stretch) | at most 15% | 11.9% and 6.89% | ff_hot | model |
+| The same, every one of 20 mismatch samples | at most 0.3 V | 0.082 V | tt, sample 14 | drive |
+| Undershoot with 10 mohm, both techniques held off less both on | at least 0 | 2.13 mV | ff_hot | techniques |
+| Push-pull current held 20 mV off, pull-down and pull-up (stretch aim) | at least 100 uA | 46.9 uA and 70.2 uA | ff_hot and ss_cold | pushpull |
+| Push-pull current 10 mV off, pull-down and pull-up (stretch aim) | at least 100 uA | under 0.06 uA | every corner | pushpull |
+| Push-pull release after the error falls from 20 to 2 mV (stretch aim) | at most 2 us | 10 us, the bench's whole window, down and up | ss_cold down, ff_cold_slowrc up | pushpull |
+| Push-pull trips on a ramp of 0.5 mV/us (reported) | no limit | 13.2 to 18.6 mV low, 15.0 to 18.5 mV high | ss_cold low, ff_cold_slowrc high | pushpull |
+| Undershoot taken off by both techniques (stretch aim) | at least 31% | 24.7%, 31.6 to 47.4% elsewhere | ff_hot, 10 mohm | techniques |
+| Model undershoot and overshoot against the transistors with 10 mohm (stretch) | at most 15% | 12.6% and 7.52% | ff_hot | model |
 
-The loop has a zero of its own at the amplifier node, which follows the pass device's transconductance (design note "Compensation for any output capacitor"), so both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF (`doc/esr.rst`, `make esr` on commit 7b72b4e, extracted core). The least margin there is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold. The crossover at 10 mA lies near 210 kHz with the specified capacitor (loop at tt), against 0.8 MHz before the zero, so the step settles to within 1 mV in 14 to 17 us instead of 0.7 us, while the undershoot rises from 4.6 to 6.0 mV at worst. The controller now removes about half of the undershoot: with it disabled the undershoot is 9.60 mV at tt, 11.18 mV at ss_cold and 8.66 mV at ff_hot, against 5.20, 5.98 and 5.19 mV with it enabled (stepctl, `make datasheet` on commit 7b72b4e, extracted core). The controller's load term costs 4 to 5 degrees of the 10 mA margin with 10 mohm (loopterm).
+The loop has a zero of its own at the amplifier node, which follows the pass device's transconductance (design note "Compensation for any output capacitor"), so both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF (`doc/esr.rst`, `make esr` on commit 7b72b4e, extracted core). The least margin there is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold, and 54.15 degrees with every block extracted (loop, in that run). The crossover at 10 mA lies near 210 kHz with the specified capacitor (loop at tt), against 0.8 MHz before the zero, so the step settles to within 1 mV in 14 to 17 us instead of 0.7 us, while the undershoot rises from 4.6 to 6.0 mV at worst. The controller now removes about half of the undershoot: with it disabled the undershoot is 9.60 mV at tt, 11.18 mV at ss_cold and 8.66 mV at ff_hot, against 5.20, 5.98 and 5.19 mV with it enabled (stepctl, `make datasheet` on commit 7b72b4e, extracted core). The controller's load term costs 3.7 to 5.4 degrees of the 10 mA margin with 10 mohm (loopterm against loop). The extraction of the pass device carries wiring capacitance and no resistance. A one-off run at tt with the sign-off's own extraction with resistance of the pass device raised the loop's margins by 0.2 to 4 degrees, since the straps act as a little more ESR, and lowered the limit loop's from 85.9 to 84.4 degrees (design note "Pass device layout").
 
-The push-pull driver at the pass gate stays off through the specified step at every corner, because its trips lie at 8.4 to 15.0 mV of output error low and 11.2 to 15.2 mV high (pushpull). With trips near 7 mV it took turns with the amplifier on the gate at ss_cold and slowed the settling from 14 to 22 us (design note "Push-pull driver at the pass gate"). The comparison of the two techniques at every corner with 0.3 ohm and 10 mohm (techniques, table in the datasheet) shows the controller taking 26.0 to 47.4% off the undershoot, against the reference design's 31%, and the load regulation from 0.30 to 0.33 mV/mA down to 0.11 to 0.12 mV/mA, while the driver moves no figure by more than 5 uV or 0.09 us. Where the output error does reach its trips, it works: near dropout it takes the gate further down than the amplifier's driver can, so the dropout at 10 mA is 632 mV at ss_cold against 774 mV without it (dropout, against a scratch copy without the driver, design note "Push-pull driver at the pass gate"). The plan's 100 uA at 10 mV of error therefore holds only for the pull-down at ss_cold, which signoff/pending lists.
+The push-pull driver at the pass gate stays off through the specified step at every corner, because its trips lie at 6.2 to 11.7 mV of output error low and 8.5 to 11.6 mV high at DC (model bench) and at 13.2 to 18.6 mV low and 15.0 to 18.5 mV high on the pushpull bench's ramp of 0.5 mV/us. With trips near 7 mV it took turns with the amplifier on the gate at ss_cold and slowed the settling from 14 to 22 us (design note "Push-pull driver at the pass gate"). Drawn, its nodes carry 0.1 to 0.25 pF of wiring against the 5 fF estimated for the schematic, while only the mirror's imbalance of about 75 nA discharges them, so the driver lets go 2.7 to 10 us after the error falls under 2 mV, against 0.6 to 1.9 us as a schematic, and the trips on the ramp moved out by 3 to 5 mV (design note "Layout of the push-pull driver", open item pushpull-release). The comparison of the two techniques at every corner with 0.3 ohm and 10 mohm (techniques, table in the datasheet) shows the controller taking 24.7 to 47.4% off the undershoot, against the reference design's 31%, and the load regulation from 0.30 to 0.33 mV/mA down to 0.11 to 0.12 mV/mA, while the driver moves no figure by more than 5 uV or 0.03 us. Where the output error does reach its trips, it works: near dropout it takes the gate further down than the amplifier's driver can, so the dropout at 10 mA is 631 mV at ss_cold, against 774 mV without the driver in a scratch copy run with the schematic driver (dropout, design note "Push-pull driver at the pass gate"). The plan's 100 uA at 10 mV of error therefore holds at no corner, which signoff/pending lists.
 
-The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.7 mA at tt and 34.0 mA at ff_cold_slowrc (onset). The push-pull driver's pull-down opens above 17 to 23 mA of pass current, so the limit keeps these figures with the driver enabled. Without that cut the onset moved to 124 mA at tt (design review, finding R34). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.8 mA at tt, 39.5 mA at ss_cold, 54.9 mA at ff_hot and 34.1 mA at ff_cold_slowrc (wake_inrush, with the driver in the regulator and enabled with the controller after the ramp). Above 18 to 32 mA of pass current a switch opens the zero, so the ramp lands within 2.4 mV of the final output by ready at 0.1 mA. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. The push-pull driver's devices stand before the divider in the netlist and shifted the divider's mismatch draws, so the 20 trim samples of this run are other draws than those of earlier runs. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 7b72b4e, extracted core, before the push-pull driver), and every row held there. It has not been run again since the driver was added. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.5 mA at tt and 33.9 mA at ff_cold_slowrc (onset). The push-pull driver's pull-down opens above 17 to 23 mA of pass current, so the limit keeps these figures with the driver enabled. Without that cut the onset moved to 124 mA at tt (design review, finding R34). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.5 mA at tt, 39.4 mA at ss_cold, 54.6 mA at ff_hot and 33.9 mA at ff_cold_slowrc (wake_inrush, with the driver in the regulator and enabled with the controller after the ramp). The pass device's straps are sized for 54.9 mA. Above 18 to 32 mA of pass current a switch opens the zero, so the ramp lands within 3.9 mV of the final output by ready at 0.1 mA. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. The extracted blocks give their devices other names and order than the schematics, so the 20 trim and mismatch samples of this run are other draws than those of earlier runs. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 7b72b4e, extracted core, before the push-pull driver), and every row held there. It has not been run again since the driver was added and the other blocks were drawn. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Model
 
@@ -150,23 +169,23 @@ The model bench (`benches/model.py`, with the block runs in `benches/modelblocks
 
 | Figure | tt | ss_cold | ff_hot | ff_cold_slowrc |
 |---|---|---|---|---|
-| Undershoot error, 0.1 to 10 mA | 2.12% | 2.09% | 8.16% | 2.04% |
-| Overshoot error, 10 to 0.1 mA | 5.38% | 4.44% | 5.82% | 4.76% |
-| Undershoot error, 1 to 10 mA | 0.80% | 1.35% | 5.00% | 1.13% |
-| Undershoot error, 0.1 to 10 mA with 10 mohm | 11.6% | 7.49% | 11.9% | 10.5% |
-| Overshoot error, 10 to 0.1 mA with 10 mohm | 6.18% | 4.99% | 6.89% | 5.42% |
+| Undershoot error, 0.1 to 10 mA | 3.65% | 2.07% | 8.95% | 2.04% |
+| Overshoot error, 10 to 0.1 mA | 5.80% | 4.84% | 6.23% | 5.18% |
+| Undershoot error, 1 to 10 mA | 0.79% | 1.34% | 7.37% | 1.12% |
+| Undershoot error, 0.1 to 10 mA with 10 mohm | 12.5% | 8.95% | 12.6% | 11.5% |
+| Overshoot error, 10 to 0.1 mA with 10 mohm | 6.81% | 5.56% | 7.52% | 6.02% |
 | xcz | 7.37 pF | 8.10 pF | 6.64 pF | 8.10 pF |
 | Far plate's own capacitance | 48.1 fF | 48.3 fF | 48.1 fF | 48.0 fF |
 | Slope factor of xmz | 1.521 | 1.514 | 1.530 | 1.480 |
-| Switch threshold | 23.9 mA | 17.9 mA | 32.4 mA | 21.5 mA |
+| Switch threshold | 23.7 mA | 17.8 mA | 32.3 mA | 21.5 mA |
 | xmz's conductance at 0.1, 1 and 10 mA (uS) | 0.0404, 0.402, 2.09 | 0.0564, 0.549, 2.59 | 0.0306, 0.314, 1.74 | 0.0182, 0.325, 2.33 |
-| Push-pull trips at no pass current, model error (mV) | 8.96, -10.48 | 6.25, -11.67 | 11.75, -10.16 | 6.65, -8.51 |
+| Push-pull trips at no pass current, model error (mV) | 8.93, -10.44 | 6.22, -11.64 | 11.69, -10.12 | 6.63, -8.49 |
 
-These come from the model bench in the CI run named under Results, with the amplifier and the controller extracted. The drawn xcz has about 48 fF from its far plate to the substrate, which the model carries (design note "The model's load-tracking zero"); at ff_hot the model still reads 0.43 mV low, which was not traced. With 10 mohm the model's undershoot reads 0.5 to 0.8 mV low at every corner, because its output turns about 0.2 us early without the ESR's drop (design note "The model's push-pull driver"). The push-pull driver stays off in these steps in the model as in the transistors. The keeper xmk, 8.4 to 9.3 Mohm across the switch, is left out. The datasheet gives the model's equations and parameters.
+These come from the model bench in the run named under Results, with every block extracted. The drawn xcz has about 48 fF from its far plate to the substrate, which the model carries (design note "The model's load-tracking zero"); at ff_hot the model still reads 0.48 mV low, which was not traced. With 10 mohm the model's undershoot reads 0.6 to 0.8 mV low at every corner, because its output turns about 0.2 us early without the ESR's drop (design note "The model's push-pull driver"). The push-pull driver stays off in these steps in the model as in the transistors. The keeper xmk, 8.4 to 9.3 Mohm across the switch, is left out. The datasheet gives the model's equations and parameters.
 
 The planted fault bias_resistor_half_length (`tests/faults/bias_resistor_half_length.patch`) draws both parts of the bias resistor at half their length. The beta multiplier then carries about three times its current: the model's slew current rises from 10.0 to 29.5 uA (2.95 times) and its driver ceiling from 10.2 to 31.2 uA (3.05 times), and the quiescent row catches it at 131 uA (`signoff sim` of idle and model at tt on a patched copy of commit 73d459e).
 
-The planted fault pushpull_ratio_below_one (`tests/faults/pushpull_ratio_below_one.patch`) draws the push-pull driver's pull-down comparison with 27 units against the diode's 32, a ratio below 1, so the pull-down conducts with the output in regulation. The row pushpull_rest catches it at every corner, with 13.6 to 156 uA (the sign-off's fault check in the CI run named under Results).
+The planted fault pushpull_ratio_below_one (`tests/faults/pushpull_ratio_below_one.patch`) draws the push-pull driver's pull-down comparison with 27 units against the diode's 32, a ratio below 1, so the pull-down conducts with the output in regulation. The row pushpull_rest catches it at every corner, with 13.6 to 156 uA (the sign-off's fault check in the run named under Results, with the driver drawn with 27 units as well).
 
 ## Datasheet
 
@@ -184,7 +203,7 @@ The sequencer (module `sequencer`, without its co-simulation wrapper) goes throu
 | Setup slack, slow and fast, 5% derate | at least 0 | 4.10 ns | slow, rst_n to the counter's reset pins against the 5 ns bound |
 | Hold slack, slow and fast, 5% derate | at least 0 | 0.134 ns | fast, en_sync to en_amp |
 
-The figures come from the CI run named under Results (bench flow); `signoff sim signoff/paurex.toml flow` alone took 66 s of wall time on 2 cores on commit 36be4d3. The routed block has 63 cells, 14 of them registers, on a die 94.5 um square, and its clocked paths keep 799 ns of setup slack, most of the period after the 200 ns output delay.
+The figures come from the run named under Results (bench flow); `signoff sim signoff/paurex.toml flow` alone took 66 s of wall time on 2 cores on commit 36be4d3. The routed block has 63 cells, 14 of them registers, on a die 94.5 um square, and its clocked paths keep 799 ns of setup slack, most of the period after the 200 ns output delay.
 
 ## Use
 
@@ -193,9 +212,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for co-simulation and runs the main job, the wake and step benches at tt, printing their figures |
-| `make layout` | draws the amplifier and the controller into build/gds/ and writes their merged extracted netlists into build/pex/ (`make` and `make test` run it first) |
-| `make test` | the tests of the measurement and layout code, then `signoff run` on signoff/ea.toml, signoff/paurex.toml and signoff/refctl.toml: DRC, LVS and the row of each drawn block, and the whole sign-off of the regulator at every corner |
-| `make layout-views` | redraws doc/layout_ea.png and doc/layout_refctl.png from the built GDS |
+| `make layout` | draws the seven blocks into build/gds/ and writes their merged extracted netlists into build/pex/ (`make` and `make test` run it first) |
+| `make test` | the tests of the measurement and layout code, then `signoff run` on every configuration in signoff/: the whole sign-off of the regulator at every corner, and beside it DRC, LVS and the row of each drawn block (`SIGNOFF_JOBS=3` at a time, each printed whole) |
+| `make layout-views` | redraws doc/layout_NAME.png for the seven blocks from the built GDS |
 | `make crossings` | the short bench of each block once at four crossings of the ranges, outside CI (`JOBS=2` by default), and the table in `doc/crossings.rst` |
 | `make esr` | the loop bench at every corner over nine values of the output capacitor's ESR from 0.01 to 1 ohm with 1 and 2.2 uF, outside CI, and the range that keeps 45 degrees in `doc/esr.rst` |
 | `make datasheet` | the datasheet's curves into `doc/datasheet/`, outside CI: the load step with the controller enabled and disabled at tt, ss_cold and ff_hot, and the loop gain, supply rejection, wake-up and output noise at tt; then its tables as `make datasheet-tables` (`python3 datasheet/curves.py --only noise` runs and draws one curve alone) |

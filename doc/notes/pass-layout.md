@@ -80,6 +80,26 @@ In the regulator at tt the drawn device moves the loop and limit figures as foll
 
 The limit loop's crossover falls by 9%, as expected from its one slow pole at the gate, whose capacitance grows from about 2.65 to 2.93 pF. The other figures in the table move by less than 1 degree or 1%. The output error from ready onward at 0.1 mA grows from 0.04 to 0.22 mV, against its limit of 12 mV.
 
+## Strap and gate resistance
+
+build/pex/pass.spice, which the regulator's sign-off simulates, carries the wiring capacitance alone. The sign-off can instead extract the drawn device with its resistance (`parasitics = "rc"`), which keeps the 1000 fingers apart and adds 9839 resistors. On a copy of commit e97cb9a with that setting for pass, its own row read 999.62 to 999.67 against 1000.0 to 1000.1 (`signoff run signoff/pass.toml`), and the regulator at tt moved as follows (`signoff sim signoff/paurex.toml loop step onset limit --corner tt`, every other block extracted with capacitance).
+
+| Figure at tt | Capacitance only | With resistance |
+|---|---|---|
+| Phase margin at 0.1 mA, 1 uF, 0.3 ohm | 75.7 deg | 75.9 deg |
+| Phase margin at 10 mA, 1 uF, 0.3 ohm | 81.8 deg | 82.4 deg |
+| Phase margin at 10 mA, 1 uF, 0.01 ohm | 60.1 deg | 61.0 deg |
+| Phase margin at 10 mA, 2.2 uF, 0.01 ohm | 57.4 deg | 57.6 deg |
+| Phase margin at 10 mA, 1 uF, 1 ohm | 107.6 deg | 111.6 deg |
+| Undershoot, 0.1 to 10 mA | 5.30 mV | 5.29 mV |
+| Overshoot, 10 to 0.1 mA | 6.94 mV | 6.95 mV |
+| Onset of the current limit | 44.5 mA | 44.5 mA |
+| Current held by the 4 ohm overload | 31.9 mA | 31.6 mA |
+| Phase margin of the limit loop | 85.9 deg | 84.4 deg |
+| Crossover of the limit loop | 1.84 MHz | 2.48 MHz |
+
+The capacitance-only column is the same benches in `signoff run signoff/paurex.toml` on commit b7b436d. The strap resistance in series with vout acts as a little more ESR and adds up to 4 degrees to the output loop. The gate bus's resistance hides part of the gate's capacitance from the limit loop at high frequency, which raises its crossover and takes 1.5 degrees of its margin. Every figure stays far from its limit. With resistance the loop bench took about 15 minutes a point against one, and the step bench with 10 mohm was stopped unfinished after more than 20 minutes, so the sign-off keeps the capacitance-only netlist and this table stands for the resistance.
+
 ## Planted fault
 
 The planted fault pass_sense_source_on_vout (`tests/faults/pass_sense_source_on_vout.patch`) draws the source strip of each sense finger on vout instead of vdd. LVS catches it, because vdd then lacks two source connections that vout has instead.

@@ -31,11 +31,41 @@ The row pushpull_rest in signoff/pushpull.toml runs the regulator built from its
 | Corner | Current at rest, extracted (uA) |
 |---|---|
 | tt | 1.163 |
-| ss_cold | 0.944 |
-| ff_hot | 1.478 |
+| ss_cold | 0.943 |
+| ff_hot | 1.543 |
 
-These come from `signoff run signoff/pushpull.toml` on commit 62d289b.
+These come from `signoff run signoff/pushpull.toml` on commit 8d1f11f.
 
 ## Planted fault
 
 The fault pushpull_ratio_below_one draws xsd with 27 units. In the layout seven of its pairs become dummy pairs and the left dummy of the centre row becomes a unit, so LVS still matches. With the driver extracted, the push-pull bench reads 59.6 uA at rest at tt against the limit of 2 uA (`signoff sim signoff/paurex.toml pushpull --corner tt` on a patched copy of commit 62d289b with the driver's layout listed).
+
+## Release and trips with the drawn wiring
+
+With every block extracted, the push-pull bench finds the driver several times slower than its schematic. The schematic carried 5 fF of estimated wiring on dn, up and nd. The extraction gives 242 fF on dn, 169 fF on usink, 102 fF on up and 67 fF on cp1, which follows dn through xed. dn and usink join the drains of 20 and 13 pairs spread over the whole 7 by 7 grid, and in every mirror row their Metal2 tracks run side by side to the trunks at the right, which gives dn 85 fF to nd and 78 fF to usink.
+
+After the output steps back from 20 to 2 mV, dn is discharged from its clamp only by the mirror's imbalance, a quarter of the 0.37 uA tap current, about 75 nA. The devices on dn add about 50 fF, so the schematic released within 0.6 to 1.4 us, and the drawn wiring multiplies that time by five to seven. On the bench's ramp of 0.5 mV/us the nodes lag by as much, which moves the trips out.
+
+| Figure | Schematic driver | Drawn driver |
+|---|---|---|
+| Release of the pull-down, 20 to 2 mV | 0.59 to 1.41 us | 2.4 to 9.9 us (the bench reads 10 us, its whole window, at ss_cold and ff_cold_slowrc) |
+| Release of the pull-up | 0.85 to 1.91 us | 3.0 to 9.2 us (10 us at ff_cold_slowrc) |
+| Trip on the ramp, low | 8.3 to 15.0 mV | 13.2 to 18.6 mV |
+| Trip on the ramp, high | 11.2 to 15.2 mV | 15.0 to 18.5 mV |
+| Pull-down held 20 mV low | 92 to 282 uA | 47 to 228 uA |
+| Pull-up held 20 mV high | 109 to 268 uA | 70 to 140 uA |
+
+The drawn column comes from the push-pull bench in `signoff run signoff/paurex.toml` on commit b7b436d, and the times within the window from its tables. The schematic column is the CI run of commit b10c07f, with tt and ss_cold from `signoff sim signoff/paurex.toml pushpull --corner tt,ss_cold` on a copy of commit e97cb9a with the driver's [[cell]] entry removed, which gave the same figures with the other blocks extracted. The DC trips, which the model reads from a sweep, moved by less than 0.1 mV (6.2 to 11.7 mV low and 8.5 to 11.6 mV high against the model's error, model bench in the same run).
+
+Two schematic trials on copies of commit e97cb9a, run with `signoff sim signoff/paurex.toml pushpull` at the four corners, put NMOS cascodes (xnc, xcd and xcu, 32, 40 and 26 um by 0.5 um, gates on nd) between the grid and nd, dn and usink, so that the grid's wiring lands on the cascodes' sources, and carried the wiring as capacitors.
+
+| Trial | Wiring carried | Release down | Release up |
+|---|---|---|---|
+| cascodes, the drawn grid's wiring on their sources, dn 40 fF, up 100 fF, cp1 67 fF | as drawn, less the grid on dn and usink | 2.07 us at tt, 3.91 us at ss_cold, over 9 us at ff_cold_slowrc | 2.69, 3.03 and 4.67 us |
+| the same with dn 15 fF, up 40 fF, cp1 25 fF, usink 15 fF | a compact routing of the output rows | 1.33 us at tt, 2.47 us at ss_cold, 3.10 us at ff_cold_slowrc | 1.67, 1.89 and 2.89 us |
+
+In both, the driver no longer passed 10 uA on the ramp at ff_hot, since the cascodes' own drains add capacitance and their sources change the mirror's ratio at the trip. At ff_cold_slowrc 2 us allows about 25 fF of wiring on dn, which a node that joins 20 pairs of a common-centroid grid cannot have. A faster release needs more current in the driver's nodes, and the budget of 2 uA at rest, with 1.54 uA taken at ff_hot, leaves no room for it. The release stays open in signoff/pending, with the drawn figures. The specified step never reaches the trips, so the regulator's rows do not depend on the release.
+
+## The model's swing run
+
+The model bench reads each node's rate from a step of fb 4 mV past the trip. With the drawn driver the pull-down at ss_cold had reached only 14 uA after the 10 us of that step, so the bench stopped with "the push-pull's swing run does not turn the driver on and off" at ss_cold. The steps now last 30 us, and the pull-down reaches half of its final current 21 us into the step at ss_cold.
