@@ -3,7 +3,7 @@ Paurex 1.2 V low-dropout regulator
 
 Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready once the output has settled. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 5 mV, against the 40 mV that the specification allows, with a ceramic capacitor as with the specified 0.3 ohm ESR.
 
-All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic or the extracted core. "Extracted blocks" means that every block of the regulator was simulated from its extracted layout, with its wiring capacitance. "Extracted core", in runs made before the other blocks were drawn, means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias, level shifters and push-pull driver from their schematics with estimated wire loads. No figure comes from silicon.
+All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic, the extracted core or the extracted blocks. "Extracted blocks" means that every block of the regulator was simulated from its extracted layout, with its wiring capacitance. "Extracted core", in runs made before the other blocks were drawn, means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias, level shifters and push-pull driver from their schematics with estimated wire loads. No figure comes from silicon.
 
 Design
 ------

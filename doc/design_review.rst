@@ -191,9 +191,9 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The controller's load term, 0.13 ohm of negative output resistance, was bounded against the 0.3 ohm ESR, which at 10 mohm would allow 3 mohm.
      - medium
      - Bound derived again: the term is positive feedback through the capacitor's admittance and costs about atan(Rn wc Cout) of phase, so it must stay well below the capacitor's reactance at the crossover (0.76 to 0.80 ohm), which no longer depends on the ESR. The term is kept. Design note "Compensation for any output capacitor", section on the load term.
-     - loopterm at every corner with 10 mohm and 1 and 2.2 uF, the load term removed and doubled (stretch rows phase_margin_without_load_term, 59.1 to 67.1 degrees, and phase_margin_double_load_term, 51.6 to 59.6 degrees, against 54.95 degrees worst as designed; CI run of commit 9bd07f4); arc and its rows.
+     - loopterm at every corner with 10 mohm and 1 and 2.2 uF, the load term removed and doubled (stretch rows phase_margin_without_load_term, 59.1 to 67.1 degrees, and phase_margin_double_load_term, 51.6 to 59.6 degrees, against 54.95 degrees worst as designed; CI run of commit 9bd07f4; with every block extracted 58.3 to 65.4 and 50.8 to 58.0 degrees against 54.2 degrees, `signoff run signoff/paurex.toml` on commit b7b436d); arc and its rows.
    * - R38
      - Redrawing ea can leave the planted layout fault's patch unable to apply.
      - low
-     - The patch was regenerated with the redraw and is caught by LVS.
-     - the sign-off's fault check in signoff/ea.toml (ea_pair_cross_drain).
+     - The patch was regenerated with the redraw and is caught by LVS. With every block drawn, five faults patch a layout script, and they still apply after the scripts came to share their helpers in layout/common.py.
+     - the sign-off's fault check in signoff/ea.toml (ea_pair_cross_drain), signoff/pass.toml (pass_sense_source_on_vout, caught by LVS) and signoff/paurex.toml (limit_sense_two_fingers, bias_resistor_half_length and pushpull_ratio_below_one, each rebuilding the layouts, caught by limit_onset, quiescent and pushpull_rest; `signoff run signoff/paurex.toml` on commit b7b436d).

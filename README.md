@@ -27,7 +27,7 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
 | bias | Beta-multiplier bias of 1.92 uA at tt. Its resistor is rppd in series with rsil, whose temperature coefficient offsets the devices' mobility, so the current holds within 2% from -40 to 85 C at tt (design note "Quiescent current at 85 C"). Its start-up acts whenever the bias is enabled, so a core with no current starts again at any time, and draws 0.11 to 0.36 uA once the core runs; powered down it draws nothing but leakage. |
 | lvlshift | Level shifter from dvdd logic to vdd swing that resolves to off when dvdd is absent. |
-| pushpull | Dynamic push-pull driver at the pass gate. Taps of the amplifier's two feedback devices are compared on two nodes, fbgp's copy against 40/32 and 26/32 of fbgn's, so at rest both output devices are off and the driver draws 0.6 to 1.5 uA. Once the output is 8.4 to 15.6 mV low a pull-down of 92 to 282 uA works on the gate, and once it is 11.2 to 15.3 mV high a pull-up of 109 to 268 uA, each letting go within 1.9 us; the trips lie beyond the specified step's errors at every corner (design note "Push-pull driver at the pass gate"). A copy of the limit's sense diode opens the pull-down above 17 to 23 mA of pass current, so the current limit stays in command. It is enabled with the controller. |
+| pushpull | Dynamic push-pull driver at the pass gate. Taps of the amplifier's two feedback devices are compared on two nodes, fbgp's copy against 40/32 and 26/32 of fbgn's, so at rest both output devices are off and the driver draws 0.6 to 1.5 uA. Once the output is 6.2 to 11.7 mV low at DC a pull-down works on the gate, 47 to 228 uA with the output held 20 mV low, and once it is 8.5 to 11.6 mV high a pull-up, 70 to 140 uA held 20 mV high. Drawn, its nodes carry 0.1 to 0.25 pF of wiring, so it lets go 2.7 to 10 us after the error falls under 2 mV; the trips lie beyond the specified step's errors at every corner (design notes "Push-pull driver at the pass gate" and "Layout of the push-pull driver"). A copy of the limit's sense diode opens the pull-down above 17 to 23 mA of pass current, so the current limit stays in command. It is enabled with the controller. |
 | sequencer | Enables the bias at once, the amplifier and pass device after 8 clocks, the controller after 104, and raises ready after 128. en low drops ready at once, then the controller and amplifier, then the bias. |
 
 ## Ports
