@@ -157,7 +157,7 @@ The project adds rows of its own for faults found in the reviews and while drawi
 
 The loop has a zero of its own at the amplifier node, which follows the pass device's transconductance (design note "Compensation for any output capacitor"), so both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF (`doc/esr.rst`, `make esr` on commit 7b72b4e, extracted core). The least margin there is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold, and 54.15 degrees with every block extracted (loop, in that run). The crossover at 10 mA lies near 210 kHz with the specified capacitor (loop at tt), against 0.8 MHz before the zero, so the step settles to within 1 mV in 14 to 17 us instead of 0.7 us, while the undershoot rises from 4.6 to 6.0 mV at worst. The controller now removes about half of the undershoot: with it disabled the undershoot is 9.60 mV at tt, 11.18 mV at ss_cold and 8.66 mV at ff_hot, against 5.20, 5.98 and 5.19 mV with it enabled (stepctl, `make datasheet` on commit 7b72b4e, extracted core). The controller's load term costs 3.7 to 5.4 degrees of the 10 mA margin with 10 mohm (loopterm against loop). The extraction of the pass device carries wiring capacitance and no resistance. A one-off run at tt with the sign-off's own extraction with resistance of the pass device raised the loop's margins by 0.2 to 4 degrees, since the straps act as a little more ESR, and lowered the limit loop's from 85.9 to 84.4 degrees (design note "Pass device layout").
 
-The push-pull driver at the pass gate stays off through the specified step at every corner, because its trips lie at 6.2 to 11.7 mV of output error low and 8.5 to 11.6 mV high at DC (model bench) and at 13.2 to 18.6 mV low and 15.0 to 18.5 mV high on the pushpull bench's ramp of 0.5 mV/us. With trips near 7 mV it took turns with the amplifier on the gate at ss_cold and slowed the settling from 14 to 22 us (design note "Push-pull driver at the pass gate"). Drawn, its nodes carry 0.1 to 0.25 pF of wiring against the 5 fF estimated for the schematic, while only the mirror's imbalance of about 75 nA discharges them, so the driver lets go 2.7 to 10 us after the error falls under 2 mV, against 0.6 to 1.9 us as a schematic, and the trips on the ramp moved out by 3 to 5 mV (design note "Layout of the push-pull driver", open item pushpull-release). The comparison of the two techniques at every corner with 0.3 ohm and 10 mohm (techniques, table in the datasheet) shows the controller taking 24.7 to 47.4% off the undershoot, against the reference design's 31%, and the load regulation from 0.30 to 0.33 mV/mA down to 0.11 to 0.12 mV/mA, while the driver moves no figure by more than 5 uV or 0.03 us. Where the output error does reach its trips, it works: near dropout it takes the gate further down than the amplifier's driver can, so the dropout at 10 mA is 631 mV at ss_cold, against 774 mV without the driver in a scratch copy run with the schematic driver (dropout, design note "Push-pull driver at the pass gate"). The plan's 100 uA at 10 mV of error therefore holds at no corner, which signoff/pending lists.
+The push-pull driver at the pass gate stays off through the specified step at every corner, because its trips lie at 6.2 to 11.7 mV of output error low and 8.5 to 11.6 mV high at DC (model bench) and at 13.2 to 18.6 mV low and 15.0 to 18.5 mV high on the pushpull bench's ramp of 0.5 mV/us. With trips near 7 mV it took turns with the amplifier on the gate at ss_cold and slowed the settling from 14 to 22 us (design note "Push-pull driver at the pass gate"). Drawn, its nodes carry 0.1 to 0.25 pF of wiring against the 5 fF estimated for the schematic, while only the mirror's imbalance of about 75 nA discharges them, so the driver lets go 2.7 to 10 us after the error falls under 2 mV, against 0.6 to 1.9 us as a schematic, and the trips on the ramp moved out by 3 to 5 mV (design note "Layout of the push-pull driver", open item pushpull-release). It is then too slow to act within a fast step: with a 0.1 to 25 mA step and the controller held off, 22 to 23 mV of undershoot, it moves the undershoot by no more than 4 uV at tt and ss_cold (a copy of the techniques deck run by hand, same note). The comparison of the two techniques at every corner with 0.3 ohm and 10 mohm (techniques, table in the datasheet) shows the controller taking 24.7 to 47.4% off the undershoot, against the reference design's 31%, and the load regulation from 0.30 to 0.33 mV/mA down to 0.11 to 0.12 mV/mA, while the driver moves no figure by more than 5 uV or 0.03 us. Where the output error does reach its trips, it works: near dropout it takes the gate further down than the amplifier's driver can, so the dropout at 10 mA is 631 mV at ss_cold, against 774 mV without the driver in a scratch copy run with the schematic driver (dropout, design note "Push-pull driver at the pass gate"). The plan's 100 uA at 10 mV of error therefore holds at no corner, which signoff/pending lists.
 
 The current limit folds back with the output and, in regulation, lets the output fall 1% at 44.5 mA at tt and 33.9 mA at ff_cold_slowrc (onset). The push-pull driver's pull-down opens above 17 to 23 mA of pass current, so the limit keeps these figures with the driver enabled. Without that cut the onset moved to 124 mA at tt (design review, finding R34). The wake-up inrush peaks at the end of the output ramp, once the foldback is in: 44.5 mA at tt, 39.4 mA at ss_cold, 54.6 mA at ff_hot and 33.9 mA at ff_cold_slowrc (wake_inrush, with the driver in the regulator and enabled with the controller after the ramp). The pass device's straps are sized for 54.9 mA. Above 18 to 32 mA of pass current a switch opens the zero, so the ramp lands within 3.9 mV of the final output by ready at 0.1 mA. The bias resistor is rppd in series with rsil, which holds the bias current flat over temperature (design note "Quiescent current at 85 C"), so the quiescent current stays under 60 uA at every corner. The extracted blocks give their devices other names and order than the schematics, so the 20 trim and mismatch samples of this run are other draws than those of earlier runs. The short bench of each block at four crossings of the ranges is in `doc/crossings.rst` (`make crossings` on commit 7b72b4e, extracted core, before the push-pull driver), and every row held there. It has not been run again since the driver was added and the other blocks were drawn. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 

@@ -66,6 +66,8 @@ Two schematic trials on copies of commit e97cb9a, run with `signoff sim signoff/
 
 In both, the driver no longer passed 10 uA on the ramp at ff_hot, since the cascodes' own drains add capacitance and their sources change the mirror's ratio at the trip. At ff_cold_slowrc 2 us allows about 25 fF of wiring on dn, which a node that joins 20 pairs of a common-centroid grid cannot have. A faster release needs more current in the driver's nodes, and the budget of 2 uA at rest, with 1.54 uA taken at ff_hot, leaves no room for it. The release stays open in signoff/pending, with the drawn figures. The specified step never reaches the trips, so the regulator's rows do not depend on the release.
 
+Drawn, the driver is also too slow to act within a fast step beyond the specified one. A copy of the techniques deck with the step raised to 0.1 to 25 mA and 0.3 ohm, run by hand at tt and ss_cold (`signoff sim signoff/paurex.toml techniques` on a copy of commit fbd866a, extracted blocks), gives 11.75 and 13.02 mV of undershoot with both techniques, and the driver moves no figure by more than 5 uV or 0.02 us. With the controller held off the undershoot reaches 22.05 and 23.16 mV, past the trips, and the driver still takes off no more than 4 uV, because the error stays past the trips for a shorter time than the nodes take to swing. As a schematic it took a 20 mA step at ss_cold from 11.23 to 11.00 mV (design note "Push-pull driver at the pass gate"). It still acts on slow errors: near dropout the dropout at 10 mA is 631 mV at ss_cold with the drawn driver (dropout in the run above), against 774 mV before the driver was added (CI run of commit 9bd07f4, extracted core).
+
 ## The model's swing run
 
 The model bench reads each node's rate from a step of fb 4 mV past the trip. With the drawn driver the pull-down at ss_cold had reached only 14 uA after the 10 us of that step, so the bench stopped with "the push-pull's swing run does not turn the driver on and off" at ss_cold. The steps now last 30 us, and the pull-down reaches half of its final current 21 us into the step at ss_cold.
