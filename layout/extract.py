@@ -105,10 +105,10 @@ def merge_fingers(body, names=None):
     names = names or {}
     groups, order, kept = {}, [], []
     for line in body:
-        words = line.split()
-        if not words or words[0].startswith("*"):
+        if not line.split() or line.split()[0].startswith("*"):
             continue
-        if words[0][0].lower() != "x" or len(words) < 6 or not words[5].lower().startswith("sg13_hv_"):
+        words = mos_words(line)
+        if words is None:
             kept.append(line)
             continue
         drain, gate, source, body_net, model = words[1:6]
@@ -130,20 +130,26 @@ def merge_fingers(body, names=None):
             group[f"a{here}"] += sizes.get(f"a{side}", 0.0)
             group[f"p{here}"] += sizes.get(f"p{side}", 0.0)
 
-    devices = []
-    counts = {}
+    signed = []
     for key in order:
         model, length, width, gate, body_net, _ = key
         group = groups[key]
-        signed = signature(model, length, width * group["fingers"], gate, body_net, group["drain"], group["source"])
-        counts[signed] = counts.get(signed, 0) + 1
-    for index, key in enumerate(order):
+        signed.append(signature(model, length, width * group["fingers"], gate, body_net, group["drain"], group["source"]))
+    named = [names.get(key) if signed.count(key) == 1 else None for key in signed]
+
+    # ngspice reads names without case, so a number is never one that a schematic name or a kept device holds
+    taken = {line.split()[0].lower() for line in kept}
+    if clash := [name for name in named if name and name.lower() in taken]:
+        raise ExtractError(f"schematic names {', '.join(clash)} are held by devices that are kept as extracted")
+    taken |= {name.lower() for name in named if name}
+    devices = []
+    for index, (key, name) in enumerate(zip(order, named)):
         model, length, width, gate, body_net, _ = key
         group = groups[key]
-        signed = signature(model, length, width * group["fingers"], gate, body_net, group["drain"], group["source"])
-        name = names.get(signed) if counts[signed] == 1 else None
+        if name is None:
+            name = f"XM{index}" if f"xm{index}" not in taken else f"XM{index}_"
         devices.append(
-            f"{name or f'XM{index}'} {group['drain']} {gate} {group['source']} {body_net} {model} "
+            f"{name} {group['drain']} {gate} {group['source']} {body_net} {model} "
             f"w={width * group['fingers'] * 1e6:.6g}u l={length * 1e6:.6g}u ng={group['fingers']} "
             f"ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
             f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u")

@@ -38,7 +38,7 @@ def test_fingers_sharing_every_terminal_become_one_device():
     assert lines[1] == ".subckt mirror vdd vss in out"
     devices = [line for line in lines if "sg13_hv_" in line]
     assert devices[0] == "xm1 in in vdd vdd sg13_hv_pmos w=16u l=0.55u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u"
-    assert devices[1].startswith("XM1 out in a_10_20 vdd sg13_hv_pmos w=8u l=0.55u ng=1 ad=1p as=2p pd=1u ps=2u")
+    assert devices[1].startswith("XM1_ out in a_10_20 vdd sg13_hv_pmos w=8u l=0.55u ng=1 ad=1p as=2p pd=1u ps=2u")
     assert len(devices) == 2
 
 
@@ -69,8 +69,9 @@ def test_wiring_and_other_devices_are_kept():
 
 def test_merged_device_takes_its_schematic_name():
     # xm2's source is on vdd in the schematic, so the drawn one on a_10_20 keeps its number
+    # and since ngspice reads names without case, that number may not be XM1
     names = [line.split()[0] for line in netlist().splitlines() if "sg13_hv_" in line]
-    assert names == ["xm1", "XM1"]
+    assert names == ["xm1", "XM1_"]
     fixed = MAGIC.replace("out in a_10_20# vdd", "out in vdd vdd")
     names = [line.split()[0] for line in extract.simulation_netlist(fixed, SCHEMATIC, "mirror").splitlines()
              if "sg13_hv_" in line]
@@ -83,7 +84,13 @@ def test_devices_that_share_a_signature_keep_their_numbers():
     fixed = MAGIC.replace("out in a_10_20# vdd", "out in vdd vdd")
     names = [line.split()[0] for line in extract.simulation_netlist(fixed, twins, "mirror").splitlines()
              if "sg13_hv_" in line]
-    assert names == ["xm1", "XM1"]
+    assert names == ["xm1", "XM1_"]
+
+
+def test_a_schematic_name_held_by_a_kept_device_fails():
+    clash = SCHEMATIC.replace("xm1 in in vdd", "x4 in in vdd")
+    with pytest.raises(extract.ExtractError, match="x4"):
+        extract.simulation_netlist(MAGIC, clash, "mirror")
 
 
 def test_different_lengths_or_gates_stay_apart():
