@@ -65,7 +65,7 @@ The pass device's straps are sized for the wake inrush at 85 C, 54.9 mA, and che
 
 The extraction carries wiring capacitance, not wiring resistance. The strap resistance of the pass device is estimated by hand in its design note, and a one-off run of the regulator at tt with the pass device extracted with its resistance is compared there with the capacitance-only netlist.
 
-Each drawn block has its own sign-off, `signoff/NAME.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction; the pass device's row has the wiring capacitance and the merged fingers of build/pex/pass.spice. All seven end in SIGNOFF PASS. The rows and areas come from `signoff run` on each on commit 8d1f11f, from the extracted layout:
+Each drawn block has its own sign-off, `signoff/NAME.toml`, which takes the corners, paths and options that they share from `signoff/drawn/block.toml`, with DRC in the kit's deck, LVS against the schematic and a row on the block alone at tt, ss_cold and ff_hot, taken from the extraction; the pass device's row has the wiring capacitance and the merged fingers of build/pex/pass.spice. All seven end in SIGNOFF PASS. The rows and areas come from `signoff run` on each on commit 8d1f11f, from the extracted layout:
 
 | Block | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
