@@ -11,7 +11,7 @@ xtn sn fbgn vdd vdd sg13_hv_pmos w=20u l=1.1u ng=2
 xcn nd vss sn vdd sg13_hv_pmos w=4u l=1u
 
 * nmos copies of the fbgn tap, 32 units against 40 and 26
-* the trip points lie 8 to 16 mV of output error out, beyond the specified step at every corner:
+* the trip points lie 6 to 12 mV of output error out at dc, beyond the specified step at every corner:
 * a trip inside it let the driver and the amplifier take turns on the gate for 15 us at ss_cold;
 * they are not centred, because the amplifier itself runs with I2a 2 to 11% above I2b
 xnd nd nd vss vss sg13_hv_nmos w=16u l=8u ng=32
@@ -40,13 +40,14 @@ xpr permit ibias vdd vdd sg13_hv_pmos w=1u l=8u
 xpl permit ilim vss vss sg13_hv_nmos w=1u l=4u
 
 * clamps
-* two thresholds hold each node's swing, so it comes back within about 2 us
+* two thresholds hold each node's swing; drawn, with 0.1 to 0.25 pF of wiring on the nodes,
+* it still takes 2.7 to 10 us to come back
 xkd1 dn dn kd vss sg13_hv_nmos w=0.5u l=1u
 xkd2 kd kd vss vss sg13_hv_nmos w=0.5u l=1u
 xku1 ku ku vdd vdd sg13_hv_pmos w=0.5u l=1u
 xku2 up up ku vdd sg13_hv_pmos w=0.5u l=1u
 
-* output devices, 90 to 280 uA once tripped
+* output devices, 47 to 228 uA pulling down and 70 to 140 uA pulling up with the output held 20 mV off
 xmd gate permit pd vss sg13_hv_nmos w=4u l=0.5u
 xmn pd dn vss vss sg13_hv_nmos w=2.5u l=0.5u
 xmp pu up vdd vdd sg13_hv_pmos w=8u l=0.5u
