@@ -463,7 +463,7 @@ The model bench takes every parameter from block runs at the corner, through the
 Layout
 ------
 
-Every block is drawn. The amplifier's input pair, feedback devices and mirrors, the controller's taps and the push-pull driver's taps and mirror are in common centroid. The pass device places its two sense fingers at the middle of the array, each between pass fingers of the same orientation, and its vdd and vout straps carry the wake-up inrush at 85 C with a least margin of 1.64 against the kit's current densities. The divider interleaves its upper and lower units with a dummy at each end, and the bias draws its resistor as straight units in series. The blocks are not yet joined into one macro, so the routing between them is not drawn.
+Every block is drawn. The amplifier's input pair, feedback devices and mirrors, the controller's taps and the push-pull driver's taps and mirror are in common centroid. The pass device places its two sense fingers at the middle of the array, each between pass fingers of the same orientation, and its vdd and vout straps carry the wake-up inrush at 85 C, 54.9 mA, with a least margin of 1.64 against the kit's current densities (design note "Pass device layout", from the inrush in the CI run of commit b10c07f). The divider interleaves its upper and lower units with a dummy at each end, and the bias draws its resistor as straight units in series. The blocks are not yet joined into one macro, so the routing between them is not drawn.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 | divider | rppd string of 240 k with 16 taps around 0.6 V and a tree of NMOS switches gated at vdd swing. Code 0 gives 1.1625 V and code 15 gives 1.2375 V in 5 mV steps. |
 | bias | Beta-multiplier bias of 1.92 uA at tt. Its resistor is rppd in series with rsil, whose temperature coefficient offsets the devices' mobility, so the current holds within 2% from -40 to 85 C at tt (design note "Quiescent current at 85 C"). Its start-up acts whenever the bias is enabled, so a core with no current starts again at any time, and draws 0.11 to 0.36 uA once the core runs; powered down it draws nothing but leakage. |
 | lvlshift | Level shifter from dvdd logic to vdd swing that resolves to off when dvdd is absent. |
-| pushpull | Dynamic push-pull driver at the pass gate. Taps of the amplifier's two feedback devices are compared on two nodes, fbgp's copy against 40/32 and 26/32 of fbgn's, so at rest both output devices are off and the driver draws 0.6 to 1.5 uA. Once the output is 6.2 to 11.7 mV low at DC a pull-down works on the gate, 47 to 228 uA with the output held 20 mV low, and once it is 8.5 to 11.6 mV high a pull-up, 70 to 140 uA held 20 mV high. Drawn, its nodes carry 0.1 to 0.25 pF of wiring, so it lets go 2.7 to 10 us after the error falls under 2 mV; the trips lie beyond the specified step's errors at every corner (design notes "Push-pull driver at the pass gate" and "Layout of the push-pull driver"). A copy of the limit's sense diode opens the pull-down above 17 to 23 mA of pass current, so the current limit stays in command. It is enabled with the controller. |
+| pushpull | Dynamic push-pull driver at the pass gate. Taps of the amplifier's two feedback devices are compared on two nodes, fbgp's copy against 40/32 and 26/32 of fbgn's, so at rest both output devices are off and the driver draws 0.6 to 1.5 uA. Once the output is 6.2 to 11.7 mV low at DC a pull-down works on the gate, 47 to 228 uA with the output held 20 mV low, and once it is 8.5 to 11.6 mV high a pull-up, 70 to 140 uA held 20 mV high. Drawn, its nodes carry 0.1 to 0.25 pF of wiring, so it lets go 2.7 to 10 us after the error falls under 2 mV; the trips lie beyond the specified step's errors at every corner (pushpull and model benches in the run named under Results; design notes "Push-pull driver at the pass gate" and "Layout of the push-pull driver"). A copy of the limit's sense diode opens the pull-down above 17 to 23 mA of pass current, so the current limit stays in command. It is enabled with the controller. |
 | sequencer | Enables the bias at once, the amplifier and pass device after 8 clocks, the controller after 104, and raises ready after 128. en low drops ready at once, then the controller and amplifier, then the bias. |
 
 ## Ports
@@ -61,7 +61,7 @@ Every leaf of the regulator is drawn by a short klayout script in `layout/`, one
 | lvlshift | 776 um2 | one NMOS row and the PMOS devices in a dvdd well and a vdd well, with the 3 by 3 um MIM that lifts the latch with vdd over the vdd row; the regulator places it seven times | none; its default without dvdd rests on the unequal pull-ups of the latch (0.5 by 3 against 0.5 by 10 um) and on that MIM (design note "Level shifter default without dvdd") |
 | pushpull | 18823 um2 | ten rows, with the taps in the bottom row towards the amplifier's mirrors | the three taps in common centroid with dummies, and the mirror as one 7 by 7 grid of pairs whose three groups share a centroid (design note "Layout of the push-pull driver") |
 
-The pass device's straps are sized for the wake inrush at 85 C, 54.9 mA, and checked at 61 mA. The least margin against the kit's DC current densities is 1.64 at 54.9 mA, in the TopMetal1 trunks, and the far fingers sit about 23 mV from the ports at the inrush and 4.2 mV at 10 mA (hand estimate, design note "Pass device layout").
+The pass device's straps are sized for the wake inrush at 85 C, 54.9 mA (wake_inrush at ff_hot in the CI run of commit b10c07f, schematic pass device), and checked at 61 mA. The least margin against the kit's DC current densities is 1.64 at 54.9 mA, in the TopMetal1 trunks, and the far fingers sit about 23 mV from the ports at the inrush and 4.2 mV at 10 mA (hand estimate, design note "Pass device layout").
 
 The extraction carries wiring capacitance, not wiring resistance. The strap resistance of the pass device is estimated by hand in its design note, and a one-off run of the regulator at tt with the pass device extracted with its resistance is compared there with the capacitance-only netlist.
 
