@@ -22,6 +22,10 @@ OWN_ROWS = ["ready_error", "ready_error_light", "load_regulation_supply", "quies
             "pushpull_pulldown", "pushpull_pullup", "pushpull_release_down", "pushpull_release_up", "pushpull_trip_down",
             "pushpull_trip_up", "undershoot_both_against_none"]
 
+# conditions of a figure that the wording of its rows leaves out, by figure
+TAKEN = {"idle.ioff_ua": "averaged 280 to 300 us after power-down with the output still charged, rising as the "
+                         "output discharges"}
+
 # what each bench's figures are computed from, other than transistors
 SOURCES = {"sequencer": "RTL with the model", "flow": "routed sequencer"}
 
@@ -71,6 +75,12 @@ def limit_text(row):
     return text + " (aim)" if row.get("stretch") else text
 
 
+def parameter(row):
+    """The row's words, with the conditions that they leave out of its figure."""
+    about = row.get("about", row["name"])
+    return f"{about}, {TAKEN[row['figure']]}" if row["figure"] in TAKEN else about
+
+
 def characteristics(config, values, locked):
     rows = rows_of(config)
     names = [name for name in rows if name in locked] + [name for name in OWN_ROWS if name not in locked]
@@ -84,7 +94,7 @@ def characteristics(config, values, locked):
         found = [line for line in values if line["row"] == name]
         bench = row["figure"].split(".")[0]
         least, typical, greatest, worst = spread(found, row)
-        lines.append([row.get("about", name), number(least), number(typical), number(greatest), row.get("unit", ""),
+        lines.append([parameter(row), number(least), number(typical), number(greatest), row.get("unit", ""),
                       limit_text(row), WHERE.get(bench, worst), sources.get(bench, transistors)])
     return lines
 

@@ -1,7 +1,7 @@
 Paurex 1.2 V low-dropout regulator
 ==================================
 
-Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready once the output has settled. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 5 mV, against the 40 mV that the specification allows, with a ceramic capacitor as with the specified 0.3 ohm ESR.
+Paurex is a 1.2 V low-dropout regulator macro on IHP SG13G2 for the analog front end of a capacitive sensor readout. It runs from a 2.7 to 3.6 V supply between -40 and 85 C, delivers 0.1 to 10 mA into an external 1 uF capacitor, and powers down between sensor bursts. A small sequencer on the chip's 1 MHz clock wakes it in a fixed order and raises ready after a fixed count of cycles, by which the output has settled with the specified 1 uF and 0.3 ohm. When the front end's bias and sampling switches step from 0.1 to 10 mA in 100 ns, the output dips by about 5 mV, against the 40 mV that the specification allows, with a ceramic capacitor as with the specified 0.3 ohm ESR.
 
 All figures in this datasheet come from simulation. Each names the run that made it and whether it comes from the real-number model, the schematic, the extracted core or the extracted blocks. "Extracted blocks" means that every block of the regulator was simulated from its extracted layout, with its wiring capacitance. "Extracted core", in runs made before the other blocks were drawn, means that the amplifier (ea) and the reference controller (refctl) were simulated from their extracted layout and the pass device, divider, bias, level shifters and push-pull driver from their schematics with estimated wire loads. No figure comes from silicon.
 
@@ -105,7 +105,7 @@ Pins
    * - ready
      - dvdd
      - output
-     - high once the output is within 1% of its final value
+     - rises 128 clock cycles after the synchronised en, when the output is within 1% of its final value with the specified 1 uF and 0.3 ohm, but not at every corner with 2.2 uF at 10 mA or with a ceramic capacitor at 0.1 mA
 
 Operating conditions
 --------------------
@@ -144,12 +144,12 @@ Operating conditions
      -
      -
      - ns
-   * - Output capacitor
+   * - Output capacitor (the ends hold the phase margin, not the timing of ready)
      - 1
      - 1
      - 2.2
      - uF
-   * - Output capacitor ESR (45 degrees of phase margin at both loads and every corner)
+   * - Output capacitor ESR (the ends hold 45 degrees of phase margin at both loads and every corner, not the timing of ready)
      - 0.01
      - 0.3
      - 1
@@ -285,12 +285,14 @@ The sequencer samples en through two flip-flops and counts clock cycles from the
      - releases the amplifier and pass gate; the output ramps at the current limit
    * - en_ctl
      - after 104 cycles
-     - enables the reference controller once the output has settled
+     - enables the reference controller and the push-pull driver, after the wake-up ramp with the specified 1 uF, but during it at some corners with 2.2 uF at 10 mA
    * - ready
      - after 128 cycles
-     - the output is within 1% of its final value
+     - the output is within 1% of its final value with the specified 1 uF and 0.3 ohm, but not at every corner with 2.2 uF at 10 mA or with a ceramic capacitor at 0.1 mA
 
-With a 1 mA load at tt the output is within 1% of its final value 45.7 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit 7b72b4e). Over the corners the time to 1% and the output's distance from its final value once ready is high, at 1 and 0.1 mA, are in the electrical characteristics (wake).
+en_ctl and ready follow the count alone, and nothing watches the output. With a 1 mA load at tt the output is within 1% of its final value 45.7 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit 7b72b4e). Over the corners the time to 1% at 1 mA, and the output's distance from its final value once ready is high at 1 and 0.1 mA, are in the electrical characteristics (wake).
+
+The wake bench runs the specified 1 uF with 0.3 ohm alone. The rest of this paragraph takes its figures from a copy of it that runs for 400 us instead of 250 us, with the final value taken over its last 16 us, run by hand with ``signoff sim`` at the four corners on commit b6e52ac with the extracted blocks. With the specified capacitor the output stays within 0.41% of its final value from ready onward, at 0.1 and at 10 mA and at every corner. At 10 mA it rests 0.76 to 1.17% below its final value until en_ctl rises, and the enable stops the pass device for 1.8 to 2.9 us, so the output dips to 2.5 to 3.6% below its final value and is back within 1% 2.5 to 4.9 us after the enable. The cause of that stop was not traced. With 2.2 uF at 10 mA the ramp still runs when en_ctl rises at tt, ss_cold and ff_cold_slowrc, and when ready rises the output is 7.7% below its final value at ss_cold and 25% below at ff_cold_slowrc. With 10 mohm at 0.1 mA it is 1.12% above at tt, 1.62% at ff_hot and 1.03% at ff_cold_slowrc (section Output capacitor gives the reason).
 
 When en falls, ready drops at once, gated by the raw en, so no false ready is seen while the low value passes the synchroniser. The controller and the amplifier are disabled on the next clock and the bias one clock after them, so the amplifier never loses its bias while it still drives the pass gate. Any low pulse on en, however short, clears the synchroniser and restarts the whole sequence, and en that falls during the sequence restarts it too. rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone. While dvdd is absent the level shifters hold every enable off and the output stays below 50 mV.
 
@@ -320,16 +322,16 @@ Application notes
 Output capacitor
 ~~~~~~~~~~~~~~~~
 
-The loop does not rest on the zero of the output capacitor and its ESR. The amplifier's node carries a zero of its own, 7.35 pF in series with xmz, a PMOS in triode whose gate is the pass gate and which carries no dc current. Its conductance follows the pass device's transconductance, from 17 to 50 Mohm at 0.1 mA to 380 to 570 k at 10 mA (operating points of the regulator, schematic), so the zero stays below the crossover at every load while the loop gain above the ESR zero of a 1 ohm capacitor stays near 1. Both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF. The least margin is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold, and 60.64 degrees with 1 uF (``make esr`` on commit 7b72b4e, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor needs no series resistor. The design note "Compensation for any output capacitor" gives the hand calculation and the sizing runs.
+The loop does not rest on the zero of the output capacitor and its ESR. The amplifier's node carries a zero of its own, 7.35 pF in series with xmz, a PMOS in triode whose gate is the pass gate and which carries no dc current. Its conductance follows the pass device's transconductance, from 17 to 50 Mohm at 0.1 mA to 380 to 570 k at 10 mA (operating points of the regulator, schematic), so the zero stays below the crossover at every load while the loop gain above the ESR zero of a 1 ohm capacitor stays near 1. Both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF. The least margin is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold, and 60.64 degrees with 1 uF (``make esr`` on commit 7b72b4e, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor needs no series resistor for the phase margin. The design note "Compensation for any output capacitor" gives the hand calculation and the sizing runs.
 
-The zero is opened by a switch once the pass current passes 18 to 32 mA (the model bench's threshold at the four corners), so that the wake-up ramp, which runs at the current limit, ends without an overshoot. Above that current, which lies outside the load range, the loop is the one without the zero and needs an ESR near the specified 0.3 ohm. The controller's load term costs 4 to 5 degrees of the margin with 10 mohm, and removing or doubling it moves the margin by the amounts in the electrical characteristics (loopterm).
+The zero is opened by a switch once the pass current passes 18 to 32 mA (the model bench's threshold at the four corners), so that the overshoot at the end of the wake-up ramp, which runs at the current limit, stays small and, with the specified 0.3 ohm, is gone by ready. Above that current, which lies outside the load range, the loop is the one without the zero and needs an ESR near the specified 0.3 ohm. With a ceramic capacitor the end of the ramp overshoots further, and at 0.1 mA only the light load discharges it, so the output is still more than 1% above its final value when ready rises at three of the four corners. With 2.2 uF the ramp lasts longer, and at 10 mA it can outlast the count to ready. The ends of the capacitor's range and of its ESR therefore hold the phase margin, not the timing of ready (section Sequencing and power-down). The controller's load term costs 4 to 5 degrees of the margin with 10 mohm, and removing or doubling it moves the margin by the amounts in the electrical characteristics (loopterm).
 
 After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling time to 1% reads 0. The zero forms a doublet with the node's pole near 5 kHz at 10 mA, so the last millivolt settles slowly: the output reaches 1 mV of its final value 14 to 17 us after the step (step, electrical characteristics).
 
 Current limit and inrush
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The current limit senses the pass current through its own sense finger and lifts the pass gate once the current passes its threshold. It folds back with the output: at tt it holds about 32 mA while the output is low and rises to about 45 mA once the output is in regulation (wake at tt, supply current with the output at 0.3 V and its peak). With the output in regulation the output has fallen 1% at a load of 34.0 mA at worst (ff_cold_slowrc), above twice the maximum load. During wake-up the output ramps at the limit, and the supply current peaks once the foldback raises the limit near the end of the ramp (the wake-up curve above). The peak inrush is given in the electrical characteristics for every corner; no row of the specification limits it.
+The current limit senses the pass current through its own sense finger and lifts the pass gate once the current passes its threshold. It folds back with the output: at tt it holds about 32 mA while the output is low and rises to about 45 mA once the output is in regulation (wake at tt, supply current with the output at 0.3 V and its peak). With the output in regulation the output has fallen 1% at a load of 34.0 mA at worst (ff_cold_slowrc), above twice the maximum load. During wake-up the output ramps at the limit, and with the specified capacitor the supply current peaks once the foldback raises the limit near the end of the ramp (the wake-up curve above). The peak inrush at 1 mA with the specified capacitor is given in the electrical characteristics for every corner; no row of the specification limits it. With 2.2 uF at 10 mA at tt, en_ctl rises near the end of the ramp, and the supply current then fell below 0.1 mA and peaked at 108 mA, above 60 mA for 0.26 us (the copy of the wake bench in section Sequencing and power-down), which was not traced.
 
 Reference pin
 ~~~~~~~~~~~~~

@@ -197,3 +197,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - low
      - The patch was regenerated with the redraw and is caught by LVS. With every block drawn, five faults patch a layout script, and they still apply after the scripts came to share their helpers in layout/common.py.
      - the sign-off's fault check in signoff/ea.toml (ea_pair_cross_drain), signoff/pass.toml (pass_sense_source_on_vout, caught by LVS) and signoff/paurex.toml (limit_sense_two_fingers, bias_resistor_half_length and pushpull_ratio_below_one, each rebuilding the layouts, caught by limit_onset, quiescent and pushpull_rest; `signoff run signoff/paurex.toml` on commit b7b436d).
+   * - R39
+     - ready, a fixed count, was documented as the output within 1% over the whole capacitor range, and the powered-down current without its charged output.
+     - low
+     - The rows state their conditions.
+     - wake copied for 400 us, by hand; idle.

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -162,3 +163,34 @@ def test_characteristics_name_the_extracted_blocks():
     lines = characteristics.characteristics(characteristics.CONFIG, values, locked)
     assert lines[0][-1] == "extracted blocks"
     assert lines[1][-1] == "model and extracted blocks"
+
+
+def test_powered_down_rows_say_when_their_figure_is_taken():
+    row = {"name": "power_down", "figure": "idle.ioff_ua", "about": "supply current powered down"}
+    assert characteristics.parameter(row) == ("supply current powered down, averaged 280 to 300 us after power-down "
+                                              "with the output still charged, rising as the output discharges")
+
+
+@pytest.mark.parametrize("row, words", [
+    ({"name": "quiescent", "figure": "idle.iq_ua", "about": "supply current with no load"},
+     "supply current with no load"),
+    ({"name": "wake", "figure": "wake.wake_us"}, "wake"),
+])
+def test_other_rows_keep_their_words(row, words):
+    assert characteristics.parameter(row) == words
+
+
+def test_committed_page_has_the_parameters_of_the_generator():
+    rows = characteristics.rows_of(characteristics.CONFIG)
+    locked = characteristics.rows_of(characteristics.LIMITS)
+    lines = characteristics.characteristics(characteristics.CONFIG, [line(name, "tt", 1.0) for name in rows], locked)
+    page = (ROOT / "doc" / "datasheet" / "characteristics.rst").read_text()
+    shown = [cell for cell in re.findall(r"(?m)^   \* - (.*)$", page) if cell != "Parameter"]
+    assert shown == [cells[0] for cells in lines]
+
+
+def test_powered_down_window_is_the_idle_decks():
+    deck = (ROOT / "benches" / "idle.sp").read_text()
+    off = float(re.search(r"(?m)^venamp amps 0 pwl\(0 \{dvdd\} (\d+)u ", deck)[1])
+    start, stop = map(float, re.search(r"(?m)^meas tran ioff avg i\(vvdd\) from=(\d+)u to=(\d+)u$", deck).groups())
+    assert f"averaged {start - off:g} to {stop - off:g} us after power-down" in characteristics.TAKEN["idle.ioff_ua"]

@@ -43,7 +43,7 @@ The regulator is hand-written SPICE, one block a file in `cells/`, and `cells/pa
 | rst_n | dvdd | input | the chip's power-on reset, active low, held low until vdd and dvdd are valid |
 | clk | dvdd | input | 1 MHz clock |
 | trim[3:0] | dvdd | input | static trim code; code 8 (1.2025 V) is the untrimmed default |
-| ready | dvdd | output | high once the output is within 1% of its final value |
+| ready | dvdd | output | rises 128 clock cycles after the synchronised en, when the output is within 1% of its final value with the specified 1 uF and 0.3 ohm, but not at every corner with 2.2 uF at 10 mA or with a ceramic capacitor at 0.1 mA (datasheet, section Sequencing and power-down) |
 
 rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone.
 
@@ -99,7 +99,7 @@ The figures below come from `signoff run signoff/paurex.toml` on commit b7b436d,
 | Enable to within 1% of the final output, 1 mA | at most 150 us | 56.6 us | ff_cold_slowrc | wake |
 | Bias current after a slow ramp and an enable toggle | at least 0.5 uA | 1.60 uA | ff_cold_slowrc | startup |
 | Quiescent current, no load | at most 60 uA at tt | 48.1 uA (58.3 uA at ff_hot) | tt | idle |
-| Power-down current | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
+| Power-down current, averaged 280 to 300 us after power-down with the output still charged, rising as the output discharges | at most 1 uA at ff_hot | 0.028 uA | ff_hot | idle |
 | Model undershoot against the transistors | at most 15% at tt | 3.65% (5.11 against 5.30 mV) | tt | model |
 | Sequencer bench and reset test | no failure, no unknown output | 0 failures, 0 unknowns | RTL, model at tt | sequencer |
 | Sequencer flow: route violations, setup and hold slack, 5% derate | none, at least 0 ns | 0, 4.10 ns, 0.134 ns | slow and fast | flow |
