@@ -292,7 +292,7 @@ The sequencer samples en through two flip-flops and counts clock cycles from the
 
 en_ctl and ready follow the count alone, and nothing watches the output. With a 1 mA load at tt the output is within 1% of its final value 45.7 us after en rises and ready rises at 130.3 us (wake, ``make datasheet`` on commit 7b72b4e). Over the corners the time to 1% at 1 mA, and the output's distance from its final value once ready is high at 1 and 0.1 mA, are in the electrical characteristics (wake).
 
-The wake bench runs the specified 1 uF with 0.3 ohm alone. The rest of this paragraph takes its figures from a copy of it that runs for 400 us instead of 250 us, with the final value taken over its last 16 us, run by hand with ``signoff sim`` at the four corners on commit b6e52ac with the extracted blocks. With the specified capacitor the output stays within 0.41% of its final value from ready onward, at 0.1 and at 10 mA and at every corner. At 10 mA it rests 0.76 to 1.17% below its final value until en_ctl rises, and the enable stops the pass device for 1.8 to 2.9 us, so the output dips to 2.5 to 3.6% below its final value and is back within 1% 2.5 to 4.9 us after the enable. The cause of that stop was not traced. With 2.2 uF at 10 mA the ramp still runs when en_ctl rises at tt, ss_cold and ff_cold_slowrc, and when ready rises the output is 7.7% below its final value at ss_cold and 25% below at ff_cold_slowrc. With 10 mohm at 0.1 mA it is 1.12% above at tt, 1.62% at ff_hot and 1.03% at ff_cold_slowrc (section Output capacitor gives the reason).
+The wake bench runs the specified 1 uF with 0.3 ohm alone. The rest of this paragraph takes its figures from a copy of it that runs for 400 us instead of 250 us, with the final value taken over its last 16 us, run by hand with ``signoff sim`` at the four corners on commit b6e52ac with the extracted blocks. With the specified capacitor the output stays within 0.41% of its final value from ready onward, at 0.1 and at 10 mA and at every corner. At 10 mA it rests 0.76 to 1.17% below its final value until en_ctl rises, and the enable stops the pass device for 1.8 to 2.9 us, so the output dips to 2.5 to 3.6% below its final value and is back within 1% 2.5 to 4.9 us after the enable. The cause of that stop was not traced. With 2.2 uF at 10 mA the ramp still runs when en_ctl rises at tt, ss_cold and ff_cold_slowrc, and when ready rises the output is 7.7% below its final value at ss_cold and 25% below at ff_cold_slowrc. With 10 mohm at 0.1 mA it is 1.12% above at tt, 1.62% at ff_hot and 1.03% at ff_cold_slowrc (section Output capacitor gives the reason, and the design note "Wake-up at the ends of the capacitor range" the figures at each corner).
 
 When en falls, ready drops at once, gated by the raw en, so no false ready is seen while the low value passes the synchroniser. The controller and the amplifier are disabled on the next clock and the bias one clock after them, so the amplifier never loses its bias while it still drives the pass gate. Any low pulse on en, however short, clears the synchroniser and restarts the whole sequence, and en that falls during the sequence restarts it too. rst_n must be held low while vdd and dvdd ramp, because the sequencer counts from the clock alone. While dvdd is absent the level shifters hold every enable off and the output stays below 50 mV.
 
@@ -324,7 +324,7 @@ Output capacitor
 
 The loop does not rest on the zero of the output capacitor and its ESR. The amplifier's node carries a zero of its own, 7.35 pF in series with xmz, a PMOS in triode whose gate is the pass gate and which carries no dc current. Its conductance follows the pass device's transconductance, from 17 to 50 Mohm at 0.1 mA to 380 to 570 k at 10 mA (operating points of the regulator, schematic), so the zero stays below the crossover at every load while the loop gain above the ESR zero of a 1 ohm capacitor stays near 1. Both loads keep at least 45 degrees at every corner for an ESR from 0.01 to 1 ohm with 1 uF and with 2.2 uF. The least margin is 54.95 degrees, at 10 mA with 2.2 uF and 0.01 ohm at ss_cold, and 60.64 degrees with 1 uF (``make esr`` on commit 7b72b4e, extracted core; the full table is ``doc/esr.rst``). A ceramic capacitor needs no series resistor for the phase margin. The design note "Compensation for any output capacitor" gives the hand calculation and the sizing runs.
 
-The zero is opened by a switch once the pass current passes 18 to 32 mA (the model bench's threshold at the four corners), so that the overshoot at the end of the wake-up ramp, which runs at the current limit, stays small and, with the specified 0.3 ohm, is gone by ready. Above that current, which lies outside the load range, the loop is the one without the zero and needs an ESR near the specified 0.3 ohm. With a ceramic capacitor the end of the ramp overshoots further, and at 0.1 mA only the light load discharges it, so the output is still more than 1% above its final value when ready rises at three of the four corners. With 2.2 uF the ramp lasts longer, and at 10 mA it can outlast the count to ready. The ends of the capacitor's range and of its ESR therefore hold the phase margin, not the timing of ready (section Sequencing and power-down). The controller's load term costs 4 to 5 degrees of the margin with 10 mohm, and removing or doubling it moves the margin by the amounts in the electrical characteristics (loopterm).
+The zero is opened by a switch once the pass current passes 18 to 32 mA (the model bench's threshold at the four corners), so that the overshoot at the end of the wake-up ramp, which runs at the current limit, stays small and, with the specified 0.3 ohm, is gone by ready. Above that current, which lies outside the load range, the loop is the one without the zero and needs an ESR near the specified 0.3 ohm. With a ceramic capacitor the end of the ramp overshoots further, and at 0.1 mA only the light load discharges it, so ready can rise before the output is back within 1% (section Sequencing and power-down). The controller's load term costs 4 to 5 degrees of the margin with 10 mohm, and removing or doubling it moves the margin by the amounts in the electrical characteristics (loopterm).
 
 After the 0.1 to 10 mA step the output never leaves the 1% band, so the settling time to 1% reads 0. The zero forms a doublet with the node's pole near 5 kHz at 10 mA, so the last millivolt settles slowly: the output reaches 1 mV of its final value 14 to 17 us after the step (step, electrical characteristics).
 
