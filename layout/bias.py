@@ -59,11 +59,14 @@ def resistors(y):
     block.terminal((end[0] + end[2]) / 2, end[1] + 0.28, "top", "vss")
 
 
-# xn2 in two pairs either side of xn1 and xout, then the start-up and power-down devices
+# xn2 in two pairs either side of xn1 and xout, a tie between each two of these 17 um devices so that all
+# their N+ Activ lies within 20 um of one (LU.b), then the start-up and power-down devices
 def nmos(y):
     x = block.tap("ptap1", -2.5, y, "vss") + 1.5
     x = block.mos("nmosHV", x, y, 4, 8, ["rtop", "p", "rtop"], ["n1", "n1"]) + 1.2
+    x = block.tap("ptap1", x, y, "vss") + 1.2
     x = block.mos("nmosHV", x, y, 4, 8, ["n1", "vss", "ibias"], ["n1", "n1"]) + 1.2
+    x = block.tap("ptap1", x, y, "vss") + 1.2
     x = block.mos("nmosHV", x, y, 4, 8, ["rtop", "p", "rtop"], ["n1", "n1"]) + 1.2
     x = block.tap("ptap1", x, y, "vss") + 1.2
     x = block.mos("nmosHV", x, y, 1, 1, ["kick", "vss"], ["n1"]) + 1.2

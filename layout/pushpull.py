@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -74,8 +75,11 @@ def mirror_row(pattern):
         gates.append("vss")
         x = block.tap("ptap1", -2.5, y, "vss") + 1.5
         x = block.mos("nmosHV", x, y, 0.5, 8, strips, gates) + 1.5
-        block.tap("ptap1", x, y, "vss")
+        MIRROR_RIGHT[y] = block.tap("ptap1", x, y, "vss")
     return place
+
+
+MIRROR_RIGHT = {}
 
 
 ROWS = [
@@ -89,6 +93,18 @@ ROWS += [(mirror_row(pattern), ["nd", "vss"], ["vss", "nd", "dn", "usink"]) for 
 
 # keep the nmos rows clear of the nwell
 bases = block.stack(ROWS, lambda place: 4 if place is pmos else 1.6)
+
+# a tie along each mirror row, in the gap above its vss track: a row is one diffusion 134 um long between ties
+# at its ends, and all N+ Activ must lie within 20 um of a tie (LU.b); metal 1 from the tie under the track,
+# with a via every 10 um
+TIE = 0.5
+for base, row_right in MIRROR_RIGHT.items():
+    level = min(level for net, level in block.tracks if net == "vss" and level > base)
+    block.place("ptap1", -2.5, level + 0.55, w=f"{row_right + 2.5:g}u", l=f"{TIE:g}u")
+    block.box(METAL[1], -2.5 + 0.23, level - 0.3, row_right - 0.23, level + 0.55 + TIE / 2)
+    vias = block.tracks[("vss", level)]
+    for x in range(math.ceil(min(vias)) + 5, math.floor(max(vias)) - 4, 10):
+        block.via(1, x, level)
 
 # one well over both pmos rows
 pmos_right = max(x for x, _, side, _ in block.terminals if side == "bottom") + 3

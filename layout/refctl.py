@@ -79,7 +79,9 @@ def switches(y):
     x = mos("nmosHV", x, y, 4, 0.5, ["isen", "si"], ["en"]) + 1.2
     x = tap("ptap1", x, y, "vss") + 1.2
     x = mos("nmosHV", x, y, 10, 1, ["si", "vss", "si"], ["si", "si"]) + 1.2
-    x = mos("nmosHV", x, y, 1, 10, ["vref", "vss", "cp"], ["si", "si"]) + 1.5
+    x = mos("nmosHV", x, y, 1, 10, ["vref", "vss", "cp"], ["si", "si"]) + 1.2
+    # a tie after xco1 and xco2, without which their far end lies 21 um from a tie (LU.b)
+    x = tap("ptap1", x, y, "vss") + 1.5
 
     # rf on its side, its contact heads drawn out to the stubs
     block.place("rppd", x + 19.61, y, rotation=90, w="1u", l="19u")
