@@ -476,7 +476,7 @@ Every block is drawn. The amplifier's input pair, feedback devices and mirrors, 
    * - ea, amplifier with its zero capacitor
      - 23443
    * - refctl, reference controller
-     - 8024
+     - 8202
    * - pass, pass device with two sense fingers
      - 7256
    * - divider
@@ -486,9 +486,9 @@ Every block is drawn. The amplifier's input pair, feedback devices and mirrors, 
    * - lvlshift, one level shifter (seven placed)
      - 776
    * - pushpull, push-pull driver
-     - 18823
+     - 18957
 
-Each block passes DRC with the kit's deck and LVS against its schematic in its own sign-off configuration (`signoff run` of each on commit 8d1f11f).
+Each block passes DRC with the kit's deck and LVS against its schematic in its own sign-off configuration (`signoff run` of each on commit 8d1f11f, and of refctl, bias and pushpull again on commit 370f989). Every part of the N+ Activ outside the wells lies within 14 um of a substrate tie, and every part of the P+ Activ in a well within 18.2 um of a well tie, against the 20 um of the kit's latch-up rules (design note "Substrate ties within 20 um", measured by hand on the GDS of commit 370f989).
 
 .. figure:: layout_ea.png
 

@@ -54,12 +54,12 @@ Every leaf of the regulator is drawn by a short klayout script in `layout/`, one
 | Block | Area | Drawn as | Matching |
 |---|---|---|---|
 | ea | 23443 um2 | one row of PMOS and one of NMOS about a channel of Metal3 tracks, the zero's 7.35 pF as one 70 by 70 um MIM beside it, with its bottom plate on zc so that the plate's capacitance to the substrate stays off the amplifier's node, and the keeper xmk (0.5 by 50 um) in the vdd row | input pair ABBA; the two follower feedback devices and the output mirrors that copy them C D A B C D D C B A D C, dummies at both ends |
-| refctl | 8024 um2 | four rows of taps, cascodes, copies and switches | taps onto both ends of Rf in common centroid, each NMOS copy's fingers either side of its diode (design note "Layout of the reference controller") |
+| refctl | 8202 um2 | four rows of taps, cascodes, copies and switches | taps onto both ends of Rf in common centroid, each NMOS copy's fingers either side of its diode (design note "Layout of the reference controller") |
 | pass | 7256 um2 | 25 rows of 40 fingers of 1.5 by 0.45 um in one NWell, Metal2 straps for vdd and vout on every row and TopMetal1 trunks, sized for the wake inrush at 85 C | the two sense fingers at the middle of rows 11 and 13, about row 12, the array's centre, each between pass fingers of the same orientation and diffusion ends (design note "Pass device layout") |
 | divider | 10853 um2 | the rppd string along one row, the tap steps at its centre and the tree of switches in a row below, centred under the steps | upper and lower units interleaved (upper at positions 0, 3, 4, 7, 8, 11, 12 and 15, lower between), with a dummy unit at each end |
 | bias | 12765 um2 | the rppd unit and 11 rsil units of 0.5 by 200 um as straight units in series, the NMOS and PMOS rows and the 10 by 10 um kick capacitor beside the core | xn2's fingers either side of xn1 and xout (design note "Layout of the bias") |
 | lvlshift | 776 um2 | one NMOS row and the PMOS devices in a dvdd well and a vdd well, with the 3 by 3 um MIM that lifts the latch with vdd over the vdd row; the regulator places it seven times | none; its default without dvdd rests on the unequal pull-ups of the latch (0.5 by 3 against 0.5 by 10 um) and on that MIM (design note "Level shifter default without dvdd") |
-| pushpull | 18823 um2 | ten rows, with the taps in the bottom row towards the amplifier's mirrors | the three taps in common centroid with dummies, and the mirror as one 7 by 7 grid of pairs whose three groups share a centroid (design note "Layout of the push-pull driver") |
+| pushpull | 18957 um2 | ten rows, with the taps in the bottom row towards the amplifier's mirrors | the three taps in common centroid with dummies, and the mirror as one 7 by 7 grid of pairs whose three groups share a centroid (design note "Layout of the push-pull driver") |
 
 The pass device's straps are sized for the wake inrush at 85 C, 54.9 mA (wake_inrush at ff_hot in the CI run of commit b10c07f, schematic pass device), and checked at 61 mA. The least margin against the kit's DC current densities is 1.64 at 54.9 mA, in the TopMetal1 trunks, and the far fingers sit about 23 mV from the ports at the inrush and 4.2 mV at 10 mA (hand estimate, design note "Pass device layout").
 

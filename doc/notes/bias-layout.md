@@ -5,7 +5,7 @@ layout/bias.py draws the beta multiplier in three rows in the manner of the refe
 | Row | Devices |
 |---|---|
 | resistor | xr as one straight rppd unit of 0.5 by 74.95 um, then xrs as 11 straight rsil units of 0.5 by 200 um, all laid along x and joined head to head by metal 1 in a serpentine |
-| nmos | xn2 as two pairs of 4 by 8 um fingers either side of xn1 and xout, which share a source, then xsense, xstart, xclear and xoffn |
+| nmos | xn2 as two pairs of 4 by 8 um fingers either side of xn1 and xout, which share a source, with a substrate tie between each two, then xsense, xstart, xclear and xoffn |
 | pmos | xp1 and xp2 sharing their source, xoffp and the 200 um long xhold |
 
 The 10 by 10 um kick capacitor xkick lies beside the core at the right, outside the thick-oxide region, with its top plate on en and its bottom plate on kick. The block covers 12,765 um2, most of it the width that xhold and the rsil units need.
@@ -21,6 +21,8 @@ The first drawing shortened every rsil unit by the 1.337 um of body that matches
 ## Latch-up tie along xhold
 
 The kit's deck reported LU.a once at xhold: the middle of its 200 um channel lay about 100 um from the nearest well tie. A 196 um ntap1 now runs along the lower edge of the device, tied to the vdd track, and the deck reports no error.
+
+In the nmos row a ptap1 between each two of xn2's halves and xn1 with xout keeps every part of their N+ Activ within 20 um of a substrate tie (LU.b), which the deck, judging a diffusion by its nearest part, does not check (design note "Substrate ties within 20 um").
 
 ## Probe of xout
 

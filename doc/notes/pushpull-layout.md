@@ -7,7 +7,7 @@ layout/pushpull.py draws the driver in ten rows in the manner of the reference c
 | taps | xtp1 (A), xtp2 (B) and xtn (C), one 10 by 1.1 um finger of each device either side of the centre, in three diffusions D A, B C C B and A D, where D is a dummy with every terminal on vdd |
 | pmos | the cascodes xcp1, xcn and xcp2, xhu, xku1 with xku2, xmp with xmc, and xpr |
 | nmos | xld with xlu, xed, xeu, xhd, xhc, xpl, xkd1 with xkd2, xmn and xmd, with ties between the groups |
-| mirror | seven rows of seven pairs of 0.5 by 8 um units around a shared drain, with a dummy on vss at each end of every row |
+| mirror | seven rows of seven pairs of 0.5 by 8 um units around a shared drain, with a dummy on vss at each end of every row and a substrate tie along it |
 
 The 49 pairs of the mirror form one grid, symmetric about its centre pair, so the centroids of xnd (16 pairs), xsd (20) and xsu (13) coincide.
 
@@ -18,11 +18,11 @@ The 49 pairs of the mirror form one grid, symmetric about its centre pair, so th
 | 3 and 5 | U D N D N D U |
 | 4 | D N D U D N D |
 
-Here N is xnd, D is xsd and U is xsu. The dummies carry no current and are dropped by LVS and by layout/extract.py. The taps lie in the bottom row, and the trunks of fbgp and fbgn run down to the bottom edge, where their pins are, so the block is placed with that edge towards the amplifier's mirrors. The block covers 18,823 um2.
+Here N is xnd, D is xsd and U is xsu. The dummies carry no current and are dropped by LVS and by layout/extract.py. The taps lie in the bottom row, and the trunks of fbgp and fbgn run down to the bottom edge, where their pins are, so the block is placed with that edge towards the amplifier's mirrors. The block covers 18,957 um2 (signoff run signoff/pushpull.toml at commit 370f989).
 
 ## Latch-up ties
 
-The kit's deck reported LU.b twice at xed and xeu, whose N+ Activ lay more than 20 um from a substrate tie. Ties after xld with xlu and after xpl clear it.
+Ties after xld with xlu and after xpl keep the N+ Activ of xed and xeu within 20 um of a substrate tie (LU.b). Each mirror row is one diffusion 134 um long, so a ptap1 strip 0.5 um wide runs along it in the gap above its top vss track, joined to that track by metal 1 and a Via1 every 10 um; the kit's deck, which judges a diffusion by its nearest part, passes the row without it (design note "Substrate ties within 20 um").
 
 ## Current at rest
 
