@@ -224,4 +224,4 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its OSDI
 
 `.ci/run` installs make, Icarus Verilog, Verilator, python3, pytest and the klayout module where they are missing (from Debian or pip), names what it cannot install, prints the open items and runs `make test`. ngspice 45 with its OSDI models and Icarus bridge, KLayout, Magic, Netgen, OpenROAD, Yosys, OpenROAD-flow-scripts, the kit and `signoff` come with the design machines and cannot be installed from a package registry.
 
-The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The push-pull driver's bench, pushpull, closes the loop at DC alone, so that the gate and the output keep their operating point through the transient, and then holds the output 20 mV and 2 mV off each way and ramps it. The bench drive reads the driver's output gates at the regulator's operating points for the mismatch samples, and the bench techniques runs the load step with the controller and the driver each enabled and held off. The sequencer bench, `benches/sequencer.py`, runs a Verilator testbench of the sequencer around the regulator model, whose parameters it takes from block runs at the corner, and the sequencer's reset test in Icarus (design note "Sequencer bench"). Its planted fault, sequencer_bias_with_amp, lets en_bias fall on the same clock edge as en_amp. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. The decks of the datasheet alone (stepctl, psrrcurve and noisecurve) are added by `datasheet/paurex.toml`, which includes it and which CI never runs. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. Their figures are computed by `benches/measure.py` from the tables that the decks write, and by `benches/trim.py` for the trim search. The push-pull driver's bench, pushpull, closes the loop at DC alone, so that the gate and the output keep their operating point through the transient, and then holds the output 20 mV and 2 mV off each way and ramps it. The bench drive reads the driver's output gates at the regulator's operating points for the mismatch samples, reaching 10 mA by a DC sweep of the load from 0.1 mA (design note "Operating points that did not converge"), and the bench techniques runs the load step with the controller and the driver each enabled and held off. The sequencer bench, `benches/sequencer.py`, runs a Verilator testbench of the sequencer around the regulator model, whose parameters it takes from block runs at the corner, and the sequencer's reset test in Icarus (design note "Sequencer bench"). Its planted fault, sequencer_bias_with_amp, lets en_bias fall on the same clock edge as en_amp. The rows of the specification are in `signoff/paurex.limits.toml`, a locked copy, and `signoff/paurex.toml` adds the benches and the project's own rows. The decks of the datasheet alone (stepctl, psrrcurve and noisecurve) are added by `datasheet/paurex.toml`, which includes it and which CI never runs. Design notes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
