@@ -17,27 +17,20 @@ bload vout 0 i={v(sink)*tanh(v(vout)/0.05)}
 set wr_singlescale
 set wr_vecnames
 dc vsink 0.1m 10m 0.1m
-let last = length(v(sink)) - 1
-let load_light = v(sink)[0]
-let dn_light = v(xdut.xpushpull.dn)[0]
-let up_light = v(xdut.xpushpull.up)[0]
-let supply_light = v(vdd)[0]
-let load_heavy = v(sink)[last]
-let dn_heavy = v(xdut.xpushpull.dn)[last]
-let up_heavy = v(xdut.xpushpull.up)[last]
-let supply_heavy = v(vdd)[last]
+* each table in a plot of its own, whose vectors hold one point
 setplot new
-let load = dc1.load_light
-let dn = dc1.dn_light
-let up = dc1.up_light
-let supply = dc1.supply_light
+let load = dc1.v(sink)[0]
+let dn = dc1.v(xdut.xpushpull.dn)[0]
+let up = dc1.v(xdut.xpushpull.up)[0]
+let supply = dc1.v(vdd)[0]
 wrdata drive_light.txt load dn up supply
+let last = length(dc1.v(sink)) - 1
+let load = dc1.v(sink)[last]
+let dn = dc1.v(xdut.xpushpull.dn)[last]
+let up = dc1.v(xdut.xpushpull.up)[last]
+let supply = dc1.v(vdd)[last]
 * a sweep that stopped short of 10 mA leaves no heavy table, and the measurement fails
-if dc1.load_heavy > 9.999e-3
-  let load = dc1.load_heavy
-  let dn = dc1.dn_heavy
-  let up = dc1.up_heavy
-  let supply = dc1.supply_heavy
+if load > 9.999e-3
   wrdata drive_heavy.txt load dn up supply
 else
   echo drive: the load sweep stopped short of 10 mA

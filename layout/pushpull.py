@@ -64,6 +64,10 @@ def nmos(y):
     block.tap("ptap1", x, y, "vss")
 
 
+# the right end of each mirror row by its base line, for the tie along it
+MIRROR_RIGHT = {}
+
+
 def mirror_row(pattern):
     def place(y):
         strips = ["vss", "vss"]
@@ -77,9 +81,6 @@ def mirror_row(pattern):
         x = block.mos("nmosHV", x, y, 0.5, 8, strips, gates) + 1.5
         MIRROR_RIGHT[y] = block.tap("ptap1", x, y, "vss")
     return place
-
-
-MIRROR_RIGHT = {}
 
 
 ROWS = [

@@ -61,6 +61,8 @@ Every leaf of the regulator is drawn by a short klayout script in `layout/`, one
 | lvlshift | 776 um2 | one NMOS row and the PMOS devices in a dvdd well and a vdd well, with the 3 by 3 um MIM that lifts the latch with vdd over the vdd row; the regulator places it seven times | none; its default without dvdd rests on the unequal pull-ups of the latch (0.5 by 3 against 0.5 by 10 um) and on that MIM (design note "Level shifter default without dvdd") |
 | pushpull | 18957 um2 | ten rows, with the taps in the bottom row towards the amplifier's mirrors | the three taps in common centroid with dummies, and the mirror as one 7 by 7 grid of pairs whose three groups share a centroid (design note "Layout of the push-pull driver") |
 
+The areas are the sign-off's figure CELL.area_um2 in the CI run of commit f86c494, rounded to 1 um2.
+
 The pass device's straps are sized for the wake inrush at 85 C, 54.9 mA (wake_inrush at ff_hot in the CI run of commit b10c07f, schematic pass device), and checked at 61 mA. The least margin against the kit's DC current densities is 1.64 at 54.9 mA, in the TopMetal1 trunks, and the far fingers sit about 23 mV from the ports at the inrush and 4.2 mV at 10 mA (hand estimate, design note "Pass device layout").
 
 The extraction carries wiring capacitance, not wiring resistance. The strap resistance of the pass device is estimated by hand in its design note, and a one-off run of the regulator at tt with the pass device extracted with its resistance is compared there with the capacitance-only netlist.
